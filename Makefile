@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------
+# Makefile  build, refresh and sign off the slice library
+# ---------------------------------------------------------------
+
+PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(PYTHON_EXE))
+SIGNOFF ?= signoff
+CONFIG  := signoff/slices.toml
+
+CELLS   := lt_detff_1
+
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CDL       := $(CELLS:%=build/cdl/%.cdl)
+TECH      := build/tech/sg13g2_lclayout.py
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: all build refresh extract unit test signoff clean
+
+# ---------------------------------------------------------------
+# views
+# ---------------------------------------------------------------
+
+all: build refresh
+
+build: $(TECH) $(CDL) $(GDS) $(LEF) $(EXTRACTED)
+
+$(TECH): frame.toml tally/tech.py tally/frame.py
+	$(PYTHON) -m tally.tech --output $@
+
+build/cdl/%.cdl: cells/%.spice tally/cdl.py
+	$(PYTHON) -m tally.cdl $* $@
+
+build/gds/%.gds: frame.toml cells/%.spice $(wildcard tally/draw/*.py) tally/frame.py
+	$(PYTHON) -m tally.draw $* $@
+
+build/lef/%.lef: build/gds/%.gds tally/lef.py frame.toml
+	$(PYTHON) -m tally.lef $* $< $@
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	$(SIGNOFF) extract $(CONFIG) $*
+
+extract: $(EXTRACTED)
+
+# committed copies of generated views
+refresh: build
+	cp $(TECH) tech/sg13g2_lclayout.py
+	cp $(LEF) lef/
+	cp $(CDL) cdl/
+
+# ---------------------------------------------------------------
+# checks
+# ---------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+# each stage prints its time
+test:
+	@for stage in unit build signoff; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || exit 1; \
+	    echo "=== stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
+
+clean:
+	rm -rf build

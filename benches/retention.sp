@@ -1,0 +1,80 @@
+lt_detff_1 frozen-node droop after edges that toggle Q
+* ---------------------------------------------------------------
+* retention.sp  frozen-node droop of lt_detff_1
+* ---------------------------------------------------------------
+
+* Droop is the largest move of the frozen node toward the other rail
+* from 1 ns to 3 ns after the edge, in % of VDD. A move beyond the
+* node's own rail counts as 0.
+
+.param vdd=1.2
+
+* ---------------------------------------------------------------
+* circuit
+* ---------------------------------------------------------------
+
+vdd   vdd  0  {vdd}
+vclk  clk  0  pwl(0 {vdd}  5n {vdd}  5.05n 0  10n 0  10.05n {vdd}  15n {vdd}  15.05n 0
++                20n 0  20.05n {vdd}  25n {vdd}  25.05n 0  30n 0  30.05n {vdd})
+vd    d    0  pwl(0 0  8.5n 0  8.55n {vdd}  13.5n {vdd}  13.55n 0  23.5n 0  23.55n {vdd}
++                28.5n {vdd}  28.55n 0)
+
+xdut  d clk q vdd 0  lt_detff_1
+cq    q 0  2f
+
+* ---------------------------------------------------------------
+* edges
+* ---------------------------------------------------------------
+* 5 ns    CLK falls, D 0, Q 0 (set-up)
+* 10 ns   CLK rises, Q 0 to 1, N2 frozen low     rise_up
+* 15 ns   CLK falls, Q 1 to 0, N1 frozen high    fall_down
+* 20 ns   CLK rises, Q stays 0
+* 25 ns   CLK falls, Q 0 to 1, N1 frozen low     fall_up
+* 30 ns   CLK rises, Q 1 to 0, N2 frozen high    rise_down
+
+.control
+* The time step is kept off the 50 ps grid of the source corners. On
+* that grid the extracted netlist reaches a corner a few ulps early,
+* and the tiny step that follows fails to converge.
+tran 4.7p 33.5n
+
+meas tran supply find v(vdd) at=2n
+
+* Q toggles at each edge
+let q_high = 0.9 * supply
+let q_low  = 0.1 * supply
+meas tran q_rise_up   when v(q)=$&q_high rise=1 from=10n to=13n
+meas tran q_fall_down when v(q)=$&q_low  fall=1 from=15n to=18n
+meas tran q_fall_up   when v(q)=$&q_high rise=1 from=25n to=28n
+meas tran q_rise_down when v(q)=$&q_low  fall=1 from=30n to=33n
+let delay_rise_up_ns   = (q_rise_up - 10.025e-9) * 1e9
+let delay_fall_down_ns = (q_fall_down - 15.025e-9) * 1e9
+let delay_fall_up_ns   = (q_fall_up - 25.025e-9) * 1e9
+let delay_rise_down_ns = (q_rise_down - 30.025e-9) * 1e9
+
+* frozen node extremes
+meas tran n2_rise_up   max v(xdut.n2) from=11n to=13n
+meas tran n1_fall_down min v(xdut.n1) from=16n to=18n
+meas tran n1_fall_up   max v(xdut.n1) from=26n to=28n
+meas tran n2_rise_down min v(xdut.n2) from=31n to=33n
+
+* droop in % of VDD
+let droop_rise_up_pct   = 100 * n2_rise_up / supply
+let droop_fall_down_pct = 100 * (supply - n1_fall_down) / supply
+let droop_fall_up_pct   = 100 * n1_fall_up / supply
+let droop_rise_down_pct = 100 * (supply - n2_rise_down) / supply
+let droop_rise_up_pct   = (droop_rise_up_pct + abs(droop_rise_up_pct)) / 2
+let droop_fall_down_pct = (droop_fall_down_pct + abs(droop_fall_down_pct)) / 2
+let droop_fall_up_pct   = (droop_fall_up_pct + abs(droop_fall_up_pct)) / 2
+let droop_rise_down_pct = (droop_rise_down_pct + abs(droop_rise_down_pct)) / 2
+
+* largest of the four
+let droop_rise  = (droop_rise_up_pct + droop_rise_down_pct + abs(droop_rise_up_pct - droop_rise_down_pct)) / 2
+let droop_fall  = (droop_fall_up_pct + droop_fall_down_pct + abs(droop_fall_up_pct - droop_fall_down_pct)) / 2
+let droop_pct   = (droop_rise + droop_fall + abs(droop_rise - droop_fall)) / 2
+
+print delay_rise_up_ns delay_fall_down_ns delay_fall_up_ns delay_rise_down_ns
+print droop_rise_up_pct droop_fall_down_pct droop_fall_up_pct droop_rise_down_pct droop_pct
+.endc
+
+.end

@@ -1,0 +1,201 @@
+# ---------------------------------------------------------------
+# test_draw.py  klayout.db slice drawers
+# ---------------------------------------------------------------
+
+import copy
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from tally import draw
+from tally import frame as frames
+from tally.draw import detff
+from tally.draw.slice import DrawError
+
+CELL = "lt_detff_1"
+DBU = 0.001
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+def region(cell, layer):
+    return db.Region(cell.shapes(cell.layout().layer(*layer)))
+
+
+def texts(cell, layer):
+    return {shape.text.string: shape.text for shape in cell.shapes(cell.layout().layer(*layer)).each() if shape.is_text()}
+
+
+@pytest.fixture(scope="module")
+def frame():
+    return frames.load()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, frame):
+    path = draw.build(CELL, tmp_path_factory.mktemp("gds") / f"{CELL}.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, frame["frame"], frames.cell(frame, CELL)
+
+
+# ---------------------------------------------------------------
+# frame facts of the built cell
+# ---------------------------------------------------------------
+
+def test_top_cell_and_units(built):
+    layout, _, _ = built
+    assert [cell.name for cell in layout.top_cells()] == [CELL]
+    assert layout.dbu == pytest.approx(DBU)
+
+
+def test_boundary_is_the_cell_box(built):
+    layout, rules, entry = built
+    cell = layout.top_cell()
+    width = entry["sites"] * rules["site_width"]
+    boundary = region(cell, (189, 4))
+    assert boundary.count() == 1
+    assert boundary.bbox() == db.Box(0, 0, um(width), um(rules["height"]))
+    assert boundary.bbox().width() % um(rules["site_width"]) == 0
+
+
+def test_rails_and_supply_labels(built):
+    layout, rules, entry = built
+    cell = layout.top_cell()
+    width, half = entry["sites"] * rules["site_width"], rules["rail_width"] / 2
+    metal1, labels = region(cell, (8, 0)), texts(cell, (8, 25))
+    for net, y in (("VSS", 0.0), ("VDD", rules["height"])):
+        rail = db.Region(db.Box(0, um(y - half), um(width), um(y + half)))
+        assert (rail - metal1).is_empty()
+        assert (rail - region(cell, (8, 2))).is_empty()
+        assert rail.bbox().contains(labels[net].position())
+
+
+def test_pins_on_the_grid(built):
+    layout, rules, entry = built
+    cell = layout.top_cell()
+    pins, labels = region(cell, (10, 2)), texts(cell, (10, 25))
+    assert pins.count() == len(entry["pins"])
+    low, high = rules["pin_y"]
+    for net, index in entry["pins"].items():
+        x = rules["pin_x0"] + index * rules["pin_pitch"]
+        box = db.Box(um(x - rules["pin_width"] / 2), um(low), um(x + rules["pin_width"] / 2), um(high))
+        assert box in [polygon.bbox() for polygon in pins.each()]
+        assert box.contains(labels[net].position())
+    assert (pins - region(cell, (10, 0))).is_empty()
+
+
+def test_wells_and_ties(built):
+    layout, rules, entry = built
+    cell = layout.top_cell()
+    width = entry["sites"] * rules["site_width"]
+    overhang = rules["nwell_overhang"]
+    assert region(cell, (31, 0)).bbox() == db.Box(um(-overhang), um(rules["nwell_y"][0]),
+                                                   um(width + overhang), um(rules["nwell_y"][1]))
+    psd = region(cell, (14, 0))
+    for key in ("psd_pmos_y", "psd_tie_y"):
+        low, high = rules[key]
+        band = db.Region(db.Box(um(-rules["psd_overhang"]), um(low), um(width + rules["psd_overhang"]), um(high)))
+        assert (band - psd).is_empty()
+    activ = region(cell, (1, 0))
+    for key in ("tie_vss_y", "tie_vdd_y"):
+        low, high = rules[key]
+        assert (db.Region(db.Box(0, um(low), um(width), um(high))) - activ).is_empty()
+
+
+def test_devices_match_the_schematic_widths(built):
+    layout, _, entry = built
+    cell = layout.top_cell()
+    channels = region(cell, (5, 0)) & region(cell, (1, 0))
+    sizes = sorted((box.height(), box.width()) for box in (polygon.bbox() for polygon in channels.each()))
+    assert all(channel.is_box() for channel in channels.each())
+    assert sizes == sorted((um(width), um(0.13)) for width in entry["width"].values())
+
+
+# ---------------------------------------------------------------
+# command line and frame errors
+# ---------------------------------------------------------------
+
+def test_command_without_cell_name_fails():
+    run = subprocess.run([sys.executable, "-m", "tally.draw"], capture_output=True, text=True)
+    assert run.returncode == 2
+    assert "cell" in run.stderr
+
+
+def test_cell_without_frame_entry_fails(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "tally.draw", "lt_nothere_1", str(tmp_path / "x.gds")],
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "frame.toml has no entry for cell lt_nothere_1" in run.stderr
+    assert not (tmp_path / "x.gds").exists()
+
+
+def test_garbled_frame_fails(tmp_path):
+    garbled = tmp_path / "frame.toml"
+    garbled.write_text("[frame\nheight = ")
+    with pytest.raises(frames.FrameError):
+        draw.build(CELL, tmp_path / "x.gds", garbled)
+
+
+def test_cell_drawn_by_another_generator_fails(frame):
+    entry = dict(frames.cell(frame, CELL), generator="lclayout")
+    with pytest.raises(DrawError, match="not drawn with klayout.db"):
+        draw.drawer(CELL, entry)
+
+
+# ---------------------------------------------------------------
+# limits of the lt_detff_1 drawer
+# ---------------------------------------------------------------
+
+def changed(frame, **keys):
+    entry = copy.deepcopy(frames.cell(frame, CELL))
+    for key, value in keys.items():
+        entry[key] = value
+    return entry
+
+
+def test_one_site_too_few_fails(frame):
+    entry = changed(frame, sites=detff.SITES_MIN - 1)
+    with pytest.raises(DrawError, match="at least"):
+        detff.draw(frame, entry)
+
+
+def test_one_site_more_widens_the_boundary(frame):
+    cell = detff.draw(frame, changed(frame, sites=detff.SITES_MIN + 1))
+    assert cell.width == pytest.approx((detff.SITES_MIN + 1) * frame["frame"]["site_width"])
+
+
+def test_moved_pin_fails(frame):
+    pins = dict(frames.cell(frame, CELL)["pins"], Q=detff.PIN_COLUMNS["Q"] - 1)
+    with pytest.raises(DrawError, match="pins must be"):
+        detff.draw(frame, changed(frame, pins=pins))
+
+
+def test_width_below_minimum_fails(frame):
+    width = dict(frames.cell(frame, CELL)["width"], MP9=0.145, MP10=0.145)
+    with pytest.raises(DrawError, match="MP9"):
+        detff.draw(frame, changed(frame, width=width))
+
+
+@pytest.mark.parametrize("first, second", [(0.50, 0.45), (0.45, 0.50)])
+def test_unequal_shared_diffusion_fails(frame, first, second):
+    width = dict(frames.cell(frame, CELL)["width"], MP7=first, MP1=second)
+    with pytest.raises(DrawError, match="equally wide"):
+        detff.draw(frame, changed(frame, width=width))
+
+
+def test_missing_width_fails(frame):
+    width = dict(frames.cell(frame, CELL)["width"])
+    del width["MN12"]
+    with pytest.raises(DrawError, match="MN12"):
+        detff.draw(frame, changed(frame, width=width))
+
+
+def test_off_grid_coordinate_fails(frame):
+    cell = detff.draw(frame, frames.cell(frame, CELL))
+    with pytest.raises(DrawError, match="grid"):
+        cell.rect("Metal1", 0.0, 0.0, 0.162, 0.2)
