@@ -2,7 +2,7 @@
 # Makefile  build, refresh and sign off the slice library
 # ---------------------------------------------------------------
 
-PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(PYTHON_EXE))
+PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(or $(PYTHON_EXE),python3))
 SIGNOFF ?= signoff
 CONFIG  := signoff/slices.toml
 
