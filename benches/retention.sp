@@ -6,6 +6,10 @@ lt_detff_1 frozen-node droop after edges that toggle Q
 * Droop is the largest move of the frozen node toward the other rail
 * from 1 ns to 3 ns after the edge, in % of VDD. A move beyond the
 * node's own rail counts as 0.
+* At the edge the newly transparent node can push the frozen node
+* beyond its rail through their coupling, so droop can read 0 while
+* the toggle of Q still moves the node. The step figures give that
+* move, from the moment Q leaves its old rail to the window's extreme.
 
 .param vdd=1.2
 
@@ -52,6 +56,16 @@ let delay_fall_down_ns = (q_fall_down - 15.025e-9) * 1e9
 let delay_fall_up_ns   = (q_fall_up - 25.025e-9) * 1e9
 let delay_rise_down_ns = (q_rise_down - 30.025e-9) * 1e9
 
+* frozen node as Q leaves its old rail
+meas tran q_start_rise_up   when v(q)=$&q_low  rise=1 from=10n to=13n
+meas tran q_start_fall_down when v(q)=$&q_high fall=1 from=15n to=18n
+meas tran q_start_fall_up   when v(q)=$&q_low  rise=1 from=25n to=28n
+meas tran q_start_rise_down when v(q)=$&q_high fall=1 from=30n to=33n
+meas tran n2_start_rise_up   find v(xdut.n2) at=$&q_start_rise_up
+meas tran n1_start_fall_down find v(xdut.n1) at=$&q_start_fall_down
+meas tran n1_start_fall_up   find v(xdut.n1) at=$&q_start_fall_up
+meas tran n2_start_rise_down find v(xdut.n2) at=$&q_start_rise_down
+
 * frozen node extremes
 meas tran n2_rise_up   max v(xdut.n2) from=11n to=13n
 meas tran n1_fall_down min v(xdut.n1) from=16n to=18n
@@ -71,10 +85,24 @@ let droop_rise_down_pct = (droop_rise_down_pct + abs(droop_rise_down_pct)) / 2
 * largest of the four
 let droop_rise  = (droop_rise_up_pct + droop_rise_down_pct + abs(droop_rise_up_pct - droop_rise_down_pct)) / 2
 let droop_fall  = (droop_fall_up_pct + droop_fall_down_pct + abs(droop_fall_up_pct - droop_fall_down_pct)) / 2
-let droop_pct   = (droop_rise + droop_fall + abs(droop_rise - droop_fall)) / 2
+let droop_worst = (droop_rise + droop_fall + abs(droop_rise - droop_fall)) / 2
+
+* no figure without all four toggles of Q
+let toggled     = 0 * (q_rise_up + q_fall_down + q_fall_up + q_rise_down)
+let droop_pct   = droop_worst + toggled
+
+* move caused by the toggle
+let step_rise_up_pct   = 100 * (n2_rise_up - n2_start_rise_up) / supply
+let step_fall_down_pct = 100 * (n1_start_fall_down - n1_fall_down) / supply
+let step_fall_up_pct   = 100 * (n1_fall_up - n1_start_fall_up) / supply
+let step_rise_down_pct = 100 * (n2_start_rise_down - n2_rise_down) / supply
+let step_rise  = (step_rise_up_pct + step_rise_down_pct + abs(step_rise_up_pct - step_rise_down_pct)) / 2
+let step_fall  = (step_fall_up_pct + step_fall_down_pct + abs(step_fall_up_pct - step_fall_down_pct)) / 2
+let droop_step_pct = (step_rise + step_fall + abs(step_rise - step_fall)) / 2
 
 print delay_rise_up_ns delay_fall_down_ns delay_fall_up_ns delay_rise_down_ns
 print droop_rise_up_pct droop_fall_down_pct droop_fall_up_pct droop_rise_down_pct droop_pct
+print step_rise_up_pct step_fall_down_pct step_fall_up_pct step_rise_down_pct droop_step_pct
 .endc
 
 .end

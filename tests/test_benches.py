@@ -1,0 +1,306 @@
+# ---------------------------------------------------------------
+# test_benches.py  measurement logic of the benches
+# ---------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.IGNORECASE)
+
+
+# ---------------------------------------------------------------
+# running a bench
+# ---------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def ngspice():
+    program = shutil.which("ngspice")
+    if program is None:
+        pytest.fail("ngspice is not on PATH")
+    return program
+
+
+def pwl(points):
+    """PWL source text from (time in ns, fraction of VDD) pairs."""
+    return "pwl(" + "  ".join(f"{time:g}n {{{level:g}*vdd}}" for time, level in points) + ")"
+
+
+def stand_in(waveforms):
+    """lt_detff_1 whose inner nodes and Q are ideal sources."""
+    lines = [".subckt lt_detff_1 D CLK Q VDD VSS"]
+    for node, points in waveforms.items():
+        lines.append(f"v{node}  {node}  0  {pwl(points)}")
+    lines.append(".ends lt_detff_1")
+    return "\n".join(lines) + "\n"
+
+
+def run_bench(ngspice, folder, bench_text, cell_text):
+    # The stand-in goes right under the title line, so a truncated bench
+    # still receives it.
+    title, _, body = bench_text.partition("\n")
+    deck = folder / "deck.sp"
+    deck.write_text(f"{title}\n{cell_text}{body}")
+
+    # A .spiceinit in the run folder shadows any in the home folder.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset rndseed=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
+
+    # printed figures, numbers only
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match is None:
+            continue
+        try:
+            figures[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            pass
+    return result, figures
+
+
+# ---------------------------------------------------------------
+# table1
+# ---------------------------------------------------------------
+
+ROWS = ["row_1", "row_1t", "row_2t", "row_3t", "row_4t"]
+
+# N1, N2 and Q of each row as printed in the paper, in units of VDD
+PRINTED = {
+    "n1": [1, 1, 1, 0, 0],
+    "n2": [1, 1, 0, 0, 1],
+    "q":  [0, 0, 0, 1, 1],
+}
+
+
+def row_levels(levels):
+    """Hold one level through each 4 ns row, the first also through set-up."""
+    points = [(0, levels[0])]
+    for index, level in enumerate(levels):
+        start = 4 + 4 * index
+        points += [(start + 0.1, level), (start + 4, level)]
+    return points
+
+
+def table1_cell(changes=(), drop=()):
+    levels = {node: list(values) for node, values in PRINTED.items()}
+    for node, row, level in changes:
+        levels[node][ROWS.index(row)] = level
+    return stand_in({node: row_levels(values) for node, values in levels.items() if node not in drop})
+
+
+def run_table1(ngspice, folder, cell_text):
+    return run_bench(ngspice, folder, (BENCHES / "table1.sp").read_text(), cell_text)
+
+
+def test_table1_printed_states_match_every_row(ngspice, tmp_path):
+    _, figures = run_table1(ngspice, tmp_path, table1_cell())
+    assert [figures.get(row) for row in ROWS] == [1, 1, 1, 1, 1]
+    assert figures.get("q_rows") == 5
+
+
+@pytest.mark.parametrize("node, row, level, matches", [
+    ("n1", "row_1",  0.905, 1),
+    ("n1", "row_1",  0.895, 0),
+    ("n2", "row_3t", 0.095, 1),
+    ("n2", "row_3t", 0.105, 0),
+    ("q",  "row_4t", 0.905, 1),
+    ("q",  "row_4t", 0.895, 0),
+    ("q",  "row_1t", 0.095, 1),
+    ("q",  "row_1t", 0.105, 0),
+])
+def test_table1_band_of_ten_percent(ngspice, tmp_path, node, row, level, matches):
+    _, figures = run_table1(ngspice, tmp_path, table1_cell([(node, row, level)]))
+    assert figures.get(row) == matches
+    assert all(figures.get(other) == 1 for other in ROWS if other != row)
+
+
+@pytest.mark.parametrize("node, row, level", [
+    ("n1", "row_1",   1.05),
+    ("n2", "row_1t",  1.05),
+    ("n1", "row_3t", -0.05),
+    ("n2", "row_3t", -0.05),
+])
+def test_table1_node_beyond_rail_matches(ngspice, tmp_path, node, row, level):
+    _, figures = run_table1(ngspice, tmp_path, table1_cell([(node, row, level)]))
+    assert figures.get(row) == 1
+
+
+@pytest.mark.parametrize("levels", [[0, 1, 0, 0, 1], [1, 0, 1, 1, 1]])
+def test_table1_q_rows_counts_matching_q(ngspice, tmp_path, levels):
+    changes = [("q", row, level) for row, level in zip(ROWS, levels)]
+    _, figures = run_table1(ngspice, tmp_path, table1_cell(changes))
+    assert figures.get("q_rows") == 3
+    expected = [int(level == printed) for level, printed in zip(levels, PRINTED["q"])]
+    assert [figures.get(row) for row in ROWS] == expected
+
+
+def test_table1_without_n1_fails(ngspice, tmp_path):
+    result, figures = run_table1(ngspice, tmp_path, table1_cell(drop=["n1"]))
+    assert result.returncode != 0 or not any(row in figures for row in ROWS)
+
+
+# ---------------------------------------------------------------
+# retention
+# ---------------------------------------------------------------
+
+# edge, frozen node, time of the clock edge (ns), rail of the frozen node
+EDGES = [
+    ("rise_up",   "n2", 10, 0),
+    ("fall_down", "n1", 15, 1),
+    ("fall_up",   "n1", 25, 0),
+    ("rise_down", "n2", 30, 1),
+]
+EDGE_NAMES = [edge[0] for edge in EDGES]
+
+Q_TOGGLING = [(0, 0), (10.1, 0), (10.2, 1), (15.1, 1), (15.2, 0),
+              (25.1, 0), (25.2, 1), (30.1, 1), (30.2, 0)]
+Q_STILL    = [(0, 0), (33.5, 0)]
+
+
+def frozen_level(rail, move):
+    """Level of a node moved toward the other rail by move % of VDD."""
+    return rail + (move if rail == 0 else -move) / 100
+
+
+def retention_cell(moves=None, q=Q_TOGGLING, drop=(), spikes=None):
+    """Stand-in from (move as Q leaves its rail, move in the window) per edge.
+
+    Every move is in % of VDD toward the other rail. The node holds its first
+    value until Q has finished its swing and the second from 0.6 ns to 3.2 ns
+    after the edge, which covers the measuring window of 1 ns to 3 ns. A spike
+    (time after the edge in ns, move) is a 100 ps triangle on the second value.
+    """
+    moves = dict.fromkeys(EDGE_NAMES, (0, 2)) | (moves or {})
+    spikes = spikes or {}
+    waveforms = {"n1": [], "n2": []}
+    for name, node, time, rail in EDGES:
+        start, window = (frozen_level(rail, move) for move in moves[name])
+        points = waveforms[node]
+        points += [(points[-1][0] + 0.4 if points else 0, start), (time + 0.2, start), (time + 0.6, window)]
+        if name in spikes:
+            offset, move = spikes[name]
+            peak = frozen_level(rail, move)
+            points += [(time + offset - 0.05, window), (time + offset, peak), (time + offset + 0.05, window)]
+        points.append((time + 3.2, window))
+    waveforms["q"] = q
+    return stand_in({node: points for node, points in waveforms.items() if node not in drop})
+
+
+def run_retention(ngspice, folder, cell_text):
+    return run_bench(ngspice, folder, (BENCHES / "retention.sp").read_text(), cell_text)
+
+
+def test_retention_clean_run(ngspice, tmp_path):
+    _, figures = run_retention(ngspice, tmp_path, retention_cell())
+    for name, _, _, _ in EDGES:
+        assert figures.get(f"delay_{name}_ns") == pytest.approx(0.165, abs=1e-4)
+        assert figures.get(f"droop_{name}_pct") == pytest.approx(2, abs=1e-4)
+        assert figures.get(f"step_{name}_pct") == pytest.approx(2, abs=1e-4)
+    assert figures.get("droop_pct") == pytest.approx(2, abs=1e-4)
+    assert figures.get("droop_step_pct") == pytest.approx(2, abs=1e-4)
+
+
+# largest at each position, ascending and descending among them
+ORDERS = [
+    [8, 6, 4, 2],
+    [4, 8, 2, 6],
+    [6, 2, 8, 4],
+    [2, 4, 6, 8],
+]
+
+
+@pytest.mark.parametrize("droops", ORDERS)
+def test_retention_droop_pct_is_largest(ngspice, tmp_path, droops):
+    moves = {name: (0, droop) for name, droop in zip(EDGE_NAMES, droops)}
+    _, figures = run_retention(ngspice, tmp_path, retention_cell(moves))
+    for name, droop in zip(EDGE_NAMES, droops):
+        assert figures.get(f"droop_{name}_pct") == pytest.approx(droop, abs=1e-4)
+    assert figures.get("droop_pct") == pytest.approx(max(droops), abs=1e-4)
+
+
+@pytest.mark.parametrize("steps", ORDERS)
+def test_retention_droop_step_pct_is_largest(ngspice, tmp_path, steps):
+    # Each node is beyond its rail as Q leaves, and stays beyond it by 2 %
+    # in the window, so every droop reads 0 while the steps differ.
+    moves = {name: (-step - 2, -2) for name, step in zip(EDGE_NAMES, steps)}
+    _, figures = run_retention(ngspice, tmp_path, retention_cell(moves))
+    for name, step in zip(EDGE_NAMES, steps):
+        assert figures.get(f"step_{name}_pct") == pytest.approx(step, abs=1e-4)
+    assert figures.get("droop_pct") == pytest.approx(0, abs=1e-4)
+    assert figures.get("droop_step_pct") == pytest.approx(max(steps), abs=1e-4)
+
+
+@pytest.mark.parametrize("edge", EDGE_NAMES)
+def test_retention_droop_just_past_ten_percent(ngspice, tmp_path, edge):
+    _, figures = run_retention(ngspice, tmp_path, retention_cell({edge: (0, 10.5)}))
+    assert figures.get(f"droop_{edge}_pct") == pytest.approx(10.5, abs=1e-4)
+    assert figures.get("droop_pct") == pytest.approx(10.5, abs=1e-4)
+    assert figures["droop_pct"] > 10
+
+
+def test_retention_droop_just_inside_ten_percent(ngspice, tmp_path):
+    _, figures = run_retention(ngspice, tmp_path, retention_cell({"fall_down": (0, 9.5)}))
+    assert figures.get("droop_pct") == pytest.approx(9.5, abs=1e-4)
+    assert figures["droop_pct"] < 10
+
+
+@pytest.mark.parametrize("offset, counted", [(0.9, False), (1.1, True), (2.9, True), (3.1, False)])
+@pytest.mark.parametrize("edge", EDGE_NAMES)
+def test_retention_window_from_one_to_three_ns(ngspice, tmp_path, edge, offset, counted):
+    _, figures = run_retention(ngspice, tmp_path, retention_cell(spikes={edge: (offset, 20)}))
+    assert figures.get(f"droop_{edge}_pct") == pytest.approx(20 if counted else 2, abs=1e-4)
+
+
+def test_retention_move_beyond_rail_counts_as_zero(ngspice, tmp_path):
+    moves = {name: (0, -beyond) for name, beyond in zip(EDGE_NAMES, [1, 3, 5, 7])}
+    _, figures = run_retention(ngspice, tmp_path, retention_cell(moves))
+    for name in EDGE_NAMES:
+        assert figures.get(f"droop_{name}_pct") == pytest.approx(0, abs=1e-4)
+    assert figures.get("droop_pct") == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("edge", EDGE_NAMES)
+def test_retention_one_move_beyond_rail_leaves_the_others(ngspice, tmp_path, edge):
+    moves = {name: (0, 4) for name in EDGE_NAMES} | {edge: (0, -6)}
+    _, figures = run_retention(ngspice, tmp_path, retention_cell(moves))
+    assert figures.get(f"droop_{edge}_pct") == pytest.approx(0, abs=1e-4)
+    assert figures.get("droop_pct") == pytest.approx(4, abs=1e-4)
+
+
+def test_retention_without_q_toggle_fails(ngspice, tmp_path):
+    result, figures = run_retention(ngspice, tmp_path, retention_cell(q=Q_STILL))
+    assert "delay_rise_up_ns" not in figures
+    assert result.returncode != 0 or "droop_pct" not in figures
+
+
+def test_retention_without_n2_fails(ngspice, tmp_path):
+    result, figures = run_retention(ngspice, tmp_path, retention_cell(drop=["n2"]))
+    assert result.returncode != 0 or "droop_pct" not in figures
+
+
+# ---------------------------------------------------------------
+# garbled decks
+# ---------------------------------------------------------------
+
+# Cut halfway, both decks lose their print lines in the middle of the
+# measures. ngspice still runs what is left and exits 0, so the failure
+# shows as missing figures.
+@pytest.mark.parametrize("bench, cell, reported", [
+    ("table1.sp",    table1_cell,    ROWS + ["q_rows"]),
+    ("retention.sp", retention_cell, ["droop_pct", "droop_step_pct"]),
+])
+def test_truncated_bench_fails(ngspice, tmp_path, bench, cell, reported):
+    text = (BENCHES / bench).read_text()
+    result, figures = run_bench(ngspice, tmp_path, text[: len(text) // 2], cell())
+    assert result.returncode != 0 or not any(name in figures for name in reported)
