@@ -145,48 +145,67 @@ def layer_numbers(layers):
     return numbers
 
 
-def frame_value(frame, table, key):
+def frame_entry(frame, table, key):
     try:
         return frame[table][key]
-    except KeyError:
+    except (KeyError, TypeError):
         raise TechError(f"frame.toml has no {table}.{key}")
 
 
-def nm(value):
+def frame_length(frame, table, key, index=None):
+    value = frame_entry(frame, table, key)
+    name = f"{table}.{key}"
+    if index is not None:
+        if not isinstance(value, list) or len(value) != 2:
+            raise TechError(f"frame.toml {name} is not a pair of numbers")
+        value = value[index]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TechError(f"frame.toml {name} is not a number: {value!r}")
     return round(value * 1000)
 
 
 def frame_values(frame, rules, layers):
-    pick = lambda key: frame_value(frame, "frame", key)
-    device = lambda key: frame_value(frame, "devices", key)
+    frame_nm = lambda key, index=None: frame_length(frame, "frame", key, index)
+    device_nm = lambda key: frame_length(frame, "devices", key)
 
     values = {
-        "site_width":     nm(pick("site_width")),
-        "height":         nm(pick("height")),
-        "grid":           nm(pick("grid")),
-        "rail_width":     nm(pick("rail_width")),
-        "pin_width":      nm(pick("pin_width")),
-        "pin_x0":         nm(pick("pin_x0")),
-        "pin_pitch":      nm(pick("pin_pitch")),
-        "nwell_bottom":   nm(pick("nwell_y")[0]),
-        "psd_bottom":     nm(pick("psd_pmos_y")[0]),
-        "tie_vss_top":    nm(pick("tie_vss_y")[1]),
-        "tie_vdd_bottom": nm(pick("tie_vdd_y")[0]),
-        "length":         nm(device("length")),
-        "w_min":          nm(device("w_min")),
-        "w_max_n":        nm(device("w_max_n")),
-        "w_max_p":        nm(device("w_max_p")),
+        "site_width":     frame_nm("site_width"),
+        "height":         frame_nm("height"),
+        "rail_width":     frame_nm("rail_width"),
+        "pin_width":      frame_nm("pin_width"),
+        "pin_x0":         frame_nm("pin_x0"),
+        "pin_pitch":      frame_nm("pin_pitch"),
+        "nwell_bottom":   frame_nm("nwell_y", 0),
+        "psd_bottom":     frame_nm("psd_pmos_y", 0),
+        "tie_vss_top":    frame_nm("tie_vss_y", 1),
+        "tie_vdd_bottom": frame_nm("tie_vdd_y", 0),
+        "length":         device_nm("length"),
+        "w_min":          device_nm("w_min"),
+        "w_max_n":        device_nm("w_max_n"),
+        "w_max_p":        device_nm("w_max_p"),
     }
+    if values["site_width"] <= 0:
+        raise TechError("frame.toml frame.site_width must be positive")
 
-    pin_layer = pick("pin_layer")
+    pin_layer = frame_entry(frame, "frame", "pin_layer")
     if pin_layer not in PIN_LAYERS:
         raise TechError(f"frame.toml pin_layer {pin_layer} is neither Metal1 nor Metal2")
     values["pin_layer"] = PIN_LAYERS[pin_layer]
 
-    boundary = tuple(pick("boundary_layer"))
-    if boundary != layers["prboundary"]:
-        raise TechError(f"frame.toml boundary_layer {list(boundary)} is not the kit's "
+    boundary = frame_entry(frame, "frame", "boundary_layer")
+    if not isinstance(boundary, list) or tuple(boundary) != layers["prboundary"]:
+        raise TechError(f"frame.toml boundary_layer {boundary} is not the kit's "
                         f"prBoundary.boundary {list(layers['prboundary'])}")
+
+    if values["pin_pitch"] != values["site_width"]:
+        raise TechError("frame.toml pin_pitch differs from site_width")
+    if (values["pin_x0"] * 2) % values["site_width"]:
+        raise TechError("frame.toml pin_x0 is not on the half-site grid")
+
+    # unit cell
+    contacted_pitch = rules["Gat_a"] + rules["Cnt_a"] + 2 * rules["Cnt_f"]
+    values["unit_sites"] = -(-contacted_pitch // values["site_width"])
+    values["unit_cell_width"] = values["unit_sites"] * values["site_width"]
 
     # device rows
     offset_vss = values["tie_vss_top"] + rules["Act_b"]
@@ -197,23 +216,13 @@ def frame_values(frame, rules, layers):
     nmos_top = offset + values["w_max_n"]
     nmos_limit = values["nwell_bottom"] - rules["NW_d"]
     if nmos_top > nmos_limit:
-        raise TechError(f"widest NMOS reaches y = {nmos_top} nm, beyond NWell bottom "
+        raise TechError(f"widest NMOS reaches y = {nmos_top} nm, above NWell bottom "
                         f"less NW_d ({nmos_limit} nm)")
     pmos_bottom = values["height"] - offset - values["w_max_p"]
     pmos_limit = values["psd_bottom"] + rules["pSD_i"]
     if pmos_bottom < pmos_limit:
         raise TechError(f"widest PMOS reaches y = {pmos_bottom} nm, below pSD bottom "
                         f"plus pSD_i ({pmos_limit} nm)")
-
-    # unit cell
-    contacted_pitch = rules["Gat_a"] + rules["Cnt_a"] + 2 * rules["Cnt_f"]
-    values["unit_sites"] = -(-contacted_pitch // values["site_width"])
-    values["unit_cell_width"] = values["unit_sites"] * values["site_width"]
-    if (values["pin_x0"] * 2) % values["site_width"]:
-        raise TechError("frame.toml pin_x0 is not on the half-site grid")
-
-    if values["pin_pitch"] != values["site_width"]:
-        raise TechError("frame.toml pin_pitch differs from site_width")
     return values
 
 
@@ -287,7 +296,7 @@ def render(rules, layers, values):
     ]
     lines += aligned([
         ("transistor_offset_y",     values["transistor_offset_y"],
-                                    "tie_vss_y top + Act_b"),
+                                    "rail tie edge + Act_b"),
         ("widest_nmos",             values["w_max_n"],     "devices w_max_n"),
         ("widest_pmos",             values["w_max_p"],     "devices w_max_p"),
     ])
