@@ -10,11 +10,8 @@ import sys
 from tally import frame as framing
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
-DIRECTIONS = {
-    "D": "I", "CLK": "I", "RESET_B": "I", "A": "I",
-    "Q": "O", "Q_N": "O", "X": "O",
-    "VDD": "B", "VSS": "B",
-}
+DIRECTIONS = {port: {"INPUT": "I", "OUTPUT": "O", "INOUT": "B"}[direction]
+              for port, (direction, _) in framing.PINS.items()}
 
 
 class CdlError(Exception):

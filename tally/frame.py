@@ -9,6 +9,21 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 
+# direction and use by pin name
+PINS = {
+    "D":       ("INPUT",  "SIGNAL"),
+    "CLK":     ("INPUT",  "SIGNAL"),
+    "RESET_B": ("INPUT",  "SIGNAL"),
+    "CLR_N":   ("INPUT",  "SIGNAL"),
+    "A":       ("INPUT",  "SIGNAL"),
+    "Q":       ("OUTPUT", "SIGNAL"),
+    "Q_N":     ("OUTPUT", "SIGNAL"),
+    "X":       ("OUTPUT", "SIGNAL"),
+    "VDD":     ("INOUT",  "POWER"),
+    "VSS":     ("INOUT",  "GROUND"),
+}
+PINS.update({f"Q{name}": ("OUTPUT", "SIGNAL") for name in "ABCD01234567"})
+
 
 class FrameError(Exception):
     pass

@@ -28,20 +28,7 @@ RAIL_LAYER  = "Metal1"
 BLOCK_LAYER = "Metal3"
 SITE        = "CoreSite"
 
-# direction and use by pin name
-PINS = {
-    "D":       ("INPUT",  "SIGNAL"),
-    "CLK":     ("INPUT",  "SIGNAL"),
-    "RESET_B": ("INPUT",  "SIGNAL"),
-    "CLR_N":   ("INPUT",  "SIGNAL"),
-    "A":       ("INPUT",  "SIGNAL"),
-    "Q":       ("OUTPUT", "SIGNAL"),
-    "Q_N":     ("OUTPUT", "SIGNAL"),
-    "X":       ("OUTPUT", "SIGNAL"),
-    "VDD":     ("INOUT",  "POWER"),
-    "VSS":     ("INOUT",  "GROUND"),
-}
-PINS.update({f"Q{name}": ("OUTPUT", "SIGNAL") for name in "ABCD01234567"})
+PINS = frames.PINS
 
 
 Pin = collections.namedtuple("Pin", "name direction use layer shape")
