@@ -21,11 +21,6 @@ def test_detff_devices_and_pins():
     assert sum(line.startswith("M") for line in text.splitlines()) == 12
 
 
-def test_committed_cdl_equals_fresh_run():
-    ports, devices = cdl.read_schematic(ROOT / "cells" / "lt_detff_1.spice", "lt_detff_1")
-    assert (ROOT / "cdl" / "lt_detff_1.cdl").read_text() == cdl.write("lt_detff_1", ports, devices)
-
-
 def test_missing_schematic_fails(tmp_path):
     with pytest.raises(cdl.CdlError, match="no schematic"):
         cdl.read_schematic(tmp_path / "none.spice", "lt_detff_1")

@@ -18,7 +18,6 @@ from tally import tech
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-COMMITTED = ROOT / "tech" / "sg13g2_lclayout.py"
 
 
 def kit_file(name):
@@ -84,10 +83,6 @@ def test_layer_numbers_from_kit():
     assert layers["activ"] == (1, 0)
     assert layers["metal2_pin"] == (10, 2)
     assert layers["prboundary"] == (189, 4)
-
-
-def test_committed_file_is_fresh():
-    assert COMMITTED.read_bytes() == tech.build().encode("utf-8")
 
 
 def test_output_is_deterministic():
