@@ -1,4 +1,4 @@
-lt_detff_1 frozen-node droop after edges that toggle Q
+lt_detff_1 frozen-node droop after edges that toggle Q and after D changes
 * ---------------------------------------------------------------
 * retention.sp  frozen-node droop of lt_detff_1
 * ---------------------------------------------------------------
@@ -10,6 +10,11 @@ lt_detff_1 frozen-node droop after edges that toggle Q
 * beyond its rail through their coupling, so droop can read 0 while
 * the toggle of Q still moves the node. The step figures give that
 * move, from the moment Q leaves its old rail to the window's extreme.
+* The D steps are the largest move of the frozen node toward the
+* other rail from 50 ps before a change of D to 100 ps before the
+* next edge. A D step needs the transparent node to cross half VDD
+* in that window, so a D change that never reaches the cell gives no
+* figure.
 
 .param vdd=1.2
 
@@ -35,6 +40,12 @@ cq    q 0  2f
 * 20 ns   CLK rises, Q stays 0
 * 25 ns   CLK falls, Q 0 to 1, N1 frozen low     fall_up
 * 30 ns   CLK rises, Q 1 to 0, N2 frozen high    rise_down
+*
+* D changes between edges, by clock level and stored value
+* 8.5 ns   CLK 0, Q 0, D rises, N1 frozen high      low_0
+* 13.5 ns  CLK 1, Q 1, D falls, N2 frozen low       high_1
+* 23.5 ns  CLK 1, Q 0, D rises, N2 frozen high      high_0
+* 28.5 ns  CLK 0, Q 1, D falls, N1 frozen low       low_1
 
 .control
 * The time step is kept off the 50 ps grid of the source corners. On
@@ -100,9 +111,43 @@ let step_rise  = (step_rise_up_pct + step_rise_down_pct + abs(step_rise_up_pct -
 let step_fall  = (step_fall_up_pct + step_fall_down_pct + abs(step_fall_up_pct - step_fall_down_pct)) / 2
 let droop_step_pct = (step_rise + step_fall + abs(step_rise - step_fall)) / 2
 
+* D changes reach the transparent node
+let half = 0.5 * supply
+meas tran cross_low_0  when v(xdut.n2)=$&half fall=1 from=8.5n  to=9.9n
+meas tran cross_high_1 when v(xdut.n1)=$&half rise=1 from=13.5n to=14.9n
+meas tran cross_high_0 when v(xdut.n1)=$&half fall=1 from=23.5n to=24.9n
+meas tran cross_low_1  when v(xdut.n2)=$&half rise=1 from=28.5n to=29.9n
+
+* frozen node before each D change and its extreme after it
+meas tran n1_before_low_0  find v(xdut.n1) at=8.45n
+meas tran n2_before_high_1 find v(xdut.n2) at=13.45n
+meas tran n2_before_high_0 find v(xdut.n2) at=23.45n
+meas tran n1_before_low_1  find v(xdut.n1) at=28.45n
+meas tran n1_after_low_0   min v(xdut.n1) from=8.45n  to=9.9n
+meas tran n2_after_high_1  max v(xdut.n2) from=13.45n to=14.9n
+meas tran n2_after_high_0  min v(xdut.n2) from=23.45n to=24.9n
+meas tran n1_after_low_1   max v(xdut.n1) from=28.45n to=29.9n
+
+* D steps in % of VDD, toward the other rail only
+let step_d_low_0_pct  = 100 * (n1_before_low_0 - n1_after_low_0) / supply
+let step_d_high_1_pct = 100 * (n2_after_high_1 - n2_before_high_1) / supply
+let step_d_high_0_pct = 100 * (n2_before_high_0 - n2_after_high_0) / supply
+let step_d_low_1_pct  = 100 * (n1_after_low_1 - n1_before_low_1) / supply
+let step_d_low_0_pct  = (step_d_low_0_pct + abs(step_d_low_0_pct)) / 2
+let step_d_high_1_pct = (step_d_high_1_pct + abs(step_d_high_1_pct)) / 2
+let step_d_high_0_pct = (step_d_high_0_pct + abs(step_d_high_0_pct)) / 2
+let step_d_low_1_pct  = (step_d_low_1_pct + abs(step_d_low_1_pct)) / 2
+
+* largest of the four, only where every D change arrived
+let step_d_low  = (step_d_low_0_pct + step_d_low_1_pct + abs(step_d_low_0_pct - step_d_low_1_pct)) / 2
+let step_d_high = (step_d_high_0_pct + step_d_high_1_pct + abs(step_d_high_0_pct - step_d_high_1_pct)) / 2
+let crossed     = 0 * (cross_low_0 + cross_high_1 + cross_high_0 + cross_low_1)
+let droop_d_pct = (step_d_low + step_d_high + abs(step_d_low - step_d_high)) / 2 + crossed
+
 print delay_rise_up_ns delay_fall_down_ns delay_fall_up_ns delay_rise_down_ns
 print droop_rise_up_pct droop_fall_down_pct droop_fall_up_pct droop_rise_down_pct droop_pct
 print step_rise_up_pct step_fall_down_pct step_fall_up_pct step_rise_down_pct droop_step_pct
+print step_d_low_0_pct step_d_high_1_pct step_d_high_0_pct step_d_low_1_pct droop_d_pct
 .endc
 
 .end
