@@ -304,3 +304,119 @@ def test_truncated_bench_fails(ngspice, tmp_path, bench, cell, reported):
     text = (BENCHES / bench).read_text()
     result, figures = run_bench(ngspice, tmp_path, text[: len(text) // 2], cell())
     assert result.returncode != 0 or not any(name in figures for name in reported)
+
+
+# ---------------------------------------------------------------
+# retention: frozen-node steps when D changes between edges
+# ---------------------------------------------------------------
+
+# case, frozen node, transparent node, time of the D change (ns),
+# rail of the frozen node
+D_CHANGES = [
+    ("low_0",  "n1", "n2",  8.5, 1),
+    ("high_1", "n2", "n1", 13.5, 0),
+    ("high_0", "n2", "n1", 23.5, 1),
+    ("low_1",  "n1", "n2", 28.5, 0),
+]
+D_CASES = [case[0] for case in D_CHANGES]
+
+# Levels of an ideal cell through the bench, as (time in ns, level).
+# N1 follows !D while CLK is high and N2 while CLK is low, Q takes D
+# at every edge.
+N1_IDEAL = [(0, 1), (10.1, 1), (10.2, 0), (13.6, 0), (13.7, 1), (23.6, 1), (23.7, 0), (30.1, 0), (30.2, 1)]
+N2_IDEAL = [(0, 1), (8.6, 1), (8.7, 0), (15.1, 0), (15.2, 1), (25.1, 1), (25.2, 0), (28.6, 0), (28.7, 1)]
+
+
+def d_change_cell(steps=None, still=(), drop=(), spikes=None):
+    """Ideal cell with a step of the frozen node at each D change.
+
+    A step is in % of VDD toward the other rail and lasts until the next
+    edge. A case in still leaves its transparent node where it was. A spike
+    (time after the D change in ns, move) is a 100 ps triangle on top of
+    the step.
+    """
+    steps = dict.fromkeys(D_CASES, 2) | (steps or {})
+    spikes = spikes or {}
+    levels = {"n1": list(N1_IDEAL), "n2": list(N2_IDEAL)}
+
+    for name, frozen, transparent, time, rail in D_CHANGES:
+        if name in still:
+            levels[transparent] = [(at, level) for at, level in levels[transparent]
+                                   if not time < at < time + 1.5]
+            levels[transparent].append((time + 1.45, rail))
+        sign = 1 if rail == 0 else -1
+        moved = rail + sign * steps[name] / 100
+        points = [(time + 0.05, rail), (time + 0.15, moved)]
+        if name in spikes:
+            offset, move = spikes[name]
+            peak = rail + sign * move / 100
+            points += [(time + offset - 0.05, moved), (time + offset, peak), (time + offset + 0.05, moved)]
+        points += [(time + 1.45, moved), (time + 1.5, rail)]
+        levels[frozen] = [(at, level) for at, level in levels[frozen] if not time < at < time + 1.5] + points
+
+    waveforms = {node: sorted(points) for node, points in levels.items()}
+    waveforms["q"] = Q_TOGGLING
+    return stand_in({node: points for node, points in waveforms.items() if node not in drop})
+
+
+def test_droop_d_clean_run(ngspice, tmp_path):
+    _, figures = run_retention(ngspice, tmp_path, d_change_cell())
+    for name in D_CASES:
+        assert figures.get(f"step_d_{name}_pct") == pytest.approx(2, abs=1e-4)
+    assert figures.get("droop_d_pct") == pytest.approx(2, abs=1e-4)
+
+
+@pytest.mark.parametrize("steps", ORDERS)
+def test_droop_d_is_largest(ngspice, tmp_path, steps):
+    _, figures = run_retention(ngspice, tmp_path, d_change_cell(dict(zip(D_CASES, steps))))
+    for name, step in zip(D_CASES, steps):
+        assert figures.get(f"step_d_{name}_pct") == pytest.approx(step, abs=1e-4)
+    assert figures.get("droop_d_pct") == pytest.approx(max(steps), abs=1e-4)
+
+
+@pytest.mark.parametrize("case", D_CASES)
+def test_droop_d_just_past_ten_percent(ngspice, tmp_path, case):
+    _, figures = run_retention(ngspice, tmp_path, d_change_cell({case: 10.5}))
+    assert figures.get("droop_d_pct") == pytest.approx(10.5, abs=1e-4)
+    assert figures["droop_d_pct"] > 10
+
+
+def test_droop_d_just_inside_ten_percent(ngspice, tmp_path):
+    _, figures = run_retention(ngspice, tmp_path, d_change_cell({"high_0": 9.5}))
+    assert figures.get("droop_d_pct") == pytest.approx(9.5, abs=1e-4)
+    assert figures["droop_d_pct"] < 10
+
+
+@pytest.mark.parametrize("offset, counted", [(0.3, True), (1.3, True), (1.45, False)])
+@pytest.mark.parametrize("case", D_CASES)
+def test_droop_d_spike_inside_the_window(ngspice, tmp_path, case, offset, counted):
+    # The window ends 100 ps before the next edge; a spike centred at
+    # 1.45 ns rises from 1.4 ns on and reaches only 2 % by 1.4 ns.
+    _, figures = run_retention(ngspice, tmp_path, d_change_cell(spikes={case: (offset, 20)}))
+    assert figures.get(f"step_d_{case}_pct") == pytest.approx(20 if counted else 2, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", D_CASES)
+def test_droop_d_move_beyond_own_rail_counts_as_zero(ngspice, tmp_path, case):
+    _, figures = run_retention(ngspice, tmp_path, d_change_cell({case: -5} | {other: 3 for other in D_CASES if other != case}))
+    assert figures.get(f"step_d_{case}_pct") == pytest.approx(0, abs=1e-4)
+    assert figures.get("droop_d_pct") == pytest.approx(3, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", D_CASES)
+def test_droop_d_without_the_d_change_gives_no_figure(ngspice, tmp_path, case):
+    result, figures = run_retention(ngspice, tmp_path, d_change_cell(still=[case]))
+    assert result.returncode != 0 or "droop_d_pct" not in figures
+
+
+@pytest.mark.parametrize("node", ["n1", "n2"])
+def test_droop_d_without_a_probe_fails(ngspice, tmp_path, node):
+    result, figures = run_retention(ngspice, tmp_path, d_change_cell(drop=[node]))
+    assert result.returncode != 0 or "droop_d_pct" not in figures
+
+
+def test_droop_d_of_a_truncated_bench_fails(ngspice, tmp_path):
+    text = (BENCHES / "retention.sp").read_text()
+    cut = text.index("let droop_d_pct")
+    result, figures = run_bench(ngspice, tmp_path, text[:cut], d_change_cell())
+    assert result.returncode != 0 or "droop_d_pct" not in figures
