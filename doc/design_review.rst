@@ -75,11 +75,13 @@ later part of the library, the last column says so.
 2. Cases from a second review
 -----------------------------
 
-A second review of the plan raised six cases by reading. Each was run as the
-shortest schematic simulation that could show it, on ``cells/lt_detff_1.spice``
-with the kit's models, ideal sources and 2 fF on Q unless stated. The decks
-were scratch runs and are not kept in the repository. Every case held. The
-table gives the case, the numbers of its run, and where the rule now stands.
+A second review of the plan raised seven cases. S1 to S6 were each run as
+the shortest schematic simulation that could show them, on
+``cells/lt_detff_1.spice`` with the kit's models, ideal sources and 2 fF on Q
+unless stated. Those decks were scratch runs and are not kept in the
+repository. S7 was measured on the extracted cell by the retention bench in
+``signoff run``. Every case held. The table gives the case, the numbers of its
+run, and where the rule now stands.
 
 .. list-table::
    :header-rows: 1
@@ -96,10 +98,13 @@ table gives the case, the numbers of its run, and where the rule now stands.
        25 C and after 3.5 to 25.1 ns at ff 1.2 V 125 C. The plan's
        lt_johnson4 is built from the dynamic lt_detffr_1.
      - high
-     - lt_johnson4 must be built from a static cell with reset, with a
-       johnson run that stops the clock at each level. This changes the plan
-       and needs its own review.
-     - Not built yet (pending rows for lt_johnson4 and its benches).
+     - A static flip-flop with reset, lt_detffkr_1, is added, and
+       lt_johnson4 is tiled from it. The johnson bench stops the clock for
+       1 ms at each level, and the keep bench holds both static cells for
+       1 ms (locked rows johnson_states, keep_detffk and keep_detffkr). The
+       changed plan had its own review (section 3).
+     - The johnson and keep benches at every corner. Not built yet (pending
+       rows for lt_detffkr_1, lt_johnson4 and the keep rows).
    * - S2
      - In a shift chain Q is driven only until the D of the stage changes,
        which is the clock to Q delay of the stage before it (157 to 242 ps
@@ -137,14 +142,112 @@ table gives the case, the numbers of its run, and where the rule now stands.
        tt the circuit gives N1 = 0.000 V and N2 = 1.199 V in row 2T, and
        swapping the two names breaks row 4T.
      - high
-     - None in the design. The row needs a ruling by the owner of the
-       specification, and until then no release can be cut.
-     - The table1 bench, whose row 2T stays a listed pending row.
+     - The library keeps the clocked-inverter reading, which is
+       electrically sound, and the locked row stays as printed. Three
+       circuits are tried against it and each attempt is recorded in
+       ``doc/table1/`` (clocked_inverter, cross_branch, third_reading). The
+       locked row names the three records as out of reach, so sign-off
+       reports it as measured, unmet and recorded. The row stays pending,
+       and no release is cut, until the owner of the specification rules on
+       the printed row.
+     - The table1 bench on the extracted cell at both corners, and the
+       three records (the two schematic attempts are run by ``make
+       study``).
    * - S6
      - At a low supply the slow corner is slower cold. At ss and 0.63 V the
        cell was 1.8 to 1.9 times slower at 25 C than at 125 C, while at
        1.08 V the two were within 9 %.
      - medium
-     - Each supply step is also judged at ss, 0.9 times the step and 25 C,
-       and that point becomes a low-supply corner.
-     - Not built yet (pending row for the supply study).
+     - Each supply step is also judged at ss, 0.9 times the step and
+       -40 C, the kit's lowest rated temperature, and that point becomes the
+       low-supply corner ss_LOW_m40C.
+     - The supply study's table and the benches at the cold corner once it
+       is added. Not built yet (pending row for the supply study).
+   * - S7
+     - A change of D between edges steps the frozen node. In the extracted
+       lt_detff_1, N1 and N2 couple by 278 aF, and the retention bench gave
+       droop_d_pct 15.8 % of VDD at tt 1.2 V 25 C and 15.3 % at ss 1.08 V
+       125 C (frozen N2 from -0.03 V to 0.16 V at tt), against 3 to 5 % on
+       the schematic.
+     - medium
+     - A locked row droop_d of at most 10 % of VDD, and N1 and N2 routed
+       apart or shielded in the layout.
+     - droop_d from the retention bench at both corners, with tests of the
+       measure in ``tests/test_benches.py``.
+
+3. Findings of a third review
+-----------------------------
+
+The changed plan was reviewed once more against the requirements, with
+schematic runs of the 12-transistor cell and of a 32-transistor static cell
+drawn to the plan. Five faults were shown and the plan was fixed. The same
+review found that a strike on the inner clock node is not weaker than one on
+the frozen node, that releasing clear near an edge leaves a legal state, and
+that the analysis of row 2T agrees with the paper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A static cell whose storage node S is written through the two series
+       devices of the C-element against a plain keeper stalls. With a
+       1.36 um C-element PMOS, S stopped at 0.23 V at fs 0.72 V -40 C, and a
+       0.8 um PMOS stopped at 0.35 V at fs 1.2 V 25 C.
+     - high
+     - S is held as in a static C-element, its keeper cut by devices on N1
+       and N2 in parallel, so the keeper lets go whenever N1 and N2 agree.
+       Write margin is judged at every corner, and the study adds fs and sf
+       at 0.9 times the low supply and -40 C.
+     - The keep and shift8 benches at every corner, and the write-margin
+       table of the supply study. Not built yet (pending rows for the static
+       slices, keep_detffk, keep_detffkr and the write-margin study).
+   * - T2
+     - The upset judge looked 2 ns after the event. At ss 0.63 V -40 C,
+       CLK to Q is 3.2 ns, and after strikes of 1 to 4 fC that lost the bit
+       Q still read 0.56 to 0.66 V at 2 ns, so the bench would print 4 to
+       6 fC against a true value below 1 fC.
+     - high
+     - Each look waits until Q, S and the struck node stop moving, or 20
+       times the corner's CLK to Q, and reads the struck node as well as Q.
+     - A test of the Qcrit judge at the cold slow corner in which 1 fC on N2
+       counts as an upset. Not built yet (pending row for the Qcrit map and
+       bench).
+   * - T3
+     - The CI budget did not close. The plan's characterisation came to
+       20 minutes on 2 cores, the reset searches were missing, a static
+       cell costs twice a dynamic one per transient, and the total came to
+       at least 78 minutes.
+     - high
+     - The four edge pairs of a search share one transient, RESET_B is
+       searched at one slew pair, transients are cut to their events, the
+       macros need no Liberty, and the CI Qcrit bench measures five weakest
+       nodes. Each stage prints its time, and CI work is cut before any is
+       added once the 2-core total passes 50 minutes.
+     - Stage times printed by ``.ci/run`` and ``make test``, and the 2-core
+       time reported by each issue that adds a stage.
+   * - T4
+     - A bench with edges after a 1 ms clock stop ended with "Timestep too
+       small" at 1.00016 ms in ngspice, and sign-off voids a run on any
+       ngspice error.
+     - medium
+     - Every clock stop comes after the last edge, each clock level is its
+       own run, and the maximum time step is set explicitly.
+     - The keep, johnson and shift8 benches at every corner. Not built yet
+       (pending rows for those benches).
+   * - T5
+     - The reset of lt_detffkr_1 is synchronous, so CLR_N pulsed while the
+       detector clock is stopped leaves the count, and CLR_N held until the
+       next event clears at that event, which is not counted.
+     - medium
+     - The reset stays synchronous, as in the paper. The datasheet of
+       lt_johnson4 says that clear needs a clock edge, and a cell with an
+       asynchronous clear is a later cell.
+     - The johnson bench's CLR_N pulse during a clock stop, which must leave
+       the count. Not built yet (pending rows for johnson_states and the
+       datasheets).
