@@ -6,48 +6,59 @@ from tally.draw.slice import DrawError, GATE_LENGTH, Slice
 
 NAME = "lt_detff_1"
 PORTS = ["D", "CLK", "Q", "VDD", "VSS"]
-SITES_MIN = 12
+SITES_MIN = 14
 
-# Floorplan, left to right, as three diffusion chains (PMOS / NMOS):
+# Floorplan, left to right (PMOS / NMOS):
 #   clock inverter and data pair   CLKB | CLK | VDD/VSS | D | P/N
 #   clocked branches               N1 | CLKB/CLK | P/N | CLK/CLKB | N2
-#   C-element                      VDD/VSS | N1/N2 | PS/NS | N2/N1 | Q
-# N1 and N2 are dynamic. N1 crosses the clocked branches on one Metal1
-# track, N2 stays beside the C-element, and Q keeps to the right edge
-# on its pin, so no storage wire runs beside Q.
+#   C-element, PMOS stack                VDD | N1 | PS | N2 | Q
+#   C-element, NMOS stack          VSS | N2 | NS | N1 | Q
+# The PMOS stack is shifted right by one gate, so the C-element has three gate
+# columns: N2 of the NMOS stack, N1 through both stacks, N2 of the PMOS stack.
+# A change of D between edges swings one storage node while the other holds
+# its charge, so N1 and N2 are kept apart by quiet nets. N1 runs to its column
+# on one Metal1 track between a VSS and a VDD track, which leave the rails
+# through a fence left of the N2 drains. N2 has a track above the VDD track and
+# a stub below the VSS track, joined by its NMOS column, so the two nodes meet
+# only where one crosses the other. VDD GatPoly shields stand between the N1
+# column and both N2 columns. Q keeps to the right edge on its pin.
 
 # ---------------------------------------------------------------
 # columns (x)
 # ---------------------------------------------------------------
 
-CHAIN1       = (0.265, 1.585)
-X_CLKB       = 0.415
-GATE_CLK     = 0.605
-X_RAIL1      = 0.925
-GATE_D       = 1.115
-X_PN1        = 1.435
+CHAIN1        = (0.265, 1.585)
+X_CLKB        = 0.415
+GATE_CLK      = 0.605
+X_RAIL1       = 0.925
+GATE_D        = 1.115
+X_PN1         = 1.435
 
-CHAIN2       = (1.795, 3.44)
-X_N1         = 1.945
-GATE_PASS_L  = 2.18
-X_PN2        = 2.64
-GATE_PASS_R  = 2.97
-X_N2         = 3.29
-N1_FLARE_X   = 2.11
+CHAIN2        = (1.795, 3.54)
+X_N1          = 1.945
+GATE_PASS_L   = 2.18
+X_PN2         = 2.64
+GATE_PASS_R   = 2.97
+X_N2          = 3.39
+N1_FLARE_X    = 2.11
+X_FENCE       = 3.05
 
-CHAIN3       = (3.65, 5.62)
-FLARE_W      = 0.30
-X_RAIL3      = 3.80
-GATE_C_L     = 4.02
-GATE_C_R     = 4.45
-X_Q          = 5.47
-ARM_L        = 3.835
-ARM_R        = 4.765
-X_PAD_L      = 3.715
-X_PAD_R      = 4.885
-X_LINK       = 4.30
+FLARE_W       = 0.30
+N_STACK       = (3.75, 5.45)
+P_STACK       = (4.58, 6.28)
+X_VSS3        = 3.90
+X_VDD3        = 4.73
+GATE_N2_LOW   = 4.12
+GATE_N1       = 4.95
+GATE_N2_HIGH  = 5.78
+X_Q_LOW       = 5.30
+X_Q_HIGH      = 6.13
+X_SHIELD_L    = 4.60
+X_SHIELD_R    = 5.43
+VDD_TRACK_END = 6.10
+VSS_TRACK_END = 4.50
 
-PIN_COLUMNS  = {"D": 2, "CLK": 5, "Q": 11}
+PIN_COLUMNS   = {"D": 2, "CLK": 5, "Q": 13}
 
 # ---------------------------------------------------------------
 # levels (y)
@@ -77,17 +88,16 @@ Y_CLK_HIGH   = 2.38
 PASS_JOG     = (1.675, 1.805)
 
 N1_TRACK     = (1.76, 1.92)
-N1_LOW       = (0.97, 1.13)
-N2_LOW       = (0.96, 1.12)
-N2_HIGH      = (2.60, 2.76)
+N2_TRACK     = (2.67, 2.83)
+N2_STUB      = (0.89, 1.08)
+VSS_TRACK    = (1.34, 1.50)
+VDD_TRACK    = (2.215, 2.375)
 Y_N1_PAD     = 1.84
-Y_N1_BOTTOM  = 1.05
-Y_N2_BOTTOM  = 1.04
-Y_N2_TOP     = 2.68
-C_JOG        = (1.38, 1.51)
-BEND_N1      = (2.27, 2.40)
-BEND_N2      = (2.80, 2.93)
-BEND_LOW     = (0.85, 0.98)
+Y_N2_LOW     = 1.00
+Y_N2_HIGH    = 2.75
+Y_SHIELD     = 2.295
+SHIELD_LOW   = 0.70
+SHIELD_HIGH  = (2.93, 3.08)
 Y_Q_LOW_VIA  = 0.695
 Y_Q_HIGH_VIA = 3.085
 
@@ -151,11 +161,14 @@ def diffusion(cell, table):
     cell.rect("Activ", CHAIN2[0], N_BOTTOM, N1_FLARE_X, N1_FLARE_TOP)
     cell.rect("Activ", CHAIN2[0], p_pass, CHAIN2[1], P_TOP)
 
-    left, right = CHAIN3
+    # C-element stacks, flared at their contacted ends
+    left, right = N_STACK
     cell.rect("Activ", left, N_BOTTOM, right, n_stack)
-    cell.rect("Activ", left, p_stack, right, P_TOP)
     for x in (left, right - FLARE_W):
         cell.rect("Activ", x, N_BOTTOM, x + FLARE_W, N_FLARE_TOP)
+    left, right = P_STACK
+    cell.rect("Activ", left, p_stack, right, P_TOP)
+    for x in (left, right - FLARE_W):
         cell.rect("Activ", x, P_FLARE_BOT, x + FLARE_W, P_TOP)
 
 
@@ -164,11 +177,10 @@ def diffusion(cell, table):
 # ---------------------------------------------------------------
 
 def supplies(cell):
-    for x in (X_RAIL1, X_RAIL3):
-        cell.contact(x, Y_NCONT)
-        cell.rect("Metal1", x - CONT_HALF, 0, x + CONT_HALF, Y_NCONT)
-        cell.contact(x, Y_PCONT)
-        cell.rect("Metal1", x - CONT_HALF, Y_PCONT, x + CONT_HALF, cell.height)
+    for x, y, rail in ((X_RAIL1, Y_NCONT, 0), (X_RAIL1, Y_PCONT, cell.height),
+                       (X_VSS3, Y_NCONT, 0), (X_VDD3, Y_PCONT, cell.height)):
+        cell.contact(x, y)
+        cell.rect("Metal1", x - CONT_HALF, y, x + CONT_HALF, rail)
 
 
 # ---------------------------------------------------------------
@@ -229,55 +241,62 @@ def data(cell, pin_x):
 
 
 # ---------------------------------------------------------------
+# quiet tracks
+# ---------------------------------------------------------------
+
+def quiet(cell):
+    # fence: VSS up from the bottom rail, VDD down from the top one
+    cell.rect("Metal1", X_FENCE - CONT_HALF, 0, X_FENCE + CONT_HALF, VSS_TRACK[1])
+    cell.rect("Metal1", X_FENCE - CONT_HALF, VDD_TRACK[0], X_FENCE + CONT_HALF, cell.height)
+
+    # tracks on either side of N1
+    cell.rect("Metal1", X_FENCE - CONT_HALF, VSS_TRACK[0], VSS_TRACK_END, VSS_TRACK[1])
+    cell.rect("Metal1", X_FENCE - CONT_HALF, VDD_TRACK[0], VDD_TRACK_END, VDD_TRACK[1])
+
+    # GatPoly shields between the N1 column and the N2 columns
+    left_x, right_x = (x - GATE_LENGTH / 2 for x in (X_SHIELD_L, X_SHIELD_R))
+    cell.gate(left_x, SHIELD_LOW, SHIELD_HIGH[0])
+    cell.gate(right_x, Y_SHIELD, SHIELD_HIGH[1])
+    for x in (X_SHIELD_L, X_SHIELD_R):
+        cell.poly_contact(x, Y_SHIELD)
+
+
+# ---------------------------------------------------------------
 # storage nodes
 # ---------------------------------------------------------------
 
 def storage(cell):
     # N1: a wall at the left end of the clocked branches, then one track
+    # to its pad on the N1 column
     cell.contact(X_N1, Y_N1_N)
     cell.contact(X_N1, Y_INNER_P, "y")
     cell.rect("Metal1", X_N1 - CONT_HALF, Y_N1_N, X_N1 + CONT_HALF, Y_INNER_P)
-    cell.rect("Metal1", X_N1 - CONT_HALF, N1_TRACK[0], X_LINK + CONT_HALF, N1_TRACK[1])
+    cell.rect("Metal1", X_N1 - CONT_HALF, N1_TRACK[0], centre(GATE_N1), N1_TRACK[1])
 
-    # N2: one branch over each row, to the outer arms of the C-element gates
-    cell.contact(X_N2, Y_N2_N)
-    cell.rect("Metal1", X_N2 - 0.03, N2_LOW[0], X_PAD_L + 0.13, N2_LOW[1])
-    cell.contact(X_N2, Y_INNER_P)
-    cell.rect("Metal1", X_N2 - 0.03, N2_HIGH[0], X_PAD_R, N2_HIGH[1])
+    # N2: from the upper drain over the VDD track to both N2 columns, from
+    # the lower drain under the VSS track to the NMOS column
+    low, high = centre(GATE_N2_LOW), centre(GATE_N2_HIGH)
+    cell.contact(X_N2, Y_INNER_P, "y")
+    cell.rect("Metal1", X_N2, N2_TRACK[0], high, N2_TRACK[1])
+    cell.contact(X_N2, Y_N2_N, "y")
+    cell.rect("Metal1", X_N2, N2_STUB[0], low, N2_STUB[1])
 
 
-def c_gates(cell):
-    # The C-element gates run side by side over the diffusion only and
-    # then turn outward, which keeps N1 and N2 apart. They meet in one
-    # crossing, N2 in a GatPoly jog between the arms and N1 in Metal1.
-    left, right = GATE_C_L, GATE_C_R
-    arm_l, arm_r = ARM_L - GATE_LENGTH / 2, ARM_R - GATE_LENGTH / 2
+def c_element(cell):
+    # N2 column of the NMOS stack, up to the upper N2 track
+    x = centre(GATE_N2_LOW)
+    cell.gate(GATE_N2_LOW, N_END, Y_N2_HIGH)
+    cell.poly_contact(x, Y_N2_LOW)
+    cell.poly_contact(x, Y_N2_HIGH)
 
-    # left column: N1 above (PMOS at VDD), N2 below (NMOS at VSS)
-    cell.gate(left, BEND_N1[0], P_END)
-    cell.rect("GatPoly", arm_l, BEND_N1[0], left + GATE_LENGTH, BEND_N1[1])
-    cell.gate(arm_l, Y_N1_PAD, BEND_N1[1])
-    cell.poly_contact(X_PAD_L, Y_N1_PAD)
-    cell.gate(left, N_END, BEND_LOW[1])
-    cell.rect("GatPoly", arm_l, BEND_LOW[0], left + GATE_LENGTH, BEND_LOW[1])
-    cell.gate(arm_l, BEND_LOW[0], C_JOG[1])
-    cell.poly_contact(X_PAD_L, Y_N2_BOTTOM)
+    # N1 column through both stacks
+    cell.gate(GATE_N1, N_END, P_END)
+    cell.poly_contact(centre(GATE_N1), Y_N1_PAD)
 
-    # right column: N2 above (PMOS at Q), N1 below (NMOS at Q)
-    cell.gate(right, BEND_N2[0], P_END)
-    cell.rect("GatPoly", right, BEND_N2[0], arm_r + GATE_LENGTH, BEND_N2[1])
-    cell.gate(arm_r, C_JOG[0], BEND_N2[1])
-    cell.poly_contact(X_PAD_R, Y_N2_TOP)
-    cell.gate(right, N_END, BEND_LOW[1])
-    cell.rect("GatPoly", right, BEND_LOW[0], arm_r + GATE_LENGTH, BEND_LOW[1])
-    cell.gate(arm_r, BEND_LOW[0], Y_N1_BOTTOM)
-    cell.poly_contact(X_PAD_R, Y_N1_BOTTOM)
-
-    cell.rect("GatPoly", arm_l, C_JOG[0], arm_r + GATE_LENGTH, C_JOG[1])
-
-    # N1 link from the upper left pad to the lower right one
-    cell.rect("Metal1", X_LINK - CONT_HALF, N1_LOW[0], X_LINK + CONT_HALF, N1_TRACK[1])
-    cell.rect("Metal1", X_LINK - CONT_HALF, N1_LOW[0], X_PAD_R + 0.13, N1_LOW[1])
+    # N2 column of the PMOS stack
+    x = centre(GATE_N2_HIGH)
+    cell.gate(GATE_N2_HIGH, Y_N2_HIGH, P_END)
+    cell.poly_contact(x, Y_N2_HIGH, "y")
 
 
 # ---------------------------------------------------------------
@@ -285,12 +304,12 @@ def c_gates(cell):
 # ---------------------------------------------------------------
 
 def output(cell, pin_x):
-    # pads grow towards the rails to reach the minimum Metal1 area
-    rows = ((Y_NCONT, Y_Q_LOW_VIA, 0.40, Y_NCONT + CONT_HALF), (Y_PCONT, Y_Q_HIGH_VIA, Y_PCONT - CONT_HALF, 3.38))
-    for y_cont, y_via, low, high in rows:
-        cell.contact(X_Q, y_cont)
+    rows = ((X_Q_LOW, Y_NCONT, Y_Q_LOW_VIA, Y_NCONT - CONT_HALF, Y_NCONT + CONT_HALF),
+            (X_Q_HIGH, Y_PCONT, Y_Q_HIGH_VIA, Y_PCONT - CONT_HALF, 3.38))
+    for x, y_cont, y_via, low, high in rows:
+        cell.contact(x, y_cont)
         cell.via1(pin_x, y_via)
-        cell.rect("Metal1", X_Q - 0.13, low, pin_x + 0.105, high)
+        cell.rect("Metal1", x - 0.13, low, pin_x + 0.105, high)
 
 
 # ---------------------------------------------------------------
@@ -316,7 +335,8 @@ def draw(frame, entry):
     places = {net: cell.pin(net, index) for net, index in PIN_COLUMNS.items()}
     clock(cell, places["CLK"])
     data(cell, places["D"])
+    quiet(cell)
     storage(cell)
-    c_gates(cell)
+    c_element(cell)
     output(cell, places["Q"])
     return cell
