@@ -170,10 +170,14 @@ run, and where the rule now stands.
        125 C (frozen N2 from -0.03 V to 0.16 V at tt), against 3 to 5 % on
        the schematic.
      - medium
-     - A locked row droop_d of at most 10 % of VDD, and N1 and N2 routed
-       apart or shielded in the layout.
-     - droop_d from the retention bench at both corners, with tests of the
-       measure in ``tests/test_benches.py``.
+     - A locked row droop_d of at most 10 % of VDD. The layout keeps N1
+       and N2 apart with VDD and VSS tracks and GatPoly shields in 14 sites,
+       which cuts the coupling to 28 aF and droop_d_pct to 3.9 % at tt and
+       3.7 % at ss. The frozen node then keeps part of the rise it takes at
+       the edge, and droop_pct rose from 0 to 7.3 % at ss, within its 10 %.
+     - droop_d and droop from the retention bench at both corners in
+       ``signoff run``, with tests of the measure in
+       ``tests/test_benches.py``.
 
 3. Findings of a third review
 -----------------------------

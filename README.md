@@ -46,4 +46,4 @@ The repository is laid out as in the following table.
 
 ## 4. Status
 
-lt_detff_1 is drawn with the project's klayout.db drawer in 14 sites (25.40 um2) and passes DRC, abutment, LVS, extraction, LEF and originality in `signoff run`. lclayout 0.0.18 installs from PyPI but did not draw the cell in the frame, and the reason is kept in `frame.toml`. The table1 and retention benches run on the extracted cell at both locked corners. Row 2T of Table 1 misses, as the plan expects for this circuit. Every row, cell, view and fault that is not built or not met yet is listed in `signoff/pending` with its reason, and the findings of both design reviews are kept in `doc/design_review.rst`.
+lt_detff_1 is drawn with the project's klayout.db drawer in 14 sites (25.40 um2) and passes DRC, abutment, LVS, extraction, LEF and originality in `signoff run`. lclayout 0.0.18 installs from PyPI but did not draw the cell in the frame, and the reason is kept in `frame.toml`. The table1 and retention benches run on the extracted cell at both locked corners. N1 and N2 are shielded from each other, so a change of D between edges moves the frozen node by at most 3.9 % of VDD (droop_d). Row 2T of Table 1 misses, as the plan expects for this circuit, and the three attempts at it are recorded in `doc/table1/`. Every row, cell, view and fault that is not built or not met yet is listed in `signoff/pending` with its reason, and the findings of the three design reviews are kept in `doc/design_review.rst`.
