@@ -17,7 +17,7 @@ TECH      := build/tech/sg13g2_lclayout.py
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all build refresh extract unit test signoff clean
+.PHONY: all build refresh extract unit test signoff study clean
 
 # ---------------------------------------------------------------
 # views
@@ -67,6 +67,15 @@ test:
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "=== stage $$stage: $$(( $$(date +%s) - start )) s"; \
 	done
+
+# ---------------------------------------------------------------
+# studies, outside CI
+# ---------------------------------------------------------------
+
+study:
+	@start=$$(date +%s); \
+	$(PYTHON) -m tally.study.table1 || exit 1; \
+	echo "=== study table1: $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build

@@ -11,13 +11,16 @@ lt_detff_1 against Table 1 of the DET paper
 
 .param vdd=1.2
 
+* CLK edge time, 0 to 100 % of the swing
+.param clk_edge=50p
+
 * ---------------------------------------------------------------
 * circuit
 * ---------------------------------------------------------------
 
 vdd   vdd  0  {vdd}
 vd    d    0  pwl(0 0  12n 0  12.05n {vdd}  20n {vdd}  20.05n 0)
-vclk  clk  0  pwl(0 {vdd}  4n {vdd}  4.05n 0  8n 0  8.05n {vdd}  16n {vdd}  16.05n 0)
+vclk  clk  0  pwl(0 {vdd}  4n {vdd}  {4n+clk_edge} 0  8n 0  {8n+clk_edge} {vdd}  16n {vdd}  {16n+clk_edge} 0)
 
 xdut  d clk q vdd 0  lt_detff_1
 cq    q 0  2f
