@@ -597,10 +597,15 @@ def failing_levels(columns):
 # CSV and records
 # ---------------------------------------------------------------
 
+# The sources D and CLK are left out of the CSV, and levels are kept to
+# the millivolt, so the sweep stays a short report.
+STORED = [f"{row}_{node}" for row in ROWS for node in ("n1", "n2", "q")]
+
+
 def write_csv(path, runs, next_checks=()):
     groups = sorted({name for run in runs for name in run.sizing})
     columns = ["attempt", *[f"w_{name}_um" for name in groups], "clk_edge_ps", "corner",
-               "supply", *LEVELS, *ROWS, "q_rows", "worst_pct", *NEXT_LEVELS]
+               *STORED, *ROWS, "q_rows", "worst_pct", *NEXT_LEVELS]
     checked = {(check.attempt, tuple(sorted(check.sizing.items())), check.slew_ps, check.corner.name): check.result
                for check in next_checks}
     path = pathlib.Path(path)
@@ -615,8 +620,7 @@ def write_csv(path, runs, next_checks=()):
                 run.attempt,
                 *[f"{run.sizing[name]:.2f}" if name in run.sizing else "" for name in groups],
                 run.slew_ps, run.corner.name,
-                f"{figures['supply']:g}",
-                *[f"{figures[name]:.6g}" for name in LEVELS],
+                *[f"{figures[name]:.3f}" for name in STORED],
                 *[int(figures[row]) for row in ROWS],
                 int(figures["q_rows"]),
                 f"{run.result.worst_pct:.2f}",
@@ -628,7 +632,7 @@ def write_csv(path, runs, next_checks=()):
 def next_levels(result):
     if result is None:
         return [""] * len(NEXT_LEVELS)
-    return [f"{result.levels[name]:.6g}" for name in NEXT_LEVELS]
+    return [f"{result.levels[name]:.3f}" for name in NEXT_LEVELS]
 
 
 TIMES = {"row_1": "1", "row_1t": "1T", "row_2t": "2T", "row_3t": "3T", "row_4t": "4T"}
