@@ -305,12 +305,16 @@ def subcircuit(blocks):
     return "\n".join(lines) + "\n"
 
 
+def clock_inverter(widths):
+    return ("clock inverter", [
+        ("XM7", "CLKB", "CLK", "VDD", "VDD", "pmos", widths["clock_p"]),
+        ("XM8", "CLKB", "CLK", "VSS", "VSS", "nmos", widths["clock_n"]),
+    ])
+
+
 def cross_branch(widths):
     return subcircuit([
-        ("clock inverter", [
-            ("XM7", "CLKB", "CLK", "VDD", "VDD", "pmos", widths["clock_p"]),
-            ("XM8", "CLKB", "CLK", "VSS", "VSS", "nmos", widths["clock_n"]),
-        ]),
+        clock_inverter(widths),
         ("shared data pair", [
             ("XM1", "P", "D", "VDD", "VDD", "pmos", widths["data_p"]),
             ("XM2", "N", "D", "VSS", "VSS", "nmos", widths["data_n"]),
@@ -321,21 +325,13 @@ def cross_branch(widths):
             ("XM5", "N1", "CLKB", "N", "VSS", "nmos", widths["pass_n"]),
             ("XM6", "N2", "CLK", "N", "VSS", "nmos", widths["pass_n"]),
         ]),
-        ("inverting C-element", [
-            ("XM9", "PS", "N1", "VDD", "VDD", "pmos", widths["stack"]),
-            ("XM10", "Q", "N2", "PS", "VDD", "pmos", widths["stack"]),
-            ("XM11", "Q", "N1", "NS", "VSS", "nmos", widths["stack"]),
-            ("XM12", "NS", "N2", "VSS", "VSS", "nmos", widths["stack"]),
-        ]),
+        c_element_output(widths),
     ])
 
 
 def edge_window(widths, output):
     return subcircuit([
-        ("clock inverter", [
-            ("XM7", "CLKB", "CLK", "VDD", "VDD", "pmos", widths["clock_p"]),
-            ("XM8", "CLKB", "CLK", "VSS", "VSS", "nmos", widths["clock_n"]),
-        ]),
+        clock_inverter(widths),
         ("data inverter", [
             ("XM1", "N2", "D", "VDD", "VDD", "pmos", widths["data_p"]),
             ("XM2", "N2", "D", "VSS", "VSS", "nmos", widths["data_n"]),
@@ -366,7 +362,6 @@ def c_element_output(widths):
         ("XM11", "Q", "N1", "NS", "VSS", "nmos", widths["stack"]),
         ("XM12", "NS", "N2", "VSS", "VSS", "nmos", widths["stack"]),
     ])
-
 
 
 # ---------------------------------------------------------------
