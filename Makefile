@@ -13,6 +13,8 @@ LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CDL       := $(CELLS:%=build/cdl/%.cdl)
 TECH      := build/tech/sg13g2_lclayout.py
+CORNERS   := tt_1p20V_25C ss_1p08V_125C
+LIBS      := $(CORNERS:%=build/lib/lt_%.lib)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
@@ -25,7 +27,7 @@ export PDK      := ihp-sg13g2
 
 all: build refresh
 
-build: $(TECH) $(CDL) $(GDS) $(LEF) $(EXTRACTED)
+build: $(TECH) $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(LIBS)
 
 $(TECH): frame.toml tally/tech.py tally/frame.py
 	$(PYTHON) -m tally.tech --output $@
@@ -44,11 +46,16 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 
 extract: $(EXTRACTED)
 
+build/lib/lt_%.lib: $(EXTRACTED) char.toml frame.toml $(wildcard tally/char/*.py) tally/spice.py
+	$(PYTHON) -m tally.char $* $@
+
 # committed copies of generated views
 refresh: build
 	cp $(TECH) tech/sg13g2_lclayout.py
 	cp $(LEF) lef/
 	cp $(CDL) cdl/
+	mkdir -p lib
+	cp $(LIBS) lib/
 
 # ---------------------------------------------------------------
 # checks

@@ -15,7 +15,8 @@ import subprocess
 import sys
 import textwrap
 import time
-import tomllib
+
+from tally.spice import Corner, SpiceError as StudyError, header, number, read_corners, spiceinit
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "table1.sp"
@@ -49,106 +50,6 @@ FIGURES = ["supply", *LEVELS, *ROWS, "q_rows"]
 
 FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 FAULT = re.compile(r"\berror\b|timestep too small|simulation interrupted", re.IGNORECASE)
-
-# cornerDIO.lib has no sf or fs section
-PROCESSES = ("tt", "ss", "ff")
-OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
-
-
-class StudyError(Exception):
-    pass
-
-
-# ---------------------------------------------------------------
-# corners
-# ---------------------------------------------------------------
-
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
-def read_corners(path=LIMITS, names=CORNERS):
-    path = pathlib.Path(path)
-    try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except FileNotFoundError:
-        raise StudyError(f"{path}: no limits file")
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: {error}")
-
-    entries = limits.get("corner")
-    if not isinstance(entries, list) or not entries:
-        raise StudyError(f"{path}: no [[corner]] entries")
-    found = {}
-    for entry in entries:
-        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
-            raise StudyError(f"{path}: a [[corner]] entry has no name")
-        found[entry["name"]] = entry
-
-    corners = []
-    for name in names:
-        entry = found.get(name)
-        if entry is None:
-            raise StudyError(f"{path}: no corner {name}")
-        process, vdd, temp = entry.get("process"), entry.get("vdd"), entry.get("temp")
-        if process not in PROCESSES:
-            raise StudyError(f"{path}: corner {name} has process {process!r}, not one of {', '.join(PROCESSES)}")
-        if not is_number(vdd) or vdd <= 0:
-            raise StudyError(f"{path}: corner {name} has no usable vdd")
-        if not is_number(temp):
-            raise StudyError(f"{path}: corner {name} has no usable temp")
-        # The header for other resistor, capacitor or HBT corners has not been
-        # compared with signoff's, so such a corner stops the study.
-        spreads = [key for key in ("res", "cap", "hbt") if key in entry]
-        if spreads:
-            raise StudyError(f"{path}: corner {name} sets {', '.join(spreads)}, which the study does not follow")
-        corners.append(Corner(name, process, float(vdd), temp))
-    return corners
-
-
-def number(value):
-    return f"{value:g}"
-
-
-def pdk_root():
-    return os.environ.get("PDK_ROOT", "/opt/pdk")
-
-
-# The header repeats the one that signoff writes for a bench, so that a
-# study run and a signoff run of the same cell see the same models.
-def header(corner, root=None):
-    models = f"{root or pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
-    return "\n".join([
-        f"* run at {corner.process}, {number(corner.vdd)} V, {number(corner.temp)} C",
-        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ",
-        f".lib {models}/cornerHBT.lib hbt_typ",
-        f".lib {models}/cornerDIO.lib dio_{corner.process}",
-        f".include {models}/sg13g2_bondpad.lib",
-        ".option seed=1 ",
-        f".temp {number(corner.temp)}",
-        f".param vdd={number(corner.vdd)}",
-    ]) + "\n"
-
-
-# signoff's own settings, with a fixed seed for the random sources
-def spiceinit(root=None):
-    osdi = f"{root or pdk_root()}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set rndseed=1"]
-    lines += [f"osdi {osdi}/{name}.osdi" for name in OSDI]
-    return "\n".join(lines) + "\n"
-
 
 # ---------------------------------------------------------------
 # deck

@@ -1,0 +1,2 @@
+[grid
+slew_ns = [0.0186
