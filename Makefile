@@ -12,7 +12,9 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CDL       := $(CELLS:%=build/cdl/%.cdl)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
 TECH      := build/tech/sg13g2_lclayout.py
+TYPICAL   := lib/lt_tt_1p20V_25C.lib
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
@@ -25,7 +27,7 @@ export PDK      := ihp-sg13g2
 
 all: build refresh
 
-build: $(TECH) $(CDL) $(GDS) $(LEF) $(EXTRACTED)
+build: $(TECH) $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(VERILOG)
 
 $(TECH): frame.toml tally/tech.py tally/frame.py
 	$(PYTHON) -m tally.tech --output $@
@@ -42,6 +44,10 @@ build/lef/%.lef: build/gds/%.gds tally/lef.py frame.toml
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract $(CONFIG) $*
 
+# a missing Liberty is left to tally.verilog, which names it and stops
+build/verilog/%.v: $(wildcard $(TYPICAL)) tally/verilog.py
+	$(PYTHON) -m tally.verilog $(TYPICAL) build/verilog --cell $*
+
 extract: $(EXTRACTED)
 
 # committed copies of generated views
@@ -49,6 +55,8 @@ refresh: build
 	cp $(TECH) tech/sg13g2_lclayout.py
 	cp $(LEF) lef/
 	cp $(CDL) cdl/
+	mkdir -p verilog
+	cp build/verilog/*.v verilog/
 
 # ---------------------------------------------------------------
 # checks

@@ -62,7 +62,13 @@ later part of the library, the last column says so.
      - medium
      - ``dont_use : true`` on every DET cell and macro, cells placed by
        instance.
-     - A synthesis test, with the Liberty views (next part).
+     - ``tests/test_synth.py``. Registers with and without reset and on
+       either edge map to kit flip-flops through ``dfflibmap`` and ``abc``
+       with the hand-written Liberty case, and with
+       ``lib/lt_tt_1p20V_25C.lib`` once that file is committed. Yosys 0.69
+       honours ``dont_use`` without its ``-dont_use`` option. With
+       ``dont_use`` removed it maps a rising-edge register onto lt_detff_1,
+       even at an area above every kit flip-flop.
    * - R6
      - Pins spanning y = 0.96 to 2.82 leave four Metal3 tracks, and some
        slice boundary in each macro is crossed by five nets.
