@@ -12,9 +12,11 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CDL       := $(CELLS:%=build/cdl/%.cdl)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
 TECH      := build/tech/sg13g2_lclayout.py
 CORNERS   := tt_1p20V_25C ss_1p08V_125C
 LIBS      := $(CORNERS:%=build/lib/lt_%.lib)
+TYPICAL   := build/lib/lt_tt_1p20V_25C.lib
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
@@ -27,7 +29,7 @@ export PDK      := ihp-sg13g2
 
 all: build refresh
 
-build: $(TECH) $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(LIBS)
+build: $(TECH) $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG)
 
 $(TECH): frame.toml tally/tech.py tally/frame.py
 	$(PYTHON) -m tally.tech --output $@
@@ -49,13 +51,17 @@ extract: $(EXTRACTED)
 build/lib/lt_%.lib: $(EXTRACTED) char.toml frame.toml $(wildcard tally/char/*.py) tally/spice.py
 	$(PYTHON) -m tally.char $* $@
 
+build/verilog/%.v: $(TYPICAL) tally/verilog.py
+	$(PYTHON) -m tally.verilog $(TYPICAL) build/verilog --cell $*
+
 # committed copies of generated views
 refresh: build
 	cp $(TECH) tech/sg13g2_lclayout.py
 	cp $(LEF) lef/
 	cp $(CDL) cdl/
-	mkdir -p lib
+	mkdir -p lib verilog
 	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 # ---------------------------------------------------------------
 # checks
