@@ -17,7 +17,14 @@ TECH      := build/tech/sg13g2_lclayout.py
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all build refresh extract unit test signoff study clean
+FLOW_HOME    ?= /opt/orfs/flow
+DEMO_LIBERTY ?= lib/lt_tt_1p20V_25C.lib
+DEMO_CORES   ?= 2
+DEMO_WORK    := build/demo/work
+DEMO_RESULTS := $(DEMO_WORK)/results/ihp-sg13g2/lt_demo/base
+DEMO_SOURCES := $(wildcard flow/demo/*)
+
+.PHONY: all build refresh extract demo unit test signoff study clean
 
 # ---------------------------------------------------------------
 # views
@@ -51,18 +58,39 @@ refresh: build
 	cp $(CDL) cdl/
 
 # ---------------------------------------------------------------
+# routed demo block
+# ---------------------------------------------------------------
+
+demo: build/demo/6_final.odb build/demo/6_final.gds
+
+# ORFS runs from here with its work folder under build/demo, so
+# nothing is written into FLOW_HOME.
+build/demo/6_final.odb build/demo/6_final.gds &: $(DEMO_SOURCES) lef/lt_detff_1.lef build/gds/lt_detff_1.gds $(DEMO_LIBERTY)
+	rm -rf $(DEMO_WORK) build/demo/6_final.*
+	mkdir -p $(DEMO_WORK)
+	$(MAKE) --no-print-directory --file=$(FLOW_HOME)/Makefile \
+	    FLOW_HOME=$(FLOW_HOME) \
+	    DESIGN_CONFIG=$(abspath flow/demo/config.mk) \
+	    WORK_HOME=$(abspath $(DEMO_WORK)) \
+	    NUM_CORES=$(DEMO_CORES) \
+	    LT_LIBERTY=$(abspath $(DEMO_LIBERTY)) \
+	    finish > build/demo/flow.log 2>&1 \
+	    || { tail -n 40 build/demo/flow.log; exit 1; }
+	cp $(DEMO_RESULTS)/6_final.odb $(DEMO_RESULTS)/6_final.gds build/demo/
+
+# ---------------------------------------------------------------
 # checks
 # ---------------------------------------------------------------
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build demo
 	$(SIGNOFF) run $(CONFIG)
 
 # each stage prints its time
 test:
-	@for stage in unit build signoff; do \
+	@for stage in unit build demo signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "=== stage $$stage: $$(( $$(date +%s) - start )) s"; \

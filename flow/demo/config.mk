@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------
+# config.mk  ORFS configuration of the lt_demo block
+# ---------------------------------------------------------------
+
+LT_ROOT     := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
+LT_LIBERTY  ?= $(LT_ROOT)/lib/lt_tt_1p20V_25C.lib
+
+# ---------------------------------------------------------------
+# design
+# ---------------------------------------------------------------
+
+export DESIGN_NAME     = lt_demo
+export DESIGN_NICKNAME = lt_demo
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES   = $(LT_ROOT)/flow/demo/demo.v
+export SDC_FILE        = $(LT_ROOT)/flow/demo/demo.sdc
+
+# ---------------------------------------------------------------
+# slice library
+# ---------------------------------------------------------------
+
+# This platform builds LIB_FILES from ADDITIONAL_TYP_LIBS, not from
+# ADDITIONAL_LIBS, so the Liberty goes in there.
+export ADDITIONAL_LEFS     = $(LT_ROOT)/lef/lt_detff_1.lef
+export ADDITIONAL_TYP_LIBS = $(LT_LIBERTY)
+export ADDITIONAL_GDS      = $(LT_ROOT)/build/gds/lt_detff_1.gds
+
+# The slices are instantiated by hand only.
+export DONT_USE_CELLS += lt_detff_1
+
+# ---------------------------------------------------------------
+# floorplan, place, route
+# ---------------------------------------------------------------
+
+# The platform's power grid needs a core of about 55 um or more, so
+# the core is fixed rather than taken from a utilization.
+export DIE_AREA         = 0 0 110 110
+export CORE_AREA        = 17.5 17.5 92.5 92.5
+export PLACE_DENSITY    = 0.60
+export USE_FILL         = 1

@@ -1,0 +1,53 @@
+// ---------------------------------------------------------------
+// demo.v  routed demo block around lt_detff_1
+// ---------------------------------------------------------------
+
+module lt_demo (
+    input  wire       clk,
+    input  wire       rst_n,
+    input  wire       load,
+    input  wire [3:0] d,
+    output wire [3:0] q
+);
+
+    wire [3:0] d_det;
+    wire [3:0] q_det;
+    wire [3:0] q_det_n;
+
+    // Clock buffers written here are removed by timing-driven global
+    // placement, so the clock tree is left to CTS, which builds it from
+    // kit buffers (sg13g2_buf_*).
+
+    // each bit: load mux, DET flip-flop, inverter, kit flip-flop
+    genvar index;
+    generate
+        for (index = 0; index < 4; index = index + 1) begin : g_bit
+            sg13g2_mux2_1 u_hold (
+                .A0 (q_det[index]),
+                .A1 (d[index]),
+                .S  (load),
+                .X  (d_det[index])
+            );
+
+            lt_detff_1 u_det (
+                .D   (d_det[index]),
+                .CLK (clk),
+                .Q   (q_det[index])
+            );
+
+            sg13g2_inv_1 u_inv (
+                .A (q_det[index]),
+                .Y (q_det_n[index])
+            );
+
+            sg13g2_dfrbp_1 u_out (
+                .CLK     (clk),
+                .D       (q_det_n[index]),
+                .RESET_B (rst_n),
+                .Q       (q[index]),
+                .Q_N     ()
+            );
+        end
+    endgenerate
+
+endmodule
