@@ -33,8 +33,8 @@ export DONT_USE_CELLS += lt_detff_1
 # floorplan, place, route
 # ---------------------------------------------------------------
 
-# The platform's power grid needs a core of about 55 um or more, so
-# the core is fixed rather than taken from a utilization.
+# The platform's power grid stops with PDN-0185 on the 38 um core that
+# a utilization of 30 % gives, so the core is fixed at 75 um.
 export DIE_AREA         = 0 0 110 110
 export CORE_AREA        = 17.5 17.5 92.5 92.5
 export PLACE_DENSITY    = 0.60
