@@ -28,7 +28,7 @@ DEMO_WORK    := build/demo/work
 DEMO_RESULTS := $(DEMO_WORK)/results/ihp-sg13g2/lt_demo/base
 DEMO_SOURCES := $(wildcard flow/demo/*)
 
-.PHONY: all build refresh extract demo unit test signoff study clean
+.PHONY: all build views refresh extract demo unit test signoff study clean
 
 # ---------------------------------------------------------------
 # views
@@ -36,7 +36,10 @@ DEMO_SOURCES := $(wildcard flow/demo/*)
 
 all: build refresh
 
-build: $(TECH) $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG)
+build: views $(LIBS) $(VERILOG)
+
+# drawn views and extraction, without characterisation
+views: $(TECH) $(CDL) $(GDS) $(LEF) $(EXTRACTED)
 
 $(TECH): frame.toml tally/tech.py tally/frame.py
 	$(PYTHON) -m tally.tech --output $@
