@@ -29,7 +29,7 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="*", help="cells of char.toml, all by default")
     parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
     parser.add_argument("--runs", default="build/char/{corner}/{cell}")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--config", default=str(ROOT / "char.toml"))
     args = parser.parse_args(argv)
 
