@@ -346,3 +346,12 @@ def test_liberty_of_two_corners_fails():
     other = dataclasses.replace(fake_result(), corner=Corner("ss_1p08V_125C", "ss", 1.08, 125))
     with pytest.raises(CharError, match="more than one corner"):
         liberty.write([fake_result(), other], {"lt_detff_1": 25.4016}, "case")
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0021, 0.0017), (0.0017, 0.0021)])
+def test_liberty_pin_capacitance_is_the_larger_edge(rise, fall):
+    result = fake_result()
+    result.delays[(1, 0)].update(data_rise_cap=rise, data_fall_cap=fall)
+    text = liberty.write([result], {"lt_detff_1": 25.4016}, "case")
+    block = text.split("pin (D) {")[1]
+    assert "capacitance : 0.0021;" in block.split("rise_capacitance")[0]
