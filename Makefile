@@ -21,7 +21,7 @@ TYPICAL   := build/lib/lt_tt_1p20V_25C.lib
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all build refresh extract unit test signoff study clean
+.PHONY: all build refresh extract unit test crosscheck signoff study clean
 
 # ---------------------------------------------------------------
 # views
@@ -48,7 +48,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 
 extract: $(EXTRACTED)
 
-build/lib/lt_%.lib: $(EXTRACTED) char.toml frame.toml $(wildcard tally/char/*.py) tally/spice.py
+build/lib/lt_%.lib: $(EXTRACTED) char.toml frame.toml $(filter-out tally/char/crosscheck.py,$(wildcard tally/char/*.py)) tally/spice.py
 	$(PYTHON) -m tally.char $* $@
 
 build/verilog/%.v: $(TYPICAL) tally/verilog.py
@@ -70,12 +70,23 @@ refresh: build
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# second simulation of the figures that signoff does not simulate again
+crosscheck: $(LIBS) $(EXTRACTED)
+	@status=0; \
+	for cell in $(CELLS); do \
+	    for corner in $(CORNERS); do \
+	        $(PYTHON) -m tally.char.crosscheck build/lib/lt_$$corner.lib $$corner build/extracted/$$cell.spice \
+	            --cell $$cell $(if $(JOBS),--jobs $(JOBS)) || status=1; \
+	    done; \
+	done; \
+	exit $$status
+
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 # each stage prints its time
 test:
-	@for stage in unit build signoff; do \
+	@for stage in unit build crosscheck signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "=== stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -1,0 +1,371 @@
+# ---------------------------------------------------------------
+# test_crosscheck.py  second simulation of DET constraints and energy
+# ---------------------------------------------------------------
+
+import pathlib
+import re
+import shutil
+
+import pytest
+
+from tally.char import crosscheck, run
+from tally.char.crosscheck import Entry, Planned, Table
+from tally.char.search import CharError
+from tally.spice import read_corners
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BASE = CASES / "crosscheck_tt.lib"
+SCHEMATIC = ROOT / "cells" / "lt_detff_1.spice"
+ROLES = run.read_config()[1]["lt_detff_1"]
+CORNERS = {corner.name: corner for corner in read_corners()}
+TT = CORNERS["tt_1p20V_25C"]
+
+PCT = crosscheck.ENERGY_PCT / 100
+LEAST = crosscheck.ENERGY_FLOOR_PJ
+
+
+@pytest.fixture(scope="module")
+def sheet():
+    return crosscheck.read_liberty(BASE, "lt_detff_1", ROLES)
+
+
+# ---------------------------------------------------------------
+# Liberty
+# ---------------------------------------------------------------
+
+def test_reads_the_base_case(sheet):
+    assert sheet.vdd == 1.2
+    assert sheet.constraints[("setup_rising", "rise_constraint")].at(0, 0) == 0.0957813
+    assert sheet.constraints[("hold_falling", "fall_constraint")].at(0, 0) == 0.768613
+    assert sheet.delays[(1, "cell_rise")].at(0, -1) == 0.432393
+    assert sheet.delays[(0, "cell_rise")].at(0, -1) == 0.4157
+    assert sheet.clock_energy["rise"].at(1) == -0.000597279
+    assert sheet.data_energy["fall"].at(1) == 0.00540703
+    assert sheet.output_energy["rise"].at(1, 3) == 0.00282721
+    assert sheet.output_energy["fall"].at(1, 3) == 0.00250305
+
+
+@pytest.mark.parametrize("path, cell, message", [
+    (CASES / "none.lib", "lt_detff_1", "no Liberty file"),
+    (CASES / "crosscheck_garbled.lib", "lt_detff_1", "unreadable Liberty"),
+    (CASES / "crosscheck_no_table.lib", "lt_detff_1", "hold_falling: 0 fall_constraint tables"),
+    (BASE, "lt_other_1", r"0 cell \(lt_other_1\) groups"),
+])
+def test_bad_liberty_fails(path, cell, message):
+    with pytest.raises(CharError, match=message):
+        crosscheck.read_liberty(path, cell, ROLES)
+
+
+def test_missing_liberty_stops_the_command(capsys):
+    code = crosscheck.main([str(CASES / "none.lib"), "tt_1p20V_25C", str(SCHEMATIC), "--jobs", "1"])
+    assert code == 1
+    assert "no Liberty file" in capsys.readouterr().err
+
+
+def test_liberty_of_another_corner_fails(tmp_path):
+    with pytest.raises(CharError, match="nom_voltage 1.2 V, corner ss_1p08V_125C has 1.08 V"):
+        crosscheck.crosscheck(BASE, "ss_1p08V_125C", SCHEMATIC, tmp_path, 1)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharError, match="no netlist"):
+        crosscheck.crosscheck(BASE, "tt_1p20V_25C", tmp_path / "none.spice", tmp_path, 1)
+
+
+# ---------------------------------------------------------------
+# tolerances and floors
+# ---------------------------------------------------------------
+
+def test_tolerance_is_the_search_resolution_plus_two_ps(sheet):
+    ramp = 0.0186 / 0.6
+    setup = (0.4 + ramp + 0.2) / 64 + 0.002
+    hold = (2.5 * 0.432393 + 0.2 + ramp + 0.2) / 64 + 0.002
+    assert crosscheck.tolerance("setup", sheet, 0.0186, 0, 6) == pytest.approx(setup)
+    assert crosscheck.tolerance("hold", sheet, 0.0186, 0, 6) == pytest.approx(hold)
+
+
+def test_plan_of_the_base_case(sheet):
+    plan = {planned.entry: planned for planned in crosscheck.constraint_plan(sheet, 6)}
+    assert len(plan) == 8
+    at_floor = {entry for entry, planned in plan.items() if planned.at_floor}
+    assert at_floor == {Entry("hold_rising", "rise_constraint"), Entry("hold_falling", "rise_constraint")}
+    assert plan[Entry("hold_rising", "rise_constraint")].floor == 0.432393
+    assert plan[Entry("hold_falling", "rise_constraint")].floor == 0.4157
+    assert set(plan[Entry("hold_rising", "rise_constraint")].offsets) == {"at"}
+    assert set(plan[Entry("hold_rising", "fall_constraint")].offsets) == {"at", "below"}
+
+
+def delay_sheet(rise, fall):
+    def one(value):
+        return Table((0.0186,), (0.012,), ((value,),))
+    delays = {}
+    for level in (0, 1):
+        delays[(level, "cell_rise")] = one(rise if level else 0.1)
+        delays[(level, "cell_fall")] = one(fall if level else 0.1)
+        delays[(level, "rise_transition")] = one(0.05)
+        delays[(level, "fall_transition")] = one(0.05)
+    return crosscheck.Sheet(1.2, {}, delays, {}, {}, {})
+
+
+@pytest.mark.parametrize("rise, fall", [(0.43, 0.25), (0.25, 0.43)])
+def test_floor_is_the_slower_arc_of_its_edge(rise, fall):
+    sheet = delay_sheet(rise, fall)
+    assert crosscheck.floor(sheet, 1, 0) == 0.43
+    assert crosscheck.floor(sheet, 0, 0) == 0.1
+    assert crosscheck.slowest(sheet, 0) == 0.43
+    assert crosscheck.output_time(sheet, 0, 0) == pytest.approx(0.48)
+
+
+@pytest.mark.parametrize("timing_type, sense, level, value", [
+    ("setup_rising", "rise_constraint", 1, 1),
+    ("setup_rising", "fall_constraint", 1, 0),
+    ("setup_falling", "rise_constraint", 0, 1),
+    ("setup_falling", "fall_constraint", 0, 0),
+    ("hold_rising", "rise_constraint", 1, 0),
+    ("hold_rising", "fall_constraint", 1, 1),
+    ("hold_falling", "rise_constraint", 0, 0),
+    ("hold_falling", "fall_constraint", 0, 1),
+])
+def test_entry_edges(timing_type, sense, level, value):
+    entry = Entry(timing_type, sense)
+    assert (entry.clock_level, entry.value) == (level, value)
+
+
+# ---------------------------------------------------------------
+# constraint verdicts
+# ---------------------------------------------------------------
+
+SETUP = Entry("setup_rising", "fall_constraint")
+HOLD = Entry("hold_rising", "rise_constraint")
+TOL = 0.0119
+
+
+def oracle(planned, boundary):
+    """A second simulation that passes exactly from boundary up."""
+    return {key: offset >= boundary for key, offset in planned.offsets.items()}
+
+
+@pytest.mark.parametrize("boundary, holds", [
+    (0.1 - TOL + 1e-4, True),
+    (0.1 - TOL - 1e-4, False),
+    (0.1 - 1e-4, True),
+    (0.1 + 1e-4, False),
+])
+def test_constraint_just_inside_and_past(boundary, holds):
+    planned = Planned(SETUP, 0.1, TOL, None, 0.0186, 0.0186)
+    line = crosscheck.judge_constraint(planned, oracle(planned, boundary))
+    assert line.holds is holds
+    assert ("holds" in line.text) is holds
+
+
+@pytest.mark.parametrize("value, at_floor", [(0.4304, True), (0.4296, True), (0.4306, False)])
+def test_floor_band(value, at_floor):
+    assert Planned(HOLD, value, 0.0256, 0.43, 0.0186, 0.0186).at_floor is at_floor
+
+
+@pytest.mark.parametrize("passes, holds", [(True, True), (False, False)])
+def test_hold_at_the_floor_needs_only_a_pass(passes, holds):
+    planned = Planned(HOLD, 0.4324, 0.0256, 0.4324, 0.0186, 0.0186)
+    assert planned.offsets == {"at": 0.4324}
+    line = crosscheck.judge_constraint(planned, {"at": passes})
+    assert line.holds is holds
+    assert "at the floor 0.4324 ns" in line.text
+
+
+def test_hold_below_its_floor_fails():
+    planned = Planned(HOLD, 0.4294, 0.0256, 0.43, 0.0186, 0.0186)
+    line = crosscheck.judge_constraint(planned, oracle(planned, 0.3))
+    assert not line.holds and "below its CLK to Q floor" in line.text
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.1 + 2 * TOL + 1e-4), (0.1 + 2 * TOL + 1e-4, 0.1)])
+def test_swap_just_past_twice_the_tolerance_is_caught(first, second):
+    assert crosscheck.swap_caught(first, second, TOL)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.1 + 2 * TOL - 1e-4), (0.1 + 2 * TOL - 1e-4, 0.1)])
+def test_swap_just_inside_twice_the_tolerance_is_missed(first, second):
+    assert not crosscheck.swap_caught(first, second, TOL)
+
+
+def test_swap_lines_of_the_base_case(sheet):
+    lines = crosscheck.constraint_swaps(crosscheck.constraint_plan(sheet, 6))
+    assert len(lines) == 8
+    verdict = {line.split(":")[0]: line.rsplit(": ", 1)[1] for line in lines}
+    assert verdict["swap setup_rising rise_constraint / setup_falling rise_constraint"] == "would not be caught"
+    assert verdict["swap hold_rising rise_constraint / hold_falling rise_constraint"] == "caught by the floor"
+    assert verdict["swap hold_rising fall_constraint / hold_falling fall_constraint"] == "caught by the simulation"
+
+
+# ---------------------------------------------------------------
+# energy verdicts
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("liberty, second, holds", [
+    (2.5e-3, 2.5e-3 * (1 + PCT) - 1e-8, True),
+    (2.5e-3, 2.5e-3 * (1 + PCT) + 1e-8, False),
+    (2.5e-3, 2.5e-3 * (1 - PCT) + 1e-8, True),
+    (2.5e-3, 2.5e-3 * (1 - PCT) - 1e-8, False),
+    (-2e-4, -2e-4 + LEAST - 1e-8, True),
+    (-2e-4, -2e-4 + LEAST + 1e-8, False),
+    (-2e-4, -2e-4 - LEAST - 1e-8, False),
+])
+def test_energy_just_inside_and_past(liberty, second, holds):
+    line = crosscheck.judge_energy("Q rise_power", liberty, second, second)
+    assert line.holds is holds
+
+
+@pytest.mark.parametrize("drift, holds", [(0.99, True), (1.01, False)])
+def test_energy_must_settle_in_its_window(drift, holds):
+    tol = PCT * 2.5e-3
+    line = crosscheck.judge_energy("Q rise_power", 2.5e-3, 2.5e-3, 2.5e-3 - drift * crosscheck.SETTLED_PART * tol)
+    assert line.holds is holds
+    assert ("not settled" in line.text) is not holds
+
+
+def test_state_spread_is_shown_but_not_counted():
+    line = crosscheck.judge_energy("CLK rise_power, idle", -6e-4, -9e-4, -9e-4, counted=False)
+    assert line.holds and "outside tol" in line.text
+
+
+@pytest.mark.parametrize("rise, fall, caught", [
+    (2.8e-3, 2.5e-3, False),
+    (2.5e-3, 2.8e-3, False),
+    (5.0e-3, 2.5e-3, True),
+    (2.5e-3, 5.0e-3, True),
+])
+def test_energy_swap(rise, fall, caught):
+    line, = crosscheck.energy_swaps({"Q": (rise, fall)})
+    assert line.endswith("would not be caught") is not caught
+
+
+def test_combine_follows_the_definitions():
+    energies = {tag: 0.0 for tag in crosscheck.EVENTS}
+    energies.update({
+        "clock_rise_quiet": -1e-4, "clock_fall_quiet": 5e-3,
+        "clock_rise_q_rise": 13e-3, "clock_fall_q_rise": 19e-3,
+        "clock_rise_q_fall": 2e-3, "clock_fall_q_fall": 8e-3,
+        "data_rise_clock_high": 1e-3, "data_rise_clock_low": 3e-3,
+        "data_fall_clock_high": 6e-3, "data_fall_clock_low": 4e-3,
+    })
+    figures = crosscheck.combine(energies, 0.007, 1.2)
+    assert figures["CLK rise_power, D and Q low"] == -1e-4
+    assert figures["CLK fall_power, D and Q low"] == 5e-3
+    assert figures["D rise_power"] == pytest.approx(2e-3)
+    assert figures["D fall_power"] == pytest.approx(5e-3)
+    assert figures["Q rise_power"] == pytest.approx(((13e-3 + 1e-4) + (19e-3 - 5e-3)) / 2 - 0.007 * 1.44)
+    assert figures["Q fall_power"] == pytest.approx(((2e-3 + 1e-4) + (8e-3 - 5e-3)) / 2)
+
+
+@pytest.mark.parametrize("level, expected", [(1.2, 1), (1.081, 1), (1.079, None), (0.119, 0), (0.121, None)])
+def test_q_away_from_its_rail_is_no_level(level, expected):
+    values = {"level_before": level, "level_after": level}
+    assert crosscheck.q_levels(values, 1.2, 10) == [expected, expected]
+
+
+# ---------------------------------------------------------------
+# grid point of the energy check
+# ---------------------------------------------------------------
+
+def square(rows):
+    return Table((0.1, 0.2), (0.001, 0.002), tuple(tuple(row) for row in rows))
+
+
+@pytest.mark.parametrize("rise, fall, point", [
+    ([[2.0, 2.0], [2.4, 2.0]], [[2.0, 2.1], [2.0, 2.0]], (1, 0)),
+    ([[2.0, 2.0], [2.0, 2.1]], [[2.0, 2.4], [2.0, 2.0]], (0, 1)),
+    ([[10.0, 1.5], [2.0, 2.0]], [[9.0, 1.0], [2.0, 2.0]], (0, 1)),
+    ([[2.0, 2.0], [2.2, 2.2]], [[2.0, 2.0], [2.0, 2.0]], (1, 0)),
+])
+def test_point_of_largest_relative_difference(rise, fall, point):
+    assert crosscheck.energy_point(square(rise), square(fall)) == point
+    assert crosscheck.energy_point(square(fall), square(rise)) == point
+
+
+def test_point_of_the_base_case(sheet):
+    assert crosscheck.energy_point(sheet.output_energy["rise"], sheet.output_energy["fall"]) == (1, 3)
+
+
+def test_point_with_zero_mean_fails():
+    with pytest.raises(CharError, match="both zero"):
+        crosscheck.energy_point(square([[1.0, 0.0], [1.0, 1.0]]), square([[1.0, 0.0], [1.0, 1.0]]))
+
+
+# ---------------------------------------------------------------
+# waveforms and decks
+# ---------------------------------------------------------------
+
+PWL = re.compile(r"^(vclk|vd) \S+ 0 pwl\((.*)\)$", re.MULTILINE)
+
+
+def crossings(deck_text):
+    """50 % crossings of CLK and D as (time in ns, new level)."""
+    found = {}
+    for name, body in PWL.findall(deck_text):
+        words = body.split()
+        points = [(float(words[k][:-1]), 0 if words[k + 1] == "0" else 1) for k in range(0, len(words), 2)]
+        found[name] = [((first[0] + second[0]) / 2, second[1])
+                       for first, second in zip(points, points[1:]) if first[1] != second[1]]
+    return found
+
+
+def test_wave_refuses_an_edge_that_keeps_the_level():
+    with pytest.raises(CharError, match="keeps the level"):
+        crosscheck.wave(0, [(1.0, 1), (2.0, 1)], 0.0186)
+
+
+def test_wave_refuses_overlapping_edges():
+    with pytest.raises(CharError, match="overlaps"):
+        crosscheck.wave(0, [(1.0, 1), (1.01, 0)], 0.0186)
+
+
+@pytest.mark.parametrize("entry", crosscheck.ENTRIES, ids=lambda entry: f"{entry.timing_type}-{entry.sense}")
+def test_constraint_deck_places_the_data_edge(sheet, entry):
+    deck = crosscheck.constraint_deck(entry, 0.1, TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, sheet,
+                                      0.0186, 0.0186, 0.012, 5, "case")
+    edges = crossings(deck.text)
+    clock_at, clock_level = edges["vclk"][-1]
+    assert clock_level == entry.clock_level and len(edges["vclk"]) == 2
+    rises = entry.sense == "rise_constraint"
+    if entry.kind == "setup":
+        event = [edge for edge in edges["vd"] if edge[0] < clock_at][-1]
+        assert event == (pytest.approx(clock_at - 0.1), int(rises))
+    else:
+        event = [edge for edge in edges["vd"] if edge[0] > clock_at][0]
+        assert event == (pytest.approx(clock_at + 0.1), int(rises))
+
+
+@pytest.mark.parametrize("tag", sorted(crosscheck.EVENTS))
+def test_energy_deck_ends_on_its_edge(tag):
+    event = crosscheck.EVENTS[tag]
+    deck = crosscheck.energy_deck(event, TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, 0.0966, 0.007, 5.0, 5,
+                                  tag)
+    edges = crossings(deck.text)
+    pin = "vclk" if event.pin == "clock" else "vd"
+    last = max(time_ for name in edges for time_, _ in edges[name])
+    assert edges[pin][-1] == (last, event.level if event.pin == "clock" else event.value)
+
+
+# ---------------------------------------------------------------
+# two entries on the schematic
+# ---------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+
+
+def test_constraint_decks_on_the_schematic(ngspice, sheet, tmp_path):
+    cases = [(Entry("setup_rising", "fall_constraint"), 0.3, True),
+             (Entry("setup_rising", "fall_constraint"), -0.1, False),
+             (Entry("hold_falling", "rise_constraint"), 1.2, True),
+             (Entry("hold_falling", "rise_constraint"), -0.1, False)]
+    decks = [crosscheck.constraint_deck(entry, offset, TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, sheet,
+                                        0.0186, 0.0186, 0.012, 5, f"case{number}")
+             for number, (entry, offset, _) in enumerate(cases)]
+    results, _ = crosscheck.run_all(decks, tmp_path, 3)
+    for deck, (_, _, passes) in zip(decks, cases):
+        passed, _ = crosscheck.constraint_verdict(results[deck.tag], deck.data["looks"], TT.vdd, 10)
+        assert passed is passes

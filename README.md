@@ -10,6 +10,7 @@ The two entry points are given in the following table.
 |---|---|
 | `make` | builds every view into `build/` and refreshes the committed ones (`tech/`, `lef/`) |
 | `make test` | runs the unit tests, rebuilds into `build/`, and runs `signoff run signoff/slices.toml` whole |
+| `make crosscheck` | simulates the Liberty's setup, hold and per-edge energies of lt_detff_1 a second time, at one table point and both corners (a stage of `make test`) |
 | `make study` | runs the studies (outside CI) and rewrites their records in `doc/` |
 
 `.ci/run` makes a fresh virtual environment in `.venv` from `requirements.txt` and then calls `make test`. Outside CI, `make PYTHON=$PYTHON_EXE` uses an interpreter that already has the `klayout` module.
