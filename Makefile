@@ -28,7 +28,7 @@ DEMO_WORK    := build/demo/work
 DEMO_RESULTS := $(DEMO_WORK)/results/ihp-sg13g2/lt_demo/base
 DEMO_SOURCES := $(wildcard flow/demo/*)
 
-.PHONY: all build views refresh extract demo unit test signoff study clean
+.PHONY: all build views refresh extract demo unit test crosscheck signoff study clean
 
 # ---------------------------------------------------------------
 # views
@@ -58,7 +58,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 
 extract: $(EXTRACTED)
 
-build/lib/lt_%.lib: $(EXTRACTED) char.toml frame.toml $(wildcard tally/char/*.py) tally/spice.py
+build/lib/lt_%.lib: $(EXTRACTED) char.toml frame.toml $(filter-out tally/char/crosscheck.py,$(wildcard tally/char/*.py)) tally/spice.py
 	$(PYTHON) -m tally.char $* $@
 
 build/verilog/%.v: $(TYPICAL) tally/verilog.py
@@ -101,12 +101,23 @@ build/demo/6_final.odb build/demo/6_final.gds &: $(DEMO_SOURCES) lef/lt_detff_1.
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# second simulation of the figures that signoff does not simulate again
+crosscheck: $(LIBS) $(EXTRACTED)
+	@status=0; \
+	for cell in $(CELLS); do \
+	    for corner in $(CORNERS); do \
+	        $(PYTHON) -m tally.char.crosscheck build/lib/lt_$$corner.lib $$corner build/extracted/$$cell.spice \
+	            --cell $$cell $(if $(JOBS),--jobs $(JOBS)) || status=1; \
+	    done; \
+	done; \
+	exit $$status
+
 signoff: build demo
 	$(SIGNOFF) run $(CONFIG)
 
 # each stage prints its time
 test:
-	@for stage in unit build demo signoff; do \
+	@for stage in unit build crosscheck demo signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "=== stage $$stage: $$(( $$(date +%s) - start )) s"; \

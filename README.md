@@ -9,7 +9,8 @@ The entry points are given in the following table.
 | command | effect |
 |---|---|
 | `make` | builds every view into `build/` and refreshes the committed ones (`tech/`, `lef/`, `cdl/`, `lib/`, `verilog/`) |
-| `make test` | runs the unit tests, rebuilds into `build/`, routes the demo block, and runs `signoff run signoff/slices.toml` whole |
+| `make test` | runs the unit tests, rebuilds into `build/`, runs the crosscheck, routes the demo block, and runs `signoff run signoff/slices.toml` whole |
+| `make crosscheck` | simulates the Liberty's setup, hold and per-edge energies of lt_detff_1 a second time, at one table point and both corners (a stage of `make test`) |
 | `make demo` | places and routes the demo block `flow/demo` with OpenROAD-flow-scripts into `build/demo/` |
 | `make study` | runs the studies (outside CI) and rewrites their records in `doc/` |
 
