@@ -188,8 +188,10 @@ def test_measure_that_never_fires_stops_ngspice_run(ngspice, tmp_path):
 
 def delay_values(settled=None, charge_sign=1):
     values = {}
+    before = {2: 0, 3: 1, 4: 0, 5: 0, 6: 1, 7: 0}
     for index, level in run.Q_AFTER.items():
         values[f"settled{index}"] = 1.2 * level
+        values[f"start{index}"] = 1.2 * before[index]
         values[f"charge{index}"] = -4e-15
         values[f"quiet{index}"] = -1e-11
         values[f"clock{index}"] = charge_sign * (4e-15 if index in (4,) else -4.8e-15)
@@ -210,6 +212,14 @@ def test_delay_figures_of_clean_values():
     assert figures["delay_rising_rise"] == pytest.approx(0.1)
     assert figures["data_rise_cap"] == pytest.approx(2e-15 / 1.2 * 1e12)
     assert figures["clock_rise_cap"] == pytest.approx(4.8e-15 / 1.2 * 1e12)
+
+
+def test_output_energy_takes_off_only_the_swing_made():
+    full = run.delay_figures(delay_values(), 1.2, 0.01, 2e-9, 10, "case")
+    short = run.delay_figures(delay_values({"settled5": 1.1, "settled2": 1.1}), 1.2, 0.01, 2e-9, 10, "case")
+    # the load holds 0.01 pF * 1.2 V * 0.1 V less on each rise
+    assert short["output_rise_energy"] - full["output_rise_energy"] == pytest.approx(0.01 * 1.2 * 0.1)
+    assert short["output_fall_energy"] == full["output_fall_energy"]
 
 
 @pytest.mark.parametrize("index, level, message", [
@@ -240,6 +250,7 @@ def test_pin_charge_of_the_wrong_sign_fails():
     ("char_slew_not_in_grid.toml", "not delay slews"),
     ("char_falling_loads.toml", "not strictly rising"),
     ("char_unknown_kind.toml", "does not know"),
+    ("char_no_guard.toml", "guard_ps is None"),
 ])
 def test_bad_configuration_fails(case, message):
     with pytest.raises(CharError, match=message):

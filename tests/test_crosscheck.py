@@ -77,16 +77,16 @@ def test_missing_netlist_fails(tmp_path):
 # tolerances and floors
 # ---------------------------------------------------------------
 
-def test_tolerance_is_the_search_resolution_plus_two_ps(sheet):
+def test_tolerance_is_the_search_resolution_the_guard_and_two_ps(sheet):
     ramp = 0.0186 / 0.6
-    setup = (0.4 + ramp + 0.2) / 64 + 0.002
-    hold = (2.5 * 0.432393 + 0.2 + ramp + 0.2) / 64 + 0.002
-    assert crosscheck.tolerance("setup", sheet, 0.0186, 0, 6) == pytest.approx(setup)
-    assert crosscheck.tolerance("hold", sheet, 0.0186, 0, 6) == pytest.approx(hold)
+    setup = (0.4 + ramp + 0.2) / 64 + 0.005 + 0.002
+    hold = (2.5 * 0.432393 + 0.2 + ramp + 0.2) / 64 + 0.005 + 0.002
+    assert crosscheck.tolerance("setup", sheet, 0.0186, 0, 6, 5) == pytest.approx(setup)
+    assert crosscheck.tolerance("hold", sheet, 0.0186, 0, 6, 5) == pytest.approx(hold)
 
 
 def test_plan_of_the_base_case(sheet):
-    plan = {planned.entry: planned for planned in crosscheck.constraint_plan(sheet, 6)}
+    plan = {planned.entry: planned for planned in crosscheck.constraint_plan(sheet, 6, 5)}
     assert len(plan) == 8
     at_floor = {entry for entry, planned in plan.items() if planned.at_floor}
     assert at_floor == {Entry("hold_rising", "rise_constraint"), Entry("hold_falling", "rise_constraint")}
@@ -190,7 +190,7 @@ def test_swap_just_inside_twice_the_tolerance_is_missed(first, second):
 
 
 def test_swap_lines_of_the_base_case(sheet):
-    lines = crosscheck.constraint_swaps(crosscheck.constraint_plan(sheet, 6))
+    lines = crosscheck.constraint_swaps(crosscheck.constraint_plan(sheet, 6, 5))
     assert len(lines) == 8
     verdict = {line.split(":")[0]: line.rsplit(": ", 1)[1] for line in lines}
     assert verdict["swap setup_rising rise_constraint / setup_falling rise_constraint"] == "would not be caught"

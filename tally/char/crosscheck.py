@@ -254,14 +254,12 @@ def ramp(slew):
 
 def bracket(kind, sheet, data_slew, column):
     """The far end of tally.char's search bracket in ns."""
-    if kind == "setup":
-        return run.SETUP_REACH_NS + ramp(data_slew)
-    return 2.5 * slowest(sheet, column) + 0.2 + ramp(data_slew)
+    return run.search_bracket(kind, data_slew, slowest(sheet, column))[1]
 
 
-def tolerance(kind, sheet, data_slew, column, steps):
-    width = bracket(kind, sheet, data_slew, column) - run.SEARCH_LOW_NS
-    return width / 2 ** steps + MARGIN_NS
+def tolerance(kind, sheet, data_slew, column, steps, guard_ps):
+    """One search step, the characteriser's guard and a margin, in ns."""
+    return run.resolution(kind, data_slew, slowest(sheet, column), steps) + guard_ps * 1e-3 + MARGIN_NS
 
 
 def energy_point(rise, fall):
@@ -623,7 +621,7 @@ class Planned:
         return {"at": self.value, "below": self.value - self.tolerance}
 
 
-def constraint_plan(sheet, steps):
+def constraint_plan(sheet, steps, guard_ps):
     """Every constraint entry at the smallest constraint slews, with its tolerance and floor."""
     slews = sheet.delays[(1, "cell_rise")].index_1
     plan = []
@@ -634,7 +632,7 @@ def constraint_plan(sheet, steps):
             raise CharError(f"clock slew {clock_slew} ns is not a slew of the delay tables")
         column = slews.index(clock_slew)
         limit = floor(sheet, entry.clock_level, column) if entry.kind == "hold" else None
-        plan.append(Planned(entry, found.at(0, 0), tolerance(entry.kind, sheet, data_slew, column, steps),
+        plan.append(Planned(entry, found.at(0, 0), tolerance(entry.kind, sheet, data_slew, column, steps, guard_ps),
                             limit, data_slew, clock_slew))
     return plan
 
@@ -740,7 +738,7 @@ def crosscheck(liberty_path, corner_name, netlist_path, folder, jobs, cell=None,
     largest = sheet.delays[(1, "cell_rise")].index_2[-1]
 
     # constraint decks
-    plan = constraint_plan(sheet, grid.steps)
+    plan = constraint_plan(sheet, grid.steps, grid.guard_ps)
     constraint_decks = {}
     for planned in plan:
         entry = planned.entry
@@ -771,7 +769,7 @@ def crosscheck(liberty_path, corner_name, netlist_path, folder, jobs, cell=None,
     lines = [
         Line(f"crosscheck {cell} {corner.name}: {liberty_path} against {netlist_path}", True),
         Line(f"constraints at data slew {plan[0].data_slew:g} ns, clock slew {plan[0].clock_slew:g} ns, "
-             f"load {largest:g} pF; tol = {grid.steps}-step search resolution + {MARGIN_NS * 1e3:g} ps", True),
+             f"load {largest:g} pF; tol = {grid.steps}-step search resolution + {grid.guard_ps:g} ps guard + {MARGIN_NS * 1e3:g} ps", True),
     ]
     for planned in plan:
         passed = {}

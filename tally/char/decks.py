@@ -112,7 +112,7 @@ DATA_EDGES = ((1.5, 1), (2.5, 0), (4.5, 1), (5.5, 0))
 
 def delay_half_period(slew, load):
     """Half period in s for an input slew in ns and a load in pF."""
-    return (1.5 + 4 * full_ramp(slew) + 0.15 * load * 1e3) * 1e-9
+    return (1.5 + 4 * full_ramp(slew) + 0.25 * load * 1e3) * 1e-9
 
 
 @dataclasses.dataclass
@@ -156,6 +156,7 @@ def delay_deck(corner, netlist_text, cell, roles, slew, load, step_ps, root=None
             meas(f"slew{index}", f"trig v({net_q}) val={low} td={window:.6e} {output}=1 "
                                  f"targ v({net_q}) val={high} td={window:.6e} {output}=1")
         meas(f"settled{index}", f"find v({net_q}) at={end:.6e}")
+        meas(f"start{index}", f"find v({net_q}) at={start:.6e}")
         meas(f"charge{index}", f"integ i(vdd) from={start:.6e} to={end:.6e}")
         meas(f"quiet{index}", f"avg i(vdd) from={quiet:.6e} to={start:.6e}")
         meas(f"clock{index}", f"integ i(vclk) from={start:.6e} to={at + ramp / 2 + 50e-12:.6e}")

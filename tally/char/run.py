@@ -32,6 +32,7 @@ class Grid:
     steps: int
     band_pct: float
     step_ps: float
+    guard_ps: float
 
 
 def positive_list(value, name, source):
@@ -66,11 +67,12 @@ def read_config(path=CONFIG):
         raise CharError(f"{path}: search_steps is {steps!r}")
     band = grid.get("band_pct")
     step = grid.get("time_step_ps")
-    for name, value in (("band_pct", band), ("time_step_ps", step)):
+    guard = grid.get("guard_ps")
+    for name, value in (("band_pct", band), ("time_step_ps", step), ("guard_ps", guard)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise CharError(f"{path}: {name} is {value!r}")
     result = Grid(slews, positive_list(grid.get("load_pf"), "load_pf", path), constraint_slews,
-                  steps, float(band), float(step))
+                  steps, float(band), float(step), float(guard))
 
     cells = {}
     for name, entry in (config.get("cell") or {}).items():
@@ -111,7 +113,10 @@ def delay_figures(values, supply, load, half_period, band_pct, source):
     def edge_energy(index):
         return energy(f"charge{index}", f"quiet{index}", clock_span)
 
-    load_energy = load * supply ** 2
+    # Q may stop short of its rail when D changes, so a rise is charged only
+    # for the swing it made.
+    def load_energy(index):
+        return load * supply * (values[f"settled{index}"] - values[f"start{index}"])
 
     figures = {}
     for index, key in ((5, "rising_rise"), (3, "rising_fall"), (2, "falling_rise"), (6, "falling_fall")):
@@ -126,8 +131,8 @@ def delay_figures(values, supply, load, half_period, band_pct, source):
     quiet_falling = edge_energy(4)
     figures["clock_rise_energy"] = quiet_rising
     figures["clock_fall_energy"] = quiet_falling
-    figures["output_rise_energy"] = 0.5 * ((edge_energy(5) - quiet_rising)
-                                           + (edge_energy(2) - quiet_falling)) - load_energy
+    figures["output_rise_energy"] = 0.5 * ((edge_energy(5) - quiet_rising - load_energy(5))
+                                           + (edge_energy(2) - quiet_falling - load_energy(2)))
     figures["output_fall_energy"] = 0.5 * ((edge_energy(3) - quiet_rising)
                                            + (edge_energy(6) - quiet_falling))
 
@@ -160,6 +165,24 @@ def delay_job(args):
 # constraint searches
 # ---------------------------------------------------------------
 
+def search_bracket(kind, data_slew, slowest):
+    """Ends of a search in ns, for a data slew and the slowest CLK to Q at the largest load.
+
+    The far end grows with the data ramp and, for hold, with the time Q
+    takes to settle.
+    """
+    data_ramp = decks.full_ramp(data_slew)
+    if kind == "setup":
+        return SEARCH_LOW_NS, SETUP_REACH_NS + data_ramp
+    if kind == "hold":
+        return SEARCH_LOW_NS, 2.5 * slowest + 0.2 + data_ramp
+    raise CharError(f"unknown search {kind!r}")
+
+
+def resolution(kind, data_slew, slowest, steps):
+    low, reach = search_bracket(kind, data_slew, slowest)
+    return (reach - low) / 2 ** steps
+
 def search_job(args):
     kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew, low, reach, settle, folder = args
     deck = decks.search_deck(kind, corner, netlist_text, cell, roles, data_slew, clock_slew,
@@ -182,7 +205,10 @@ def search_job(args):
                 passed, misses = judge(readings, deck.looks[name], corner.vdd, grid.band_pct)
                 search.record(offsets[name], passed)
                 trace.append((name, step + 1, offsets[name], passed, misses))
-    results = {name: search.result() * 1e9 for name, search in searches.items()}
+    # The node between the data pair and the clocked branches keeps the charge
+    # of the last D change for tens of ns, which moves a boundary by about
+    # 2 ps, so every constraint carries a guard.
+    results = {name: search.result() * 1e9 + grid.guard_ps * 1e-3 for name, search in searches.items()}
     return (kind, data_slew, clock_slew), results, session.runs, session.cpu_s, trace
 
 
@@ -284,11 +310,8 @@ def characterise(cell, roles, corner, netlist_path, grid, folder, workers):
         settle = (slowest + 1.5 * slew_out) * 1e-9
         for level in (1, 0):
             floor[(level, clock_slew)] = worst_delay(delays, index, last, arcs[level])
-        # The far end of each bracket grows with the data ramp and, for hold,
-        # with the time Q takes to settle at the largest load.
-        data_ramp = decks.full_ramp(data_slew)
-        for kind, low, reach in (("setup", SEARCH_LOW_NS, SETUP_REACH_NS + data_ramp),
-                                 ("hold", SEARCH_LOW_NS, 2.5 * slowest + 0.2 + data_ramp)):
+        for kind in ("setup", "hold"):
+            low, reach = search_bracket(kind, data_slew, slowest)
             tag = f"{kind}_{grid.slews.index(data_slew)}_{index}"
             jobs.append((kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew,
                          low * 1e-9, reach * 1e-9, settle, folder / tag))

@@ -5,6 +5,7 @@ constraint_slew_ns = [0.0186, 0.6408]
 search_steps       = 6
 band_pct           = 10
 time_step_ps       = 5
+guard_ps           = 5
 
 [cell.lt_detff_1]
 kind = "det"
