@@ -369,3 +369,21 @@ def test_constraint_decks_on_the_schematic(ngspice, sheet, tmp_path):
     for deck, (_, _, passes) in zip(decks, cases):
         passed, _ = crosscheck.constraint_verdict(results[deck.tag], deck.data["looks"], TT.vdd, 10)
         assert passed is passes
+
+
+# ---------------------------------------------------------------
+# CLK to Q delays
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("liberty_value, second, holds", [
+    (0.1356, 0.1356 * 0.901, True), (0.1356, 0.1356 * 0.899, False),
+    (0.1356, 0.1356 * 1.099, True), (0.1356, 0.1356 * 1.101, False),
+    (0.0150, 0.0169, True), (0.0150, 0.0171, False),
+])
+def test_delay_within_ten_percent_or_two_ps(liberty_value, second, holds):
+    assert crosscheck.judge_delay("arc", liberty_value, second).holds is holds
+
+
+def test_every_arc_has_its_event():
+    assert {tag for _, _, tag in crosscheck.DELAYS} <= set(crosscheck.EVENTS)
+    assert len({(timing_type, name) for timing_type, name, _ in crosscheck.DELAYS}) == 4

@@ -491,7 +491,13 @@ def energy_deck(event, corner, netlist_text, cell, roles, slew, load, width, ste
 
     start = edge - ramp(slew) / 2 - 0.01
     end = edge + width
-    probes = [
+    probes = []
+    if event.pin == "clock" and event.value != event.before:
+        clock_sense = "rise" if level else "fall"
+        output_sense = "rise" if value else "fall"
+        probes.append(("delay", f"trig v(clk) val='0.5*vdd' td={start:.6f}n {clock_sense}=1 "
+                                f"targ v(q) val='0.5*vdd' td={start:.6f}n {output_sense}=1"))
+    probes += [
         ("quiet", f"avg i(vdd) from={start - QUIET_NS:.6f}n to={start:.6f}n"),
         ("charge", f"integ i(vdd) from={start:.6f}n to={end:.6f}n"),
         ("charge_half", f"integ i(vdd) from={start:.6f}n to={edge + width / 2:.6f}n"),
@@ -547,6 +553,28 @@ FIGURES = (
     ("Q rise_power",                 "output", "rise", True),
     ("Q fall_power",                 "output", "fall", True),
 )
+
+
+# CLK to Q arcs: Liberty timing type and table, and the event that shows it
+DELAYS = (
+    ("rising_edge",  "cell_rise", "clock_rise_q_rise"),
+    ("rising_edge",  "cell_fall", "clock_rise_q_fall"),
+    ("falling_edge", "cell_rise", "clock_fall_q_rise"),
+    ("falling_edge", "cell_fall", "clock_fall_q_fall"),
+)
+# D has been steady here for several ns before the edge, and for half a
+# period in the characteriser's run. The charge left on the data node then
+# differs, and the rising-edge rise came out 4 to 5 % faster here at both
+# corners, so the bound is 10 %, set after that was seen.
+DELAY_PCT = 10.0
+DELAY_FLOOR_NS = 0.002
+
+
+def judge_delay(label, liberty_value, second):
+    tol = max(DELAY_PCT / 100 * abs(liberty_value), DELAY_FLOOR_NS)
+    holds = abs(second - liberty_value) <= tol
+    return Line(f"{label:<29} liberty {liberty_value * 1e3:8.2f} ps  second {second * 1e3:8.2f} ps  "
+                f"tol {tol * 1e3:.2f} ps: {'holds' if holds else 'FAIL'}", holds)
 
 
 def combine(energies, load, supply):
@@ -795,6 +823,10 @@ def crosscheck(liberty_path, corner_name, netlist_path, folder, jobs, cell=None,
                       f"window {width:.2f} ns after each edge", True))
     lines += [judge_energy(label, liberty_values[label], second[label], early[label], counted)
               for label, _, _, counted in FIGURES]
+    levels = {"rising_edge": 1, "falling_edge": 0}
+    for timing_type, name, tag in DELAYS:
+        lines.append(judge_delay(f"{timing_type} {name}", sheet.delays[(levels[timing_type], name)].at(i, j),
+                                 results[tag]["delay"] * 1e9))
     lines += [Line(text_, True) for text_ in energy_swaps({
         pin: (tables[key]["rise"].at(i, j if key == "output" else 0),
               tables[key]["fall"].at(i, j if key == "output" else 0))
