@@ -10,8 +10,9 @@ import sys
 import lark
 import sympy
 from liberty.boolean_functions import parse_boolean_function
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString
+
+from tally.libread import LibertyError, numbers, read, single, templates, text
+from tally.libread import table as shared_table
 from sympy.logic import boolalg
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -31,54 +32,21 @@ EDGE_TYPES  = {"rising_edge", "falling_edge"}
 CHECK_TYPES = {"setup_rising", "hold_rising", "setup_falling", "hold_falling"}
 SENSES      = {"positive_unate": "+", "negative_unate": "-", "non_unate": ""}
 
-Table = collections.namedtuple("Table", "values index_1 index_2")
 Path  = collections.namedtuple("Path", "edge source output polarity data rise fall slew load")
 Check = collections.namedtuple("Check", "edge clock pin setup hold")
 
 
-class VerilogError(Exception):
-    pass
+# Liberty errors and the generator's own are one kind to its callers
+VerilogError = LibertyError
 
 
 # ---------------------------------------------------------------
 # Liberty access
 # ---------------------------------------------------------------
 
-def text(value):
-    if isinstance(value, EscapedString):
-        return value.value
-    return str(value)
-
-
-def single(group, key, where):
-    values = group.get_attributes(key)
-    if len(values) > 1:
-        raise VerilogError(f"{where}: {key} given {len(values)} times")
-    return text(values[0]) if values else None
-
-
-def numbers(value, where):
-    items = value if isinstance(value, list) else [value]
-    result = []
-    for item in items:
-        for word in text(item).replace("\\\n", "").split(","):
-            try:
-                result.append(float(word))
-            except ValueError:
-                raise VerilogError(f"{where}: {word.strip()!r} is not a number") from None
-    return result
-
-
 def read_library(path):
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise VerilogError(f"{path}: no Liberty file")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise VerilogError(f"{path}: unreadable Liberty: {error}") from None
-    if library.group_name != "library":
-        raise VerilogError(f"{path}: top group is {library.group_name}, not library")
+    library = read(path)
 
     # every specify number is written in ns under `timescale 1ns/1ps
     unit = single(library, "time_unit", path.name)
@@ -100,62 +68,13 @@ def capacitance_unit(library):
     return unit if float(scale) == 1 else f"x {number(scale)} {unit}"
 
 
-def templates(library):
-    result = {}
-    for group in library.get_groups("lu_table_template"):
-        name = text(group.args[0]) if group.args else ""
-        where = f"lu_table_template {name}"
-        variables = (single(group, "variable_1", where), single(group, "variable_2", where))
-        index_1 = group.get_attributes("index_1")
-        index_2 = group.get_attributes("index_2")
-        result[name] = (
-            variables,
-            numbers(index_1[0], where) if index_1 else None,
-            numbers(index_2[0], where) if index_2 else None,
-        )
-    return result
-
-
 def table(timing, name, axes, known, where):
-    groups = timing.get_groups(name)
-    if not groups:
-        raise VerilogError(f"{where}: no {name} table")
-    if len(groups) > 1:
-        raise VerilogError(f"{where}: {len(groups)} {name} tables")
-    group = groups[0]
-    where = f"{where} {name}"
-
-    template = text(group.args[0]) if group.args else ""
-    if template not in known:
-        raise VerilogError(f"{where}: no lu_table_template {template!r}")
-    variables, index_1, index_2 = known[template]
-    if variables != axes:
-        raise VerilogError(f"{where}: template {template} has variables "
-                           f"{variables[0]}, {variables[1]}, expected {axes[0]}, {axes[1]}")
-
-    # a table's own index overrides its template's
-    own_1 = group.get_attributes("index_1")
-    own_2 = group.get_attributes("index_2")
-    index_1 = numbers(own_1[0], where) if own_1 else index_1
-    index_2 = numbers(own_2[0], where) if own_2 else index_2
-    if not index_1 or not index_2:
-        raise VerilogError(f"{where}: index_1 or index_2 missing")
-
-    rows = group.get_attributes("values")
-    if len(rows) != 1:
-        raise VerilogError(f"{where}: values given {len(rows)} times")
-    items = rows[0] if isinstance(rows[0], list) else [rows[0]]
-    values = [numbers(item, where) for item in items]
-
-    shape = (len(index_1), len(index_2))
-    if len(values) != shape[0] or any(len(row) != shape[1] for row in values):
-        widths = sorted({len(row) for row in values})
-        raise VerilogError(f"{where}: values are {len(values)} rows of "
-                           f"{'/'.join(map(str, widths))}, index is {shape[0]} x {shape[1]}")
-    if shape[0] <= POINT[0] or shape[1] <= POINT[1]:
-        raise VerilogError(f"{where}: {shape[0]} x {shape[1]} table has no entry "
+    found = shared_table(timing, name, axes, known, where)
+    rows, columns = len(found.index_1), len(found.index_2)
+    if rows <= POINT[0] or columns <= POINT[1]:
+        raise VerilogError(f"{where} {name}: {rows} x {columns} table has no entry "
                            f"({POINT[0] + 1}, {POINT[1] + 1})")
-    return Table(values, index_1, index_2)
+    return found
 
 
 def at_point(found):

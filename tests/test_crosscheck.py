@@ -9,7 +9,8 @@ import shutil
 import pytest
 
 from tally.char import crosscheck, run
-from tally.char.crosscheck import Entry, Planned, Table
+from tally.char.crosscheck import Entry, Planned
+from tally.libread import Table
 from tally.char.search import CharError
 from tally.spice import read_corners
 
@@ -49,7 +50,7 @@ def test_reads_the_base_case(sheet):
 @pytest.mark.parametrize("path, cell, message", [
     (CASES / "none.lib", "lt_detff_1", "no Liberty file"),
     (CASES / "crosscheck_garbled.lib", "lt_detff_1", "unreadable Liberty"),
-    (CASES / "crosscheck_no_table.lib", "lt_detff_1", "hold_falling: 0 fall_constraint tables"),
+    (CASES / "crosscheck_no_table.lib", "lt_detff_1", "hold_falling: no fall_constraint table"),
     (BASE, "lt_other_1", r"0 cell \(lt_other_1\) groups"),
 ])
 def test_bad_liberty_fails(path, cell, message):

@@ -218,7 +218,7 @@ def test_table_word_fails():
 
 def test_table_unknown_template_fails():
     known, timings = tables()
-    with pytest.raises(verilog.VerilogError, match="no lu_table_template 'delay_9x9'"):
+    with pytest.raises(verilog.VerilogError, match="no template 'delay_9x9'"):
         verilog.table(timings["J"], "cell_rise", verilog.DELAY_AXES, known, "J")
 
 

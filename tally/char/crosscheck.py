@@ -12,11 +12,10 @@ import shutil
 import sys
 import time
 
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString
-
+from tally import libread
 from tally.char import run
 from tally.char.search import CharError, Look, judge
+from tally.libread import one, table, templates, text
 from tally.spice import SpiceError, batch, header, measures, read_corners
 
 # 20 to 80 % of a straight ramp
@@ -51,16 +50,6 @@ ENERGY_AXES = ("input_transition_time", "total_output_net_capacitance")
 # Liberty
 # ---------------------------------------------------------------
 
-@dataclasses.dataclass(frozen=True)
-class Table:
-    index_1: tuple
-    index_2: tuple
-    values: tuple
-
-    def at(self, row, column=0):
-        return self.values[row][column]
-
-
 @dataclasses.dataclass
 class Sheet:
     """The figures of one cell that the crosscheck compares or needs."""
@@ -72,81 +61,11 @@ class Sheet:
     output_energy: dict
 
 
-def text(value):
-    return value.value if isinstance(value, EscapedString) else str(value)
-
-
-def one(group, key, where):
-    values = group.get_attributes(key)
-    if len(values) != 1:
-        raise CharError(f"{where}: {key} given {len(values)} times")
-    return text(values[0])
-
-
-def numbers(value, where):
-    items = value if isinstance(value, list) else [value]
-    found = []
-    for item in items:
-        for word in text(item).replace("\\\n", "").split(","):
-            try:
-                found.append(float(word))
-            except ValueError:
-                raise CharError(f"{where}: {word.strip()!r} is not a number") from None
-    return tuple(found)
-
-
 def group_named(parent, kind, name, where):
     found = [group for group in parent.get_groups(kind) if group.args and text(group.args[0]) == name]
     if len(found) != 1:
         raise CharError(f"{where}: {len(found)} {kind} ({name}) groups")
     return found[0]
-
-
-def templates(library):
-    found = {}
-    for kind in ("lu_table_template", "power_lut_template"):
-        for group in library.get_groups(kind):
-            name = text(group.args[0]) if group.args else ""
-            where = f"{kind} {name}"
-            axes = tuple(text(value) for key in ("variable_1", "variable_2")
-                         for value in group.get_attributes(key))
-            indices = tuple(numbers(group.get_attributes(key)[0], where) if group.get_attributes(key) else None
-                            for key in ("index_1", "index_2"))
-            found[name] = (axes, *indices)
-    return found
-
-
-def table(parent, name, axes, known, where):
-    groups = parent.get_groups(name)
-    if len(groups) != 1:
-        raise CharError(f"{where}: {len(groups)} {name} tables")
-    group = groups[0]
-    where = f"{where} {name}"
-    template = text(group.args[0]) if group.args else ""
-    if template not in known:
-        raise CharError(f"{where}: no template {template!r}")
-    variables, index_1, index_2 = known[template]
-    if variables != axes:
-        raise CharError(f"{where}: template {template} has variables {', '.join(variables)}, "
-                        f"expected {', '.join(axes)}")
-    own = [group.get_attributes(key) for key in ("index_1", "index_2")]
-    index_1 = numbers(own[0][0], where) if own[0] else index_1
-    index_2 = numbers(own[1][0], where) if own[1] else index_2
-    if not index_1 or (len(axes) == 2 and not index_2):
-        raise CharError(f"{where}: no index")
-
-    rows = group.get_attributes("values")
-    if len(rows) != 1:
-        raise CharError(f"{where}: values given {len(rows)} times")
-    items = rows[0] if isinstance(rows[0], list) else [rows[0]]
-    values = tuple(numbers(item, where) for item in items)
-    shape = (len(index_1), len(index_2)) if len(axes) == 2 else (1, len(index_1))
-    if len(values) != shape[0] or any(len(line) != shape[1] for line in values):
-        raise CharError(f"{where}: values do not fill a {shape[0]} x {shape[1]} table")
-    if len(axes) == 1:
-        values = tuple((value,) for value in values[0])
-        index_2 = (0.0,)
-    return Table(index_1, index_2 or (0.0,), values)
 
 
 def timing(pin, timing_type, clock, where):
@@ -178,15 +97,13 @@ def unit(library, key, expected, where):
 
 
 def read_liberty(path, cell, roles):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise CharError(f"{path}: no Liberty file")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise CharError(f"{path}: unreadable Liberty: {str(error).splitlines()[0] if str(error) else error}") from None
-    if library.group_name != "library":
-        raise CharError(f"{path}: top group is {library.group_name}, not library")
+        return sheet_of(libread.read(path), pathlib.Path(path), cell, roles)
+    except libread.LibertyError as error:
+        raise CharError(str(error)) from None
+
+
+def sheet_of(library, path, cell, roles):
     where = path.name
     unit(library, "time_unit", "1ns", where)
     unit(library, "voltage_unit", "1v", where)

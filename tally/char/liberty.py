@@ -144,6 +144,24 @@ def write(results, areas, source):
     return "\n".join(out) + "\n"
 
 
+def input_pin(name, role, middle, first, grid, clock=False):
+    """Pin group of an input up to its timing groups, left open."""
+    rise, fall = middle[f"{role}_rise_cap"], middle[f"{role}_fall_cap"]
+    return [
+        f"    pin ({name}) {{",
+        "      direction : input;",
+        *(["      clock : true;"] if clock else []),
+        f"      capacitance : {fmt(max(rise, fall))};",
+        f"      rise_capacitance : {fmt(rise)};",
+        f"      fall_capacitance : {fmt(fall)};",
+        f"      max_transition : {fmt(grid.slews[-1])};",
+        "      internal_power () {",
+        group("rise_power", "energy_5", [[point[f"{role}_rise_energy"] for point in first]], 8),
+        group("fall_power", "energy_5", [[point[f"{role}_fall_energy"] for point in first]], 8),
+        "      }",
+    ]
+
+
 def cell(result, area):
     grid = result.grid
     pins = result.roles
@@ -174,35 +192,9 @@ def cell(result, area):
         "    }",
     ]
 
-    # clock pin
-    out += [
-        f"    pin ({clock}) {{",
-        "      direction : input;",
-        "      clock : true;",
-        f"      capacitance : {fmt(max(middle['clock_rise_cap'], middle['clock_fall_cap']))};",
-        f"      rise_capacitance : {fmt(middle['clock_rise_cap'])};",
-        f"      fall_capacitance : {fmt(middle['clock_fall_cap'])};",
-        f"      max_transition : {fmt(grid.slews[-1])};",
-        "      internal_power () {",
-        group("rise_power", "energy_5", [[point["clock_rise_energy"] for point in first]], 8),
-        group("fall_power", "energy_5", [[point["clock_fall_energy"] for point in first]], 8),
-        "      }",
-        "    }",
-    ]
-
-    # data pin
-    out += [
-        f"    pin ({data}) {{",
-        "      direction : input;",
-        f"      capacitance : {fmt(max(middle['data_rise_cap'], middle['data_fall_cap']))};",
-        f"      rise_capacitance : {fmt(middle['data_rise_cap'])};",
-        f"      fall_capacitance : {fmt(middle['data_fall_cap'])};",
-        f"      max_transition : {fmt(grid.slews[-1])};",
-        "      internal_power () {",
-        group("rise_power", "energy_5", [[point["data_rise_energy"] for point in first]], 8),
-        group("fall_power", "energy_5", [[point["data_fall_energy"] for point in first]], 8),
-        "      }",
-    ]
+    # clock and data pins
+    out += input_pin(clock, "clock", middle, first, grid, clock=True) + ["    }"]
+    out += input_pin(data, "data", middle, first, grid)
     for timing_type, kind, level in CONSTRAINTS:
         edge = "rise" if level else "fall"
         out += [
