@@ -59,18 +59,18 @@ lt_detff_1 is drawn with the project's klayout.db drawer in 14 sites (25.40 um2)
 
 ## 5. Timing views
 
-`tally.char` characterises the extracted netlist that `signoff extract` writes, at each locked corner, into one Liberty file per corner. The grid and the cell roles are kept in `char.toml`. The views of lt_detff_1 are summarised in the following table (`make` on 2026-12-20, committed in `lib/`).
+`tally.char` characterises the extracted netlist that `signoff extract` writes, at each locked corner, into one Liberty file per corner. The grid and the cell roles are kept in `char.toml`. The views of lt_detff_1 are summarised in the following table, read from the files in `lib/` that `make build` wrote on 2026-12-20 on 8 cores.
 
 | figure | tt_1p20V_25C | ss_1p08V_125C |
 |---|---|---|
-| CLK to Q, 18.6 to 640.8 ps input slew, 1 to 12 fF | DELAY_TT | DELAY_SS |
-| setup, four edge pairs, 18.6 and 640.8 ps slews | SETUP_TT | SETUP_SS |
-| hold, four edge pairs, at 12 fF | HOLD_TT | HOLD_SS |
-| leakage, mean of eight states | LEAK_TT | LEAK_SS |
-| ngspice runs, CPU time | RUNS_TT | RUNS_SS |
+| CLK to Q, 18.6 to 640.8 ps input slew, 1 to 12 fF | 80 to 564 ps | 133 to 978 ps |
+| setup, four edge pairs, 18.6 and 640.8 ps slews | 32 to 457 ps | 51 to 639 ps |
+| hold, four edge pairs, at 12 fF | 415 to 926 ps | 751 to 1647 ps |
+| leakage, mean of eight states | 63 pW | 377 pW |
+| ngspice runs, CPU time | 81, 131 CPU-s | 81, 199 CPU-s |
 
-The cell is written as an `ff` group with `clocked_on : "CLK"` and `clocked_on_also : "!CLK"`, with `rising_edge` and `falling_edge` arcs and `dont_use : true`, so that synthesis never maps a register onto it and the cell is placed by instance only. The loads stop at 12 fF because Q is driven only until D changes after the edge. Hold is searched at that load and is never below the cell's own CLK to Q delay, which a D changed by the driving stage's own clock to Q would otherwise break. A setup or hold point passes only if Q takes its value, N1 and N2 lie within 10 % of VDD of their rails, and Q is still right after a later change of D. Each search has six bisection steps and reports the smallest offset that passed, so a constraint is high by at most one step (10 to 35 ps).
+The cell is written as an `ff` group with `clocked_on : "CLK"` and `clocked_on_also : "!CLK"`, with `rising_edge` and `falling_edge` arcs and `dont_use : true`, so that synthesis never maps a register onto it and the cell is placed by instance only. The loads stop at 12 fF because Q is driven only until D changes after the edge. Hold is searched at that load and is never below the cell's own CLK to Q delay, so that a chain of the cell without a buffer fails timing rather than losing bits (design review, finding S2). A setup or hold point passes only if Q takes its value, N1 and N2 lie within 10 % of VDD of their rails, and Q is still right after a later change of D. Each search has six bisection steps and reports the smallest offset that passed plus a guard of 5 ps, so a constraint is high by at most one step and the guard (15 to 50 ps). The guard covers the charge that the node between the data pair and the clocked branches keeps from the last change of D, which moved a setup boundary by about 2 ps in the second simulations.
 
-`signoff run` passes logic, liberty and arcs for lt_detff_1 at both corners. It reads no state from an `ff` group with `clocked_on_also`, so it compares the transistors with the Verilog model only, checks no timing sense and no missing arc, and simulates no setup or hold, and it finds no input sequence for the falling-edge fall arc. These are notes of a passing check, so no pending row can hold them. `tests/test_liberty.py` checks the groups, arcs and constraint tables of both committed files and the hold floor, and `make crosscheck` compares the constraints and the energies per edge at one point with simulations of their own.
+`signoff run` passes logic, liberty and arcs for lt_detff_1 at both corners. It reads no state from an `ff` group with `clocked_on_also`, so it compares the transistors with the Verilog model only, checks no timing sense and no missing arc, and simulates no setup or hold, and it finds no input sequence for the falling-edge fall arc. These are notes of a passing check, so no pending row can hold them. `tests/test_liberty.py` checks the groups, arcs and constraint tables of both committed files and the hold floor, and `make crosscheck` compares the constraints, the energies per edge and all four CLK to Q arcs at one point with simulations of their own.
 
 The demo block in `flow/demo` places four lt_detff_1 between kit cells, routes them with OpenROAD-flow-scripts on the kit's platform and passes DRC and LVS in `signoff run`. Its twelve Metal2 pins were all reached, four of them on the 0.42 um Metal2 tracks and the others by short jogs or an off-track Via2.
