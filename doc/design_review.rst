@@ -27,8 +27,10 @@ later part of the library, the last column says so.
      - Budget counted from measured trial costs. 2 x 2 constraint tables with
        six-step searches in one ngspice process, one transient per delay grid
        point. Supply sweep and full Qcrit map run only under ``make study``.
-     - Stage times printed by ``.ci/run`` and ``make test``. Characterisation
-       run counts come with the characteriser (next part).
+     - Stage times printed by ``.ci/run`` and ``make test``. ``tally.char``
+       prints its run count and CPU time per cell and corner (81 runs for
+       lt_detff_1 at each corner: 25 delay runs, 8 leakage operating points
+       and 8 searches of six steps).
    * - R2
      - The low supply was chosen where ss at 125 C kept 20 % margin, but
        sign-off judges ss at 0.9 times that supply, where CLK to Q was 38 to
@@ -123,7 +125,11 @@ run, and where the rule now stands.
        must run with unequal pin loads and check full swing on every Q. The
        hold time of the cell is at least its own clock to Q delay, which the
        characteriser must show.
-     - Not built yet (pending rows for lt_shift8 and the Liberty views).
+     - The Liberty hold of lt_detff_1 is searched at 12 fF, the largest
+       load, and raised to the cell's own CLK to Q delay where the search
+       gives less. ``tests/test_liberty.py`` checks that floor on both
+       committed files, and ``make crosscheck`` finds it again at one point.
+       The shift8 bench is not built yet (pending row for lt_shift8).
    * - S3
      - A strike that flips a floating Q is repaired by the later change of D.
        At tt, Q stayed flipped for 1 ns at 2 to 100 fC, and 2 ns after the D
@@ -142,7 +148,12 @@ run, and where the rule now stands.
      - A setup or hold search point passes only if the frozen node and Q
        settle within 10 % of VDD of their rails and Q survives a later D
        change. Hold is searched at the largest Q load.
-     - Not built yet (the characteriser, next part).
+     - ``tally.char`` judges every search point so. ``tests/test_char.py``
+       passes the review's levels (Q captured, frozen node at 0.76 V) through
+       the judge and sees them fail, and on the schematic a lead of 90 ps
+       before a rising edge takes Q low but leaves N2 at 0.91 V, which the
+       judge fails while 200 ps passes. ``make crosscheck`` repeats each
+       setup and hold entry at one point in decks of its own.
    * - S5
      - Row 2T of the locked Table 1 rows can never be met by this circuit. At
        tt the circuit gives N1 = 0.000 V and N2 = 1.199 V in row 2T, and
