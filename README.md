@@ -74,3 +74,20 @@ The cell is written as an `ff` group with `clocked_on : "CLK"` and `clocked_on_a
 `signoff run` passes logic, liberty and arcs for lt_detff_1 at both corners. It reads no state from an `ff` group with `clocked_on_also`, so it compares the transistors with the Verilog model only, checks no timing sense and no missing arc, and simulates no setup or hold, and it finds no input sequence for the falling-edge fall arc. These are notes of a passing check, so no pending row can hold them. `tests/test_liberty.py` checks the groups, arcs and constraint tables of both committed files and the hold floor, and `make crosscheck` compares the constraints, the energies per edge and all four CLK to Q arcs at one point with simulations of their own.
 
 The demo block in `flow/demo` places four lt_detff_1 between kit cells, routes them with OpenROAD-flow-scripts on the kit's platform and passes DRC and LVS in `signoff run`. Its twelve Metal2 pins were all reached, four of them on the 0.42 um Metal2 tracks and the others by short jogs or an off-track Via2.
+
+## 6. CI time
+
+`.ci/run` prints each stage's wall time, and the characteriser prints its run count and CPU time per cell and corner. The following table gives the times of a clean clone beside a copy of `shared/`, run with an empty HOME on 2 cores (`taskset -c 0,1`) on 2026-12-20, against the plan's budget.
+
+| stage | measured | runs, CPU time | plan's budget |
+|---|---|---|---|
+| install | 31 s | | 2 min |
+| unit tests | 60 s | 424 passed, 1 listed miss | 2 min |
+| build: layout, LEF, extraction | 3 s | | 2 min |
+| build: characterisation of lt_detff_1 at 2 corners | 206 s | 162 runs, 397 CPU-s | 4 min for both dynamic cells at 5 corners |
+| crosscheck at 2 corners | 26 s | 57 runs, 46 CPU-s | none |
+| demo block to GDS | 64 s | | 6 min |
+| `signoff run` | 54 s | | 30 min in four lines |
+| total | 444 s | | 60 min |
+
+The characterisation of one dynamic cell at two corners already takes 3.4 minutes on 2 cores against the plan's 4 minutes for two dynamic cells at five corners. Counted the same way, both dynamic cells at five corners would take about 17 minutes, so the searches and the delay transients must be cut before the other cells and corners are added. Most of a transient is spent on the time between events at the fixed 5 ps step.
