@@ -7,19 +7,17 @@ import concurrent.futures
 import dataclasses
 import os
 import pathlib
-import re
 import shutil
 import sys
 import time
 
 from tally import libread
-from tally.char import run
+from tally.char import decks, run
 from tally.char.search import CharError, Look, judge
 from tally.libread import one, table, templates, text
 from tally.spice import SpiceError, batch, header, measures, read_corners
 
 # 20 to 80 % of a straight ramp
-SLEW_SPAN = 0.6
 
 # resolution of the searches in tally.char is widened by this much
 MARGIN_NS = 0.002
@@ -165,10 +163,6 @@ def settle(sheet, column):
     return slowest(sheet, column) + 1.5 * slew
 
 
-def ramp(slew):
-    return slew / SLEW_SPAN
-
-
 def bracket(kind, sheet, data_slew, column):
     """The far end of tally.char's search bracket in ns."""
     return run.search_bracket(kind, data_slew, slowest(sheet, column))[1]
@@ -203,22 +197,9 @@ def energy_tolerance(value, pct=ENERGY_PCT, least=ENERGY_FLOOR_PJ):
 # decks
 # ---------------------------------------------------------------
 
-SUBCKT = re.compile(r"^\.subckt[ \t]+(\S+)([^\n]*)$", re.IGNORECASE | re.MULTILINE)
-
-
-def port_order(netlist_text, cell):
-    for match in SUBCKT.finditer(netlist_text):
-        if match.group(1).lower() == cell.lower():
-            names = match.group(2).split()
-            if not names or any("=" in name for name in names):
-                raise CharError(f"{cell}: ports of .subckt line unreadable")
-            return names
-    raise CharError(f"netlist has no .subckt {cell}")
-
-
 def wave(start_level, edges, slew):
     """PWL text of a 0/VDD signal; edges are (50 % time in ns, new level)."""
-    width = ramp(slew)
+    width = decks.full_ramp(slew)
     level = start_level
     points = [(0.0, level)]
     for at, new in sorted(edges):
@@ -241,7 +222,7 @@ class Deck:
 
 
 def deck(corner, netlist_text, cell, roles, load, clock, data, stop_ns, step_ps, probes, title):
-    order = port_order(netlist_text, cell)
+    order = decks.ports(netlist_text, cell)
     nets = {roles["clock"]: "clk", roles["data"]: "d", roles["output"]: "q", "VDD": "vdd", "VSS": "0"}
     missing = [port for port in order if port not in nets]
     if missing or len(set(order)) != len(nets):
@@ -308,7 +289,7 @@ def constraint_deck(entry, offset, corner, netlist_text, cell, roles, sheet, dat
     changes once more after the event, where the judge looks again.
     """
     column = sheet.delays[(1, "cell_rise")].index_1.index(clock_slew)
-    data_ramp, clock_ramp = ramp(data_slew), ramp(clock_slew)
+    data_ramp, clock_ramp = decks.full_ramp(data_slew), decks.full_ramp(clock_slew)
     time_out = settle(sheet, column)
     reach = max(bracket(entry.kind, sheet, data_slew, column), abs(offset))
     gap = 2 * (time_out + reach + data_ramp + clock_ramp) + 0.5
@@ -360,7 +341,7 @@ def output_time(sheet, row, column):
 
 def energy_window(slew, time_out):
     """Window in ns after an edge, long enough for Q and the supply current to settle."""
-    return 2.0 + 6 * ramp(slew) + 4 * time_out
+    return 2.0 + 6 * decks.full_ramp(slew) + 4 * time_out
 
 
 @dataclasses.dataclass(frozen=True)
@@ -386,7 +367,7 @@ def energy_deck(event, corner, netlist_text, cell, roles, slew, load, width, ste
     nodes between the data pair and the clocked branches sit at their leakage
     levels.
     """
-    start_at = 0.2 + ramp(slew)
+    start_at = 0.2 + decks.full_ramp(slew)
     level, value, before = event.level, event.value, event.before
     if event.pin == "clock" and event.idle:
         if value != before:
@@ -406,7 +387,7 @@ def energy_deck(event, corner, netlist_text, cell, roles, slew, load, width, ste
         clock = wave(level, [(start_at, 1 - level), (start_at + width, level)], slew)
         data = wave(value, [(start_at + width / 2, 1 - value), (edge, value)], slew)
 
-    start = edge - ramp(slew) / 2 - 0.01
+    start = edge - decks.full_ramp(slew) / 2 - 0.01
     end = edge + width
     probes = []
     if event.pin == "clock" and event.value != event.before:
@@ -679,7 +660,7 @@ def crosscheck(liberty_path, corner_name, netlist_path, folder, jobs, cell=None,
         netlist_text = pathlib.Path(netlist_path).read_text()
     except FileNotFoundError:
         raise CharError(f"{netlist_path}: no netlist") from None
-    port_order(netlist_text, cell)
+    decks.ports(netlist_text, cell)
     largest = sheet.delays[(1, "cell_rise")].index_2[-1]
 
     # constraint decks
