@@ -56,7 +56,9 @@ def read_schematic(path, cell):
         raise CdlError(f"{path}: no .subckt {cell}")
     if inside:
         raise CdlError(f"{path}: .subckt {cell} has no .ends")
-    if not devices:
+    # Only a tie cell, whose ports are all supplies, may hold no device.
+    signals = [port for port in ports if framing.PINS.get(port, ("", ""))[1] not in ("POWER", "GROUND")]
+    if not devices and (signals or not ports):
         raise CdlError(f"{path}: .subckt {cell} holds no device")
     return ports, devices
 

@@ -45,3 +45,20 @@ def test_unknown_port_direction_fails():
 def test_cell_absent_fails():
     with pytest.raises(cdl.CdlError, match="no .subckt lt_other"):
         cdl.read_schematic(ROOT / "cells" / "lt_detff_1.spice", "lt_other")
+
+
+def test_tap_without_devices_is_written():
+    ports, devices = cdl.read_schematic(ROOT / "cells" / "lt_tap_1.spice", "lt_tap_1")
+    text = cdl.write("lt_tap_1", ports, devices)
+    assert text.splitlines()[1:] == [".SUBCKT lt_tap_1 VDD VSS", "*.PININFO VDD:B VSS:B", ".ENDS"]
+
+
+def test_signal_cell_without_devices_fails():
+    with pytest.raises(cdl.CdlError, match="holds no device"):
+        cdl.read_schematic(CASES / "cdl_no_device.spice", "lt_no_device")
+
+
+def test_cell_without_ports_or_devices_fails():
+    with pytest.raises(cdl.CdlError, match="holds no device"):
+        cdl.read_schematic(CASES / "cdl_no_device.spice", "lt_no_ports")
+

@@ -11,7 +11,7 @@ import pytest
 
 from tally import draw
 from tally import frame as frames
-from tally.draw import detff
+from tally.draw import detff, kitcells, tap
 from tally.draw.slice import DrawError
 
 CELL = "lt_detff_1"
@@ -35,12 +35,17 @@ def frame():
     return frames.load()
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory, frame):
-    path = draw.build(CELL, tmp_path_factory.mktemp("gds") / f"{CELL}.gds")
+def read_built(tmp_path_factory, frame, name):
+    path = draw.build(name, tmp_path_factory.mktemp("gds") / f"{name}.gds")
     layout = db.Layout()
     layout.read(str(path))
-    return layout, frame["frame"], frames.cell(frame, CELL)
+    return layout, frame["frame"], frames.cell(frame, name)
+
+
+# cells with transistors in the frame's two rows
+@pytest.fixture(scope="module", params=[CELL])
+def built(request, tmp_path_factory, frame):
+    return read_built(tmp_path_factory, frame, request.param)
 
 
 # ---------------------------------------------------------------
@@ -48,8 +53,9 @@ def built(tmp_path_factory, frame):
 # ---------------------------------------------------------------
 
 def test_top_cell_and_units(built):
-    layout, _, _ = built
-    assert [cell.name for cell in layout.top_cells()] == [CELL]
+    layout, _, entry = built
+    assert len(layout.top_cells()) == 1
+    assert frames.cell(frames.load(), layout.top_cell().name) == entry
     assert layout.dbu == pytest.approx(DBU)
 
 
@@ -107,13 +113,16 @@ def test_wells_and_ties(built):
         assert (db.Region(db.Box(0, um(low), um(width), um(high))) - activ).is_empty()
 
 
-def test_devices_match_the_schematic_widths(built):
+def test_devices_match_the_frame_widths(built):
     layout, _, entry = built
     cell = layout.top_cell()
     channels = region(cell, (5, 0)) & region(cell, (1, 0))
     sizes = sorted((box.height(), box.width()) for box in (polygon.bbox() for polygon in channels.each()))
+    fingers = entry.get("fingers", {})
+    expected = [(um(width / fingers.get(device, 1)), um(0.13))
+                for device, width in entry["width"].items() for _ in range(fingers.get(device, 1))]
     assert all(channel.is_box() for channel in channels.each())
-    assert sizes == sorted((um(width), um(0.13)) for width in entry["width"].values())
+    assert sizes == sorted(expected)
 
 
 # ---------------------------------------------------------------
@@ -199,3 +208,149 @@ def test_off_grid_coordinate_fails(frame):
     cell = detff.draw(frame, frames.cell(frame, CELL))
     with pytest.raises(DrawError, match="grid"):
         cell.rect("Metal1", 0.0, 0.0, 0.162, 0.2)
+
+
+# ---------------------------------------------------------------
+# lt_tap_1
+# ---------------------------------------------------------------
+
+TAP = "lt_tap_1"
+
+
+@pytest.fixture(scope="module")
+def tap_built(tmp_path_factory, frame):
+    return read_built(tmp_path_factory, frame, TAP)
+
+
+def test_tap_is_two_sites_without_transistor(tap_built):
+    layout, rules, _ = tap_built
+    cell = layout.top_cell()
+    assert cell.name == TAP
+    assert region(cell, (189, 4)).bbox() == db.Box(0, 0, um(0.96), um(rules["height"]))
+    assert region(cell, (5, 0)).is_empty()
+    assert region(cell, (10, 0)).is_empty()
+
+
+def test_tap_column_spans_both_wells(tap_built):
+    layout, rules, _ = tap_built
+    cell = layout.top_cell()
+    activ, psd = region(cell, (1, 0)), region(cell, (14, 0))
+    nwell_low = rules["nwell_y"][0]
+    column = db.Box(um(0.33), um(rules["tie_vss_y"][0]), um(0.63), um(rules["tie_vdd_y"][1]))
+    pieces = list((activ & db.Region(column)).each())
+    assert len(pieces) == 2
+
+    p_part, n_part = sorted(pieces, key=lambda piece: piece.bbox().bottom)
+    assert p_part.bbox().top == um(nwell_low - 0.24)
+    assert n_part.bbox().bottom == um(nwell_low + 0.24)
+    assert (db.Region(p_part) - psd).is_empty()
+    assert (db.Region(n_part) & psd).is_empty()
+    # pSD.c1 around the p+ part
+    assert (db.Region(p_part).sized(um(0.03)) - psd).is_empty()
+
+
+def test_tap_contacts_reach_the_rails(tap_built):
+    layout, rules, _ = tap_built
+    cell = layout.top_cell()
+    contacts = [polygon.bbox() for polygon in region(cell, (6, 0)).each()]
+    column = [box for box in contacts if box.center().x == um(0.48)]
+    nwell_low = um(rules["nwell_y"][0])
+    assert len([box for box in column if box.top < nwell_low]) >= 2
+    assert len([box for box in column if box.bottom > nwell_low]) >= 2
+
+    metal = region(cell, (8, 0))
+    assert metal.count() == 2
+    for polygon in metal.each():
+        assert all(polygon.bbox().contains(box.center()) for box in column
+                   if (box.top < nwell_low) == (polygon.bbox().bottom < 0))
+
+
+def test_tap_differs_from_every_kit_cell(tap_built, tmp_path):
+    layout, _, _ = tap_built
+    path = tmp_path / f"{TAP}.gds"
+    layout.write(str(path))
+    assert kitcells.same_as_kit(path, TAP) == []
+
+
+def kit_copy(path, trans=db.Trans(), extra=None):
+    """sg13g2_fill_2 of the kit, turned and moved, as a cell named copy."""
+    kit = db.Layout()
+    kit.read(str(frames.kit_root() / kitcells.KIT_GDS))
+    layout = db.Layout()
+    layout.dbu = kit.dbu
+    top = layout.create_cell("copy")
+    source = kit.cell("sg13g2_fill_2")
+    for name in kitcells.COMPARED:
+        number = slice_layers[name]
+        index = kit.find_layer(*number)
+        shapes = db.Region(source.begin_shapes_rec(index)).transformed(trans)
+        top.shapes(layout.layer(*number)).insert(shapes)
+    if extra:
+        top.shapes(layout.layer(8, 0)).insert(extra)
+    layout.write(str(path))
+    return path
+
+
+slice_layers = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
+
+
+@pytest.mark.parametrize("trans", [db.Trans(), db.Trans(2, False, 5000, -300), db.Trans(1, True, -70, 20)])
+def test_kit_copy_is_found_however_turned(tmp_path, trans):
+    path = kit_copy(tmp_path / "copy.gds", trans)
+    assert "sg13g2_fill_2" in kitcells.same_as_kit(path, "copy")
+
+
+def test_kit_copy_with_one_more_shape_differs(tmp_path):
+    path = kit_copy(tmp_path / "copy.gds", extra=db.Box(200, 1500, 360, 1700))
+    assert kitcells.same_as_kit(path, "copy") == []
+
+
+def test_kit_comparison_without_kit_gds_fails(tap_built, tmp_path):
+    layout, _, _ = tap_built
+    path = tmp_path / f"{TAP}.gds"
+    layout.write(str(path))
+    with pytest.raises(DrawError, match="no GDS file"):
+        kitcells.same_as_kit(path, TAP, tmp_path / "absent.gds")
+
+
+def test_kit_comparison_of_an_empty_cell_fails(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("empty")
+    layout.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(DrawError, match="nothing|no Activ"):
+        kitcells.same_as_kit(tmp_path / "empty.gds", "empty")
+
+
+def tap_entry(frame, **keys):
+    entry = copy.deepcopy(frames.cell(frame, TAP))
+    entry.update(keys)
+    return entry
+
+
+@pytest.mark.parametrize("sites", [1, 3, None])
+def test_tap_of_other_width_fails(frame, sites):
+    with pytest.raises(DrawError, match="2 sites"):
+        tap.draw(frame, tap_entry(frame, sites=sites))
+
+
+def test_tap_with_a_signal_pin_fails(frame):
+    with pytest.raises(DrawError, match="no signal pin"):
+        tap.draw(frame, tap_entry(frame, pins={"A": 0}))
+
+
+def test_tap_with_other_ports_fails(frame):
+    with pytest.raises(DrawError, match="ports must be"):
+        tap.draw(frame, tap_entry(frame, ports=["VSS", "VDD"]))
+
+
+@pytest.mark.parametrize("nwell_low, fits", [(0.745, False), (0.75, True)])
+def test_tap_needs_room_for_a_p_contact(frame, nwell_low, fits):
+    # the first p+ contact sits at 0.36 um, 0.07 inside Activ that ends 0.24 below the NWell
+    moved = copy.deepcopy(frame)
+    moved["frame"]["nwell_y"] = [nwell_low, frame["frame"]["nwell_y"][1]]
+    if fits:
+        assert tap.draw(moved, frames.cell(moved, TAP)).width == pytest.approx(0.96)
+    else:
+        with pytest.raises(DrawError, match="no room"):
+            tap.draw(moved, frames.cell(moved, TAP))
+

@@ -198,6 +198,39 @@ def test_block_form(tmp_path):
     assert (found["D", "Metal3"] ^ region(D_BAR)).is_empty()
 
 
+def tap_shapes():
+    items = [("boundary", (0.0, 0.0, 1.44, 3.78)), ("Metal1", VSS_RAIL), ("Metal1", VDD_RAIL),
+             ("Metal1", VSS_STUB)]
+    texts = [("Metal1.text", "VSS", 0.72, 0.0), ("Metal1.text", "VDD", 0.72, 3.78)]
+    return items, texts
+
+
+def test_well_tap_class(tmp_path):
+    items, texts = tap_shapes()
+    text = write(tmp_path, items=items, texts=texts, name="lef_tap")
+    found = parse(text)
+    assert "  CLASS CORE WELLTAP ;" in text
+    assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")] == ["VDD", "VSS"]
+    assert (found["OBS", "Metal1"] ^ region((1.10, 0.22, 1.26, 0.90))).is_empty()
+
+
+def test_well_tap_with_signal_pins_fails(tmp_path):
+    with pytest.raises(lef.LefError, match="supply pins only, not D Q"):
+        write(tmp_path, name="lef_tap_signal")
+
+
+def test_unknown_row_class_fails(tmp_path):
+    items, texts = tap_shapes()
+    with pytest.raises(lef.LefError, match="'CORE SPACER' is not one of"):
+        write(tmp_path, items=items, texts=texts, name="lef_spacer")
+
+
+def test_block_form_ignores_the_row_class(tmp_path):
+    items, texts = tap_shapes()
+    gds = build(tmp_path / "lef_tap.gds", items, texts, name="lef_tap")
+    assert "  CLASS BLOCK ;" in lef.render("lef_tap", gds, frames.load(FRAME), row=False)
+
+
 def test_label_on_pin_edge_counts(tmp_path):
     items, texts = shapes()
     texts[2] = ("Metal2.text", "D", 0.34, 1.89)

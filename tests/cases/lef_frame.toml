@@ -23,3 +23,18 @@ ports = ["D", "FOO", "VDD", "VSS"]
 
 [cell.lef_noports]
 sites = 3
+
+[cell.lef_tap]
+sites     = 3
+ports     = ["VDD", "VSS"]
+lef_class = "CORE WELLTAP"
+
+[cell.lef_tap_signal]
+sites     = 3
+ports     = ["D", "Q", "VDD", "VSS"]
+lef_class = "CORE WELLTAP"
+
+[cell.lef_spacer]
+sites     = 3
+ports     = ["VDD", "VSS"]
+lef_class = "CORE SPACER"
