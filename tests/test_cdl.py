@@ -62,3 +62,9 @@ def test_cell_without_ports_or_devices_fails():
     with pytest.raises(cdl.CdlError, match="holds no device"):
         cdl.read_schematic(CASES / "cdl_no_device.spice", "lt_no_ports")
 
+
+def test_clkdrv_fingers_are_kept():
+    ports, devices = cdl.read_schematic(ROOT / "cells" / "lt_clkdrv_4.spice", "lt_clkdrv_4")
+    text = cdl.write("lt_clkdrv_4", ports, devices)
+    assert "*.PININFO A:I X:O VDD:B VSS:B" in text
+    assert "M3 X AB VDD VDD sg13_lv_pmos m=1 w=2.48u l=0.13u ng=2" in text

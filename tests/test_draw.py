@@ -11,7 +11,7 @@ import pytest
 
 from tally import draw
 from tally import frame as frames
-from tally.draw import detff, kitcells, tap
+from tally.draw import clkdrv, detff, kitcells, tap
 from tally.draw.slice import DrawError
 
 CELL = "lt_detff_1"
@@ -43,7 +43,7 @@ def read_built(tmp_path_factory, frame, name):
 
 
 # cells with transistors in the frame's two rows
-@pytest.fixture(scope="module", params=[CELL])
+@pytest.fixture(scope="module", params=[CELL, "lt_clkdrv_4"])
 def built(request, tmp_path_factory, frame):
     return read_built(tmp_path_factory, frame, request.param)
 
@@ -354,3 +354,104 @@ def test_tap_needs_room_for_a_p_contact(frame, nwell_low, fits):
         with pytest.raises(DrawError, match="no room"):
             tap.draw(moved, frames.cell(moved, TAP))
 
+
+# ---------------------------------------------------------------
+# lt_clkdrv_4
+# ---------------------------------------------------------------
+
+DRIVER = "lt_clkdrv_4"
+
+
+def driver_entry(frame, width=None, fingers=None, **keys):
+    entry = copy.deepcopy(frames.cell(frame, DRIVER))
+    entry["width"].update(width or {})
+    entry["fingers"].update(fingers or {})
+    entry.update(keys)
+    return entry
+
+
+def test_driver_finger_limits_follow_the_rules(frame):
+    # NMOS below the AB pad (Gat.d), PMOS inside pSD by pSD.i and NWell by NW.c
+    assert clkdrv.rows(frame)[2:] == (pytest.approx(0.91), pytest.approx(1.24))
+
+
+@pytest.mark.parametrize("width, device, fits", [
+    ({"MN4": 1.82}, "MN4", True), ({"MN4": 1.83}, "MN4", False),
+    ({"MP3": 2.48}, "MP3", True), ({"MP3": 2.49}, "MP3", False),
+    ({"MN2": 0.91, "MN4": 1.82}, "MN2", True), ({"MN2": 0.915, "MN4": 1.82}, "MN2", False),
+    ({"MP1": 1.24}, "MP1", True), ({"MP1": 1.245}, "MP1", False),
+    ({"MN2": 0.30}, "MN2", True), ({"MN2": 0.295}, "MN2", False),
+    ({"MN2": 0.30, "MN4": 0.60}, "MN4", True), ({"MN2": 0.30, "MN4": 0.59}, "MN4", False),
+])
+def test_driver_finger_just_past_each_limit(frame, width, device, fits):
+    entry = driver_entry(frame, width=width)
+    if fits:
+        clkdrv.draw(frame, entry)
+    else:
+        with pytest.raises(DrawError, match=device):
+            clkdrv.draw(frame, entry)
+
+
+@pytest.mark.parametrize("width, fits", [
+    ({"MN2": 0.66}, True), ({"MN2": 0.665}, False),
+    ({"MP3": 2.00}, True), ({"MP3": 1.99}, False),
+])
+def test_driver_first_inverter_no_wider_than_a_finger(frame, width, fits):
+    entry = driver_entry(frame, width=width)
+    if fits:
+        clkdrv.draw(frame, entry)
+    else:
+        with pytest.raises(DrawError, match="wider than a finger"):
+            clkdrv.draw(frame, entry)
+
+
+def test_driver_off_step_width_fails(frame):
+    with pytest.raises(DrawError, match="MP1"):
+        clkdrv.draw(frame, driver_entry(frame, width={"MP1": 1.002}))
+
+
+def test_driver_with_other_finger_count_fails(frame):
+    with pytest.raises(DrawError, match="finger"):
+        clkdrv.draw(frame, driver_entry(frame, fingers={"MP3": 1}))
+
+
+def test_driver_without_fingers_table_fails(frame):
+    entry = driver_entry(frame)
+    del entry["fingers"]
+    with pytest.raises(DrawError, match="fingers"):
+        clkdrv.draw(frame, entry)
+
+
+def test_driver_missing_width_fails(frame):
+    entry = driver_entry(frame)
+    del entry["width"]["MN4"]
+    with pytest.raises(DrawError, match="MN4"):
+        clkdrv.draw(frame, entry)
+
+
+def test_driver_garbled_width_fails(frame):
+    with pytest.raises(DrawError, match="not a number"):
+        clkdrv.draw(frame, driver_entry(frame, width={"MP3": "2.48"}))
+
+
+def test_driver_unknown_device_fails(frame):
+    with pytest.raises(DrawError, match="MN5"):
+        clkdrv.draw(frame, driver_entry(frame, width={"MN5": 0.5}))
+
+
+def test_driver_one_site_too_few_fails(frame):
+    with pytest.raises(DrawError, match="at least"):
+        clkdrv.draw(frame, driver_entry(frame, sites=clkdrv.SITES_MIN - 1))
+
+
+def test_driver_moved_pin_fails(frame):
+    with pytest.raises(DrawError, match="pins must be"):
+        clkdrv.draw(frame, driver_entry(frame, pins={"A": 0, "X": 2}))
+
+
+def test_driver_fits_its_sites(frame):
+    cell = clkdrv.draw(frame, frames.cell(frame, DRIVER))
+    activ = db.Region(cell.cell.shapes(cell.layers["Activ"]))
+    inner = (activ & db.Region(db.Box(0, um(0.3), um(cell.width), um(3.5)))).bbox()
+    # Act.b to a neighbour of the same kind, pSD.c at the right edge
+    assert inner.left >= um(0.105) and cell.width * 1000 - inner.right >= um(0.11)
