@@ -420,3 +420,88 @@ def test_droop_d_of_a_truncated_bench_fails(ngspice, tmp_path):
     cut = text.index("let droop_d_pct")
     result, figures = run_bench(ngspice, tmp_path, text[:cut], d_change_cell())
     assert result.returncode != 0 or "droop_d_pct" not in figures
+
+
+# ---------------------------------------------------------------
+# clkdrv: delays and duty-cycle distortion
+# ---------------------------------------------------------------
+
+CLKDRV = BENCHES / "clkdrv.sp"
+PERIODS = 4
+
+
+def clkdrv_timing():
+    """Period, input ramp and first rising 50 % point of A, in ns."""
+    text = CLKDRV.read_text()
+    values = {}
+    for name in ("period", "slew"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.]+)([pn])\s*$", text, re.MULTILINE)
+        values[name] = float(match.group(1)) * (1e-3 if match.group(2) == "p" else 1)
+    ramp = values["slew"] / 0.6
+    return values["period"], ramp, 1 + ramp / 2
+
+
+def clkdrv_cell(rise_ps=140, fall_ps=150, others_ps=None, skip=()):
+    """lt_clkdrv_4 whose X is an ideal source, 50 ps edges at the given delays.
+
+    others_ps gives the delay of every period but the third, which the bench
+    reads. An edge in skip ("rise" or "fall") is left out of every period.
+    """
+    period, _, first = clkdrv_timing()
+    others = others_ps or (rise_ps, fall_ps)
+    points = [(0, 0)]
+    for index in range(PERIODS):
+        rise, fall = (rise_ps, fall_ps) if index == 2 else others
+        start = first + index * period
+        level = points[-1][1]
+        for edge, at, target in (("rise", start + rise / 1000, 1), ("fall", start + period / 2 + fall / 1000, 0)):
+            if edge in skip:
+                continue
+            points += [(at - 0.025, level), (at + 0.025, target)]
+            level = target
+    lines = [".subckt lt_clkdrv_4 A X VDD VSS", f"vx  x  0  {pwl(points)}", ".ends lt_clkdrv_4"]
+    return "\n".join(lines) + "\n"
+
+
+def run_clkdrv(ngspice, folder, cell_text):
+    return run_bench(ngspice, folder, CLKDRV.read_text(), cell_text)
+
+
+@pytest.mark.parametrize("rise, fall", [(140, 150), (150, 140), (120, 120)])
+def test_clkdrv_delays_and_dcd(ngspice, tmp_path, rise, fall):
+    period, _, _ = clkdrv_timing()
+    _, figures = run_clkdrv(ngspice, tmp_path, clkdrv_cell(rise, fall))
+    assert figures.get("delay_rise_ps") == pytest.approx(rise, abs=0.01)
+    assert figures.get("delay_fall_ps") == pytest.approx(fall, abs=0.01)
+    assert figures.get("dcd_ps") == pytest.approx(fall - rise, abs=0.01)
+    assert figures.get("dcd_pct") == pytest.approx(100 * (fall - rise) / (period * 1000), abs=1e-4)
+
+
+def test_clkdrv_reads_the_third_period(ngspice, tmp_path):
+    _, figures = run_clkdrv(ngspice, tmp_path, clkdrv_cell(140, 150, others_ps=(300, 100)))
+    assert figures.get("delay_rise_ps") == pytest.approx(140, abs=0.01)
+    assert figures.get("dcd_ps") == pytest.approx(10, abs=0.01)
+
+
+@pytest.mark.parametrize("rise, fall", [(990, 150), (150, 990)])
+def test_clkdrv_edge_within_half_a_period_counts(ngspice, tmp_path, rise, fall):
+    _, figures = run_clkdrv(ngspice, tmp_path, clkdrv_cell(rise, fall, others_ps=(rise, fall)))
+    assert figures.get("dcd_ps") == pytest.approx(fall - rise, abs=0.01)
+
+
+@pytest.mark.parametrize("rise, fall", [(1010, 150), (150, 1010)])
+def test_clkdrv_edge_later_than_half_a_period_fails(ngspice, tmp_path, rise, fall):
+    result, figures = run_clkdrv(ngspice, tmp_path, clkdrv_cell(rise, fall, others_ps=(rise, fall)))
+    assert result.returncode != 0 or "dcd_ps" not in figures
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_clkdrv_missing_output_edge_fails(ngspice, tmp_path, edge):
+    result, figures = run_clkdrv(ngspice, tmp_path, clkdrv_cell(skip=[edge]))
+    assert result.returncode != 0 or "dcd_ps" not in figures
+
+
+def test_clkdrv_of_a_truncated_bench_fails(ngspice, tmp_path):
+    text = CLKDRV.read_text()
+    result, figures = run_bench(ngspice, tmp_path, text[: text.index("let dcd_ps")], clkdrv_cell())
+    assert result.returncode != 0 or "dcd_ps" not in figures
