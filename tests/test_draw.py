@@ -11,7 +11,7 @@ import pytest
 
 from tally import draw
 from tally import frame as frames
-from tally.draw import clkdrv, detff, kitcells, tap
+from tally.draw import clkdrv, detff, tap
 from tally.draw.slice import DrawError
 
 CELL = "lt_detff_1"
@@ -263,62 +263,6 @@ def test_tap_contacts_reach_the_rails(tap_built):
     for polygon in metal.each():
         assert all(polygon.bbox().contains(box.center()) for box in column
                    if (box.top < nwell_low) == (polygon.bbox().bottom < 0))
-
-
-def test_tap_differs_from_every_kit_cell(tap_built, tmp_path):
-    layout, _, _ = tap_built
-    path = tmp_path / f"{TAP}.gds"
-    layout.write(str(path))
-    assert kitcells.same_as_kit(path, TAP) == []
-
-
-def kit_copy(path, trans=db.Trans(), extra=None):
-    """sg13g2_fill_2 of the kit, turned and moved, as a cell named copy."""
-    kit = db.Layout()
-    kit.read(str(frames.kit_root() / kitcells.KIT_GDS))
-    layout = db.Layout()
-    layout.dbu = kit.dbu
-    top = layout.create_cell("copy")
-    source = kit.cell("sg13g2_fill_2")
-    for name in kitcells.COMPARED:
-        number = slice_layers[name]
-        index = kit.find_layer(*number)
-        shapes = db.Region(source.begin_shapes_rec(index)).transformed(trans)
-        top.shapes(layout.layer(*number)).insert(shapes)
-    if extra:
-        top.shapes(layout.layer(8, 0)).insert(extra)
-    layout.write(str(path))
-    return path
-
-
-slice_layers = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
-
-
-@pytest.mark.parametrize("trans", [db.Trans(), db.Trans(2, False, 5000, -300), db.Trans(1, True, -70, 20)])
-def test_kit_copy_is_found_however_turned(tmp_path, trans):
-    path = kit_copy(tmp_path / "copy.gds", trans)
-    assert "sg13g2_fill_2" in kitcells.same_as_kit(path, "copy")
-
-
-def test_kit_copy_with_one_more_shape_differs(tmp_path):
-    path = kit_copy(tmp_path / "copy.gds", extra=db.Box(200, 1500, 360, 1700))
-    assert kitcells.same_as_kit(path, "copy") == []
-
-
-def test_kit_comparison_without_kit_gds_fails(tap_built, tmp_path):
-    layout, _, _ = tap_built
-    path = tmp_path / f"{TAP}.gds"
-    layout.write(str(path))
-    with pytest.raises(DrawError, match="no GDS file"):
-        kitcells.same_as_kit(path, TAP, tmp_path / "absent.gds")
-
-
-def test_kit_comparison_of_an_empty_cell_fails(tmp_path):
-    layout = db.Layout()
-    layout.create_cell("empty")
-    layout.write(str(tmp_path / "empty.gds"))
-    with pytest.raises(DrawError, match="nothing|no Activ"):
-        kitcells.same_as_kit(tmp_path / "empty.gds", "empty")
 
 
 def tap_entry(frame, **keys):

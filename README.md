@@ -57,7 +57,7 @@ The repository is laid out as in the following table.
 
 lt_detff_1 is drawn with the project's klayout.db drawer in 14 sites (25.40 um2) and passes DRC, abutment, LVS, extraction, LEF and originality in `signoff run`. lclayout 0.0.18 installs from PyPI but did not draw the cell in the frame, and the reason is kept in `frame.toml`. The table1 and retention benches run on the extracted cell at both locked corners. N1 and N2 are shielded from each other, so a change of D between edges moves the frozen node by at most 3.9 % of VDD (droop_d). Row 2T of Table 1 misses, as the plan expects for this circuit, and the three attempts at it are recorded in `doc/table1/`. Every row, cell, view and fault that is not built or not met yet is listed in `signoff/pending` with its reason, and the findings of the three design reviews are kept in `doc/design_review.rst`.
 
-lt_tap_1 (2 sites) and lt_clkdrv_4 (5 sites) are drawn with klayout.db drawers of their own and pass DRC, abutment, LVS, extraction and LEF in `signoff run`, and lt_clkdrv_4 passes originality as well. The originality check compares no cell without devices, so `tests/test_draw.py` compares lt_tap_1 with every kit cell in all eight orientations. The clkdrv bench drives the extracted clock driver into eight CLK pins and their Metal3 track with a 2 ns clock, and its duty-cycle distortion is given in the following table.
+lt_tap_1 (2 sites) and lt_clkdrv_4 (5 sites) are drawn with klayout.db drawers of their own and pass DRC, abutment, LVS, extraction and LEF in `signoff run`, and lt_clkdrv_4 passes originality as well. The originality check leaves out cells without devices, so lt_tap_1 is not compared with the kit's cells. The clkdrv bench drives the extracted clock driver into eight CLK pins and their Metal3 track with a 2 ns clock, and its duty-cycle distortion is given in the following table.
 
 | figure | tt_1p20V_25C | ss_1p08V_125C |
 |---|---|---|
