@@ -27,6 +27,8 @@ DEMO_CORES   ?= 2
 DEMO_WORK    := build/demo/work
 DEMO_RESULTS := $(DEMO_WORK)/results/ihp-sg13g2/lt_demo/base
 DEMO_SOURCES := $(wildcard flow/demo/*)
+DEMO_CELLS   := lt_detff_1 lt_clkdrv_4 lt_tap_1
+DEMO_VIEWS   := $(DEMO_CELLS:%=lef/%.lef) $(DEMO_CELLS:%=build/gds/%.gds)
 
 .PHONY: all build views refresh extract demo unit test crosscheck signoff study clean
 
@@ -81,7 +83,7 @@ demo: build/demo/6_final.odb build/demo/6_final.gds
 
 # ORFS runs from here with its work folder under build/demo, so
 # nothing is written into FLOW_HOME.
-build/demo/6_final.odb build/demo/6_final.gds &: $(DEMO_SOURCES) lef/lt_detff_1.lef build/gds/lt_detff_1.gds $(DEMO_LIBERTY)
+build/demo/6_final.odb build/demo/6_final.gds &: $(DEMO_SOURCES) $(DEMO_VIEWS) $(DEMO_LIBERTY)
 	rm -rf $(DEMO_WORK) build/demo/6_final.*
 	mkdir -p $(DEMO_WORK)
 	$(MAKE) --no-print-directory --file=$(FLOW_HOME)/Makefile \

@@ -22,12 +22,32 @@ export SDC_FILE        = $(LT_ROOT)/flow/demo/demo.sdc
 
 # This platform builds LIB_FILES from ADDITIONAL_TYP_LIBS, not from
 # ADDITIONAL_LIBS, so the Liberty goes in there.
-export ADDITIONAL_LEFS     = $(LT_ROOT)/lef/lt_detff_1.lef
+export ADDITIONAL_LEFS     = $(LT_ROOT)/lef/lt_detff_1.lef \
+                             $(LT_ROOT)/lef/lt_clkdrv_4.lef \
+                             $(LT_ROOT)/lef/lt_tap_1.lef
 export ADDITIONAL_TYP_LIBS = $(LT_LIBERTY)
-export ADDITIONAL_GDS      = $(LT_ROOT)/build/gds/lt_detff_1.gds
+export ADDITIONAL_GDS      = $(LT_ROOT)/build/gds/lt_detff_1.gds \
+                             $(LT_ROOT)/build/gds/lt_clkdrv_4.gds \
+                             $(LT_ROOT)/build/gds/lt_tap_1.gds
 
-# The slices are instantiated by hand only.
-export DONT_USE_CELLS += lt_detff_1
+# The slices are instantiated by hand or placed by tapcell only.
+export DONT_USE_CELLS += lt_detff_1 lt_clkdrv_4 lt_tap_1
+
+# lt_tap_1 every four flip-flop slices, distance worked out there
+export TAPCELL_TCL       = $(LT_ROOT)/flow/demo/tapcell.tcl
+
+# clock drivers of demo.v, released for CTS only
+export PRE_GLOBAL_PLACE_TCL = $(LT_ROOT)/flow/demo/keep.tcl
+export PRE_CTS_TCL          = $(LT_ROOT)/flow/demo/release.tcl
+export POST_CTS_TCL         = $(LT_ROOT)/flow/demo/keep.tcl
+
+# These kit cells bring their pSD within 0.31 um of the tie column of
+# lt_tap_1 (pSD.b) when they abut it on one side or the other, so they
+# are kept out of the block. sg13g2_slgcp_1 does the same and is kept
+# out by the platform already.
+export DONT_USE_CELLS += sg13g2_a21o_2 sg13g2_buf_2 sg13g2_buf_8 \
+                         sg13g2_nor2b_1 sg13g2_nor2b_2
+export FILL_CELLS      = sg13g2_fill_1 sg13g2_fill_2 sg13g2_decap_8
 
 # ---------------------------------------------------------------
 # floorplan, place, route

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------
-// demo.v  routed demo block around lt_detff_1
+// demo.v  routed demo block of the row cells
 // ---------------------------------------------------------------
 
 module lt_demo (
@@ -10,13 +10,16 @@ module lt_demo (
     output wire [3:0] q
 );
 
+    wire       clk_plain;
     wire [3:0] d_det;
     wire [3:0] q_det;
     wire [3:0] q_det_n;
 
-    // Clock buffers written here are removed by timing-driven global
-    // placement, so the clock tree is left to CTS, which builds it from
-    // kit buffers (sg13g2_buf_*).
+    // clock driver of the DET bank, kept by dont_touch (keep.tcl)
+    lt_clkdrv_4 u_clkdrv_plain (
+        .A (clk),
+        .X (clk_plain)
+    );
 
     // each bit: load mux, DET flip-flop, inverter, kit flip-flop
     genvar index;
@@ -31,7 +34,7 @@ module lt_demo (
 
             lt_detff_1 u_det (
                 .D   (d_det[index]),
-                .CLK (clk),
+                .CLK (clk_plain),
                 .Q   (q_det[index])
             );
 
