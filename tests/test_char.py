@@ -315,7 +315,7 @@ def fake_result(hold=0.2, floor=0.45):
     constraints = {}
     for kind in ("setup", "hold"):
         for pair in [(a, b) for a in grid.constraint_slews for b in grid.constraint_slews]:
-            constraints[(kind, *pair)] = {name: (0.1 if kind == "setup" else hold)
+            constraints[("data", kind, *pair)] = {name: (0.1 if kind == "setup" else hold)
                                           for name in ("rise_rise", "rise_fall", "fall_rise", "fall_fall")}
     hold_floor = {(level, slew): floor for level in (0, 1) for slew in grid.constraint_slews}
     leakage = {state: 50.0 for state in liberty.STATES}
@@ -348,7 +348,7 @@ def test_liberty_without_a_leakage_state_fails():
 
 def test_liberty_without_a_search_fails():
     result = fake_result()
-    del result.constraints[("hold", 0.0186, 0.6408)]
+    del result.constraints[("data", "hold", 0.0186, 0.6408)]
     with pytest.raises(CharError, match="no hold"):
         liberty.write([result], {"lt_detff_1": 25.4016}, "case")
 
@@ -366,3 +366,387 @@ def test_liberty_pin_capacitance_is_the_larger_edge(rise, fall):
     text = liberty.write([result], {"lt_detff_1": 25.4016}, "case")
     block = text.split("pin (D) {")[1]
     assert "capacitance : 0.0021;" in block.split("rise_capacitance")[0]
+
+
+# ---------------------------------------------------------------
+# cell kinds and roles
+# ---------------------------------------------------------------
+
+DETFFR = ROOT / "cells" / "lt_detffr_1.spice"
+CLKDRV = ROOT / "cells" / "lt_clkdrv_4.spice"
+RESET_ROLES = {**ROLES, "reset": "RESET_B", "inverse": "Q_N"}
+BUFFER_ROLES = {"kind": "buffer", "input": "A", "output": "X", "loads": (0.002, 0.008, 0.025, 0.05, 0.1)}
+
+
+def test_roles_of_the_committed_cells():
+    grid, cells = run.read_config()
+    assert cells["lt_detffr_1"] == RESET_ROLES
+    assert cells["lt_clkdrv_4"] == BUFFER_ROLES
+    assert cells["lt_tap_1"] == {"kind": "tap"}
+    assert cells["lt_detff_1"] == ROLES
+
+
+@pytest.mark.parametrize("case, message", [
+    ("char_misspelt_role.toml", "no use for resett"),
+    ("char_buffer_no_input.toml", "lt_clkdrv_4 has no input"),
+    ("char_buffer_falling_loads.toml", "load_pf is not strictly rising"),
+    ("char_det_own_loads.toml", "no use for load_pf"),
+    ("char_two_roles.toml", "one pin two roles"),
+])
+def test_bad_cell_entry_fails(case, message):
+    with pytest.raises(CharError, match=message):
+        run.read_config(CASES / case)
+
+
+def test_cell_without_its_reset_role_fails(tmp_path):
+    grid, cells = run.read_config(CASES / "char_detffr_no_reset_role.toml")
+    with pytest.raises(CharError, match="port RESET_B has no role in char.toml"):
+        run.characterise("lt_detffr_1", cells["lt_detffr_1"], TT, DETFFR, grid, tmp_path, 1)
+    assert not tmp_path.joinpath("delay_0_0").exists()
+
+
+def test_netlist_without_reset_b_fails(tmp_path):
+    grid, _ = run.read_config()
+    with pytest.raises(CharError, match="lt_detffr_1 has no port RESET_B"):
+        run.characterise("lt_detffr_1", RESET_ROLES, TT, CASES / "char_detffr_no_reset.spice", grid, tmp_path, 1)
+
+
+@pytest.mark.parametrize("ports, message", [
+    (["D", "RESET_B", "CLK", "Q", "Q_N", "VDD", "VSS"], None),
+    (["D", "RESET_B", "CLK", "Q", "VDD", "VSS"], "has no port Q_N"),
+    (["D", "RESET_B", "CLK", "Q", "Q_N", "VDD"], "has no port VSS"),
+    (["D", "RESET_B", "CLK", "Q", "Q_N", "SCAN", "VDD", "VSS"], "port SCAN has no role"),
+])
+def test_ports_against_roles(ports, message):
+    if message is None:
+        decks.check_ports(ports, "lt_detffr_1", RESET_ROLES)
+    else:
+        with pytest.raises(CharError, match=message):
+            decks.check_ports(ports, "lt_detffr_1", RESET_ROLES)
+
+
+def test_tap_with_rail_capacitance_only_passes(tmp_path):
+    grid, cells = run.read_config()
+    result = run.characterise("lt_tap_1", cells["lt_tap_1"], TT, CASES / "char_tap_caps.spice", grid, tmp_path, 1)
+    assert (result.runs, result.delays, result.leakage) == (0, {}, {})
+
+
+@pytest.mark.parametrize("case, message", [
+    ("char_tap_device.spice", r"holds a device \(X0 VSS"),
+    ("char_tap_pin.spice", "port A has no role"),
+])
+def test_tap_with_a_device_or_a_pin_fails(tmp_path, case, message):
+    grid, cells = run.read_config()
+    with pytest.raises(CharError, match=message):
+        run.characterise("lt_tap_1", cells["lt_tap_1"], TT, CASES / case, grid, tmp_path, 1)
+
+
+# ---------------------------------------------------------------
+# RESET_B: slew pair and floors
+# ---------------------------------------------------------------
+
+def pairs_of(first, second):
+    return {(0.0186, 0.0186): {"rise_rise": first, "fall_fall": 0.1},
+            (0.6408, 0.6408): {"rise_rise": 0.1, "fall_fall": second}}
+
+
+@pytest.mark.parametrize("first, second, pair", [
+    (0.31, 0.30, (0.0186, 0.0186)),
+    (0.30, 0.31, (0.6408, 0.6408)),
+    (0.30, 0.30, (0.0186, 0.0186)),
+])
+def test_reset_pair_is_where_d_is_largest(first, second, pair):
+    assert run.worst_pair(pairs_of(first, second)) == pair
+
+
+@pytest.mark.parametrize("by_pair, message", [({}, "no slew pair"), ({(0.0186, 0.0186): {}}, "no constraint")])
+def test_reset_pair_of_nothing_fails(by_pair, message):
+    with pytest.raises(CharError, match=message):
+        run.worst_pair(by_pair)
+
+
+def test_written_hold_takes_the_floor_before_the_pair_is_chosen():
+    grid, _ = run.read_config()
+    constraints = {("data", "hold", a, b): {"rise_rise": 0.2, "fall_rise": 0.2}
+                   for a in grid.constraint_slews for b in grid.constraint_slews}
+    constraints[("data", "hold", 0.0186, 0.0186)]["rise_rise"] = 0.5
+    floor = {(1, 0.0186): 0.1, (1, 0.6408): 0.6, (0, 0.0186): 0.1, (0, 0.6408): 0.1}
+    found = run.written(constraints, floor, grid, "hold")
+    assert found[(0.0186, 0.6408)] == {"rise_rise": 0.6, "fall_rise": 0.2}
+    assert run.worst_pair(found) == (0.0186, 0.6408)
+
+
+@pytest.mark.parametrize("fast, slow", [(0.3, 0.5), (0.5, 0.3)])
+def test_scalar_hold_floor_is_the_slowest_clock_slew(fast, slow):
+    grid, _ = run.read_config()
+    floor = {(1, 0.0186): fast, (1, 0.6408): slow, (0, 0.0186): 0.1, (0, 0.6408): 0.1}
+    assert run.reset_floor(floor, 1, grid) == 0.5
+    assert run.reset_floor(floor, 0, grid) == 0.1
+
+
+@pytest.mark.parametrize("q, q_n", [(0.43, 0.25), (0.25, 0.43)])
+def test_hold_floor_is_the_slower_output(q, q_n):
+    grid, _ = run.read_config()
+    delays = {}
+    for i in range(len(grid.slews)):
+        for j in range(len(grid.loads)):
+            delays[(i, j)] = {f"{prefix}delay_{edge}_{sense}": 0.1 for prefix in ("", "inverse_")
+                              for edge in ("rising", "falling") for sense in ("rise", "fall")}
+    last = len(grid.loads) - 1
+    delays[(0, last)]["delay_rising_fall"] = q
+    delays[(0, last)]["inverse_delay_rising_rise"] = q_n
+    assert run.hold_floors(delays, grid, True)[(1, 0.0186)] == 0.43
+    assert run.hold_floors(delays, grid, False)[(1, 0.0186)] == q
+    assert run.hold_floors(delays, grid, True)[(0, 0.0186)] == 0.1
+
+
+# ---------------------------------------------------------------
+# figures of the reset form and of the buffer
+# ---------------------------------------------------------------
+
+def reset_values(extra=None):
+    values = delay_values()
+    for index, level in run.Q_AFTER.items():
+        before = {2: 0, 3: 1, 4: 0, 5: 0, 6: 1, 7: 0}[index]
+        values[f"tsettled{index}"] = 1.2 * (1 - level)
+        values[f"tstart{index}"] = 1.2 * (1 - before)
+        values[f"tcharge{index}"] = -5e-15 if index in (2, 3, 5, 6) else -1e-15
+        values[f"tquiet{index}"] = -1e-11
+    for index in (2, 3, 5, 6):
+        values[f"tdelay{index}"] = 1.2e-10
+        values[f"tslew{index}"] = 3e-11
+    for index, level in run.Q_AFTER_RESET.items():
+        values[f"settled{index}"] = 1.2 * level
+    for index in range(4):
+        values[f"rcharge{index}"] = -3.5e-15
+        values[f"rquiet{index}"] = -1e-11
+        values[f"rpin{index}"] = 2.1e-15 if index in (0, 2) else -2.3e-15
+    values.update(extra or {})
+    return values
+
+
+def test_reset_form_figures():
+    figures = run.delay_figures(reset_values(), 1.2, 0.004, 2e-9, 10, "case", inverse=True, reset_edges=True)
+    assert figures["inverse_delay_rising_rise"] == pytest.approx(0.12)
+    assert figures["reset_rise_cap"] == pytest.approx(2.3e-15 / 1.2 * 1e12)
+    assert figures["reset_fall_cap"] == pytest.approx(2.1e-15 / 1.2 * 1e12)
+    # Q_N rises at edges 3 and 6 and keeps the load's energy
+    clock = -1.2 * (-5e-15 + 1e-11 * (1e-9 + 9e-12)) * 1e12
+    quiet = -1.2 * (-1e-15 + 1e-11 * (1e-9 + 9e-12)) * 1e12
+    assert figures["inverse_rise_energy"] == pytest.approx(clock - quiet - 0.004 * 1.2 * 1.2)
+    assert figures["inverse_fall_energy"] == pytest.approx(clock - quiet)
+
+
+@pytest.mark.parametrize("key, level, message", [
+    ("settled9", 0.119, None), ("settled9", 0.121, "before RESET_B changes after edge 9"),
+    ("settled12", 0.121, "before RESET_B changes after edge 12"),
+    ("tsettled5", 0.119, None), ("tsettled5", 0.121, "Q_N is 0.121 V"),
+])
+def test_reset_and_q_n_must_settle(key, level, message):
+    values = reset_values({key: level})
+    if message is None:
+        run.delay_figures(values, 1.2, 0.004, 2e-9, 10, "case", inverse=True, reset_edges=True)
+    else:
+        with pytest.raises(CharError, match=message):
+            run.delay_figures(values, 1.2, 0.004, 2e-9, 10, "case", inverse=True, reset_edges=True)
+
+
+def test_reset_charge_of_the_wrong_sign_fails():
+    values = reset_values({"rpin1": 2.3e-15})
+    with pytest.raises(CharError, match="reset pin charge"):
+        run.delay_figures(values, 1.2, 0.004, 2e-9, 10, "case", inverse=True, reset_edges=True)
+
+
+def buffer_values(extra=None):
+    values = {"delay_rise": 5e-11, "slew_rise": 3e-11, "delay_fall": 6e-11, "slew_fall": 2.5e-11,
+              "start_rise": 0.0, "settled_rise": 1.2, "start_fall": 1.2, "settled_fall": 0.0,
+              "charge_rise": -8e-14, "quiet_rise": -1e-10, "charge_fall": -2e-15, "quiet_fall": -1e-10,
+              "pin_rise": -3e-15, "pin_fall": 2.9e-15}
+    values.update(extra or {})
+    return values
+
+
+def test_buffer_figures_take_the_load_off_the_rise():
+    figures = run.buffer_figures(buffer_values(), 1.2, 0.05, 2e-9, 10, "case")
+    assert figures["output_rise_energy"] == pytest.approx(-1.2 * (-8e-14 + 1e-10 * 2e-9) * 1e12 - 0.05 * 1.44)
+    assert figures["output_fall_energy"] == pytest.approx(-1.2 * (-2e-15 + 1e-10 * 2e-9) * 1e12)
+    assert figures["input_rise_cap"] == pytest.approx(3e-15 / 1.2 * 1e12)
+
+
+@pytest.mark.parametrize("extra, message", [
+    ({"settled_rise": 1.081}, None), ({"settled_rise": 1.079}, "end of the rise window"),
+    ({"settled_fall": 0.121}, "end of the fall window"),
+    ({"pin_fall": -2.9e-15}, "wrong sign"),
+    ({"delay_fall": -1e-12}, "fall delay"),
+])
+def test_buffer_figures_just_past_their_limits(extra, message):
+    if message is None:
+        run.buffer_figures(buffer_values(extra), 1.2, 0.05, 2e-9, 10, "case")
+    else:
+        with pytest.raises(CharError, match=message):
+            run.buffer_figures(buffer_values(extra), 1.2, 0.05, 2e-9, 10, "case")
+
+
+# ---------------------------------------------------------------
+# decks of the reset form
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("clock, data, reset, open_level", [(1, 1, 1, 0), (1, 1, 0, 1.2), (0, 0, 1, 1.2)])
+def test_leak_state_stores_d_and_reset_b(clock, data, reset, open_level):
+    levels = decks.leak_state(clock, data, 1, 1.2, reset)
+    open_node = "high_level" if clock else "low_level"
+    assert levels[open_node] == open_level
+    assert levels["reset_level"] == reset * 1.2
+
+
+def test_search_of_reset_b_holds_d_high():
+    deck = decks.search_deck("setup", TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES,
+                             0.0186, 0.0186, 0.012, 0.43e-9, 0.9e-9, 5, pin="reset")
+    assert "vdat reset_b 0 pwl(" in deck.text and "vhold d 0 {vdd}" in deck.text
+    deck = decks.search_deck("setup", TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES,
+                             0.0186, 0.0186, 0.012, 0.43e-9, 0.9e-9, 5)
+    assert "vdat d 0 pwl(" in deck.text and "vhold reset_b 0 {vdd}" in deck.text
+
+
+def test_search_of_a_missing_reset_fails():
+    with pytest.raises(CharError, match="no reset pin to search"):
+        decks.search_deck("setup", TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES,
+                          0.0186, 0.0186, 0.012, 0.43e-9, 0.9e-9, 5, pin="reset")
+
+
+def test_reset_edges_of_a_cell_without_reset_fail():
+    with pytest.raises(CharError, match="no reset pin"):
+        decks.delay_deck(TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, 0.0966, 0.002, 5, reset_edges=True)
+
+
+def test_twin_carries_the_load_on_q_n_only():
+    deck = decks.delay_deck(TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES, 0.0966, 0.007, 5)
+    assert "cload q 0 7e-15" in deck.text and "ctload t_q_n 0 7e-15" in deck.text
+    assert "xtwin t_d t_reset_b t_clk t_q t_q_n t_vdd vss lt_detffr_1" in deck.text
+    assert deck.text.count("vrst reset_b 0 {vdd}") == 1 and "vrstt t_reset_b 0 {vdd}" in deck.text
+
+
+# ---------------------------------------------------------------
+# reset form and buffer on their schematics
+# ---------------------------------------------------------------
+
+def test_reset_form_delay_run_on_the_schematic(ngspice, tmp_path):
+    """Reset takes Q low at a rising and at a falling edge, and Q_N mirrors Q."""
+    grid, _ = run.read_config()
+    key, figures, runs, _ = run.delay_job((TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES, grid, 1, 0, tmp_path))
+    assert (key, runs) == ((1, 0), 1)
+    for edge in ("rising", "falling"):
+        for sense in ("rise", "fall"):
+            assert 0.05 < figures[f"inverse_delay_{edge}_{sense}"] < 0.5
+    assert 0.001 < figures["reset_rise_cap"] < 0.005
+    assert 0.001 < figures["reset_fall_energy"] < 0.02
+
+
+def test_buffer_delay_run_on_the_schematic(ngspice, tmp_path):
+    grid, _ = run.read_config()
+    _, figures, _, _ = run.delay_job((TT, CLKDRV.read_text(), "lt_clkdrv_4", BUFFER_ROLES, grid, 1, 4, tmp_path))
+    assert 0.05 < figures["delay_rise"] < 0.6 and 0.05 < figures["delay_fall"] < 0.6
+    assert figures["slew_rise"] > 0.1 and figures["slew_fall"] > 0.1
+
+
+# ---------------------------------------------------------------
+# Liberty of the reset form, the buffer and the tap
+# ---------------------------------------------------------------
+
+EVENTS = ("rise_rise", "rise_fall", "fall_rise", "fall_fall")
+
+
+def fake_reset_result(reset_hold=0.2, floors=(0.45, 0.45)):
+    base = fake_result()
+    grid = base.grid
+    for figures in base.delays.values():
+        figures.update({f"inverse_{key}": value for key, value in list(figures.items())
+                        if key.startswith(("delay_", "slew_"))})
+        figures.update(inverse_rise_energy=0.003, inverse_fall_energy=0.0031, reset_rise_energy=0.0013,
+                       reset_fall_energy=0.007, reset_rise_cap=0.0021, reset_fall_cap=0.0019)
+    pairs = {"setup": (0.6408, 0.6408), "hold": (0.0186, 0.6408)}
+    for kind in ("setup", "hold"):
+        base.constraints[("reset", kind, *pairs[kind])] = {name: 0.1 if kind == "setup" else reset_hold
+                                                           for name in EVENTS}
+    floor = {(level, slew): value for level in (0, 1) for slew, value in zip(grid.constraint_slews, floors)}
+    leakage = {state: 60.0 for state in liberty.RESET_STATES}
+    return run.Characterised("lt_detffr_1", TT, grid, RESET_ROLES, base.delays, base.constraints, floor,
+                             leakage, 101, 1.0, [], pairs)
+
+
+def fake_buffer_result():
+    grid, _ = run.read_config()
+    keys = ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "output_rise_energy", "output_fall_energy",
+            "input_rise_cap", "input_fall_cap")
+    delays = {(i, j): {key: 0.05 + i + j / 10 for key in keys}
+              for i in range(len(grid.slews)) for j in range(len(BUFFER_ROLES["loads"]))}
+    return run.Characterised("lt_clkdrv_4", TT, grid, BUFFER_ROLES, delays, {}, {}, {(0,): 300.0, (1,): 250.0},
+                             27, 1.0, [])
+
+
+def cell_block(text, name):
+    return text.split(f"  cell ({name}) {{")[1].split("\n  }\n")[0]
+
+
+def test_liberty_of_the_reset_form():
+    text = liberty.write([fake_reset_result()], {"lt_detffr_1": 30.0}, "case")
+    block = cell_block(text, "lt_detffr_1")
+    assert 'next_state : "(D&RESET_B)";' in block
+    assert "Reset is synchronous" in block and "either polarity" in block
+    assert block.count("leakage_power ()") == 16 and 'when : "!CLK&D&!RESET_B&Q";' in block
+    reset = block.split("pin (RESET_B) {")[1].split("pin (Q) {")[0]
+    for kind in ("setup_rising", "hold_rising", "setup_falling", "hold_falling"):
+        assert f"timing_type : {kind};" in reset
+    assert reset.count("(scalar)") == 8
+    assert "setup searched at RESET_B slew 0.6408 ns and CLK slew 0.6408 ns" in reset
+    q_n = block.split("pin (Q_N) {")[1]
+    assert 'function : "IQN";' in q_n and q_n.count("timing_type") == 2
+
+
+@pytest.mark.parametrize("hold, floors, expected", [
+    (0.2, (0.45, 0.5), "0.5"), (0.2, (0.5, 0.45), "0.5"), (0.6, (0.45, 0.5), "0.6"),
+])
+def test_liberty_reset_hold_not_below_the_slowest_floor(hold, floors, expected):
+    text = liberty.write([fake_reset_result(hold, floors)], {"lt_detffr_1": 30.0}, "case")
+    reset = text.split("pin (RESET_B) {")[1].split("pin (Q) {")[0]
+    block = reset.split("timing_type : hold_falling;")[1].split("timing ()")[0]
+    assert block.count(f'"{expected}"') == 2
+
+
+def test_liberty_without_a_reset_search_fails():
+    result = fake_reset_result()
+    del result.constraints[("reset", "hold", 0.0186, 0.6408)]
+    with pytest.raises(CharError, match="no RESET_B hold"):
+        liberty.write([result], {"lt_detffr_1": 30.0}, "case")
+
+
+def test_liberty_without_a_reset_leakage_state_fails():
+    result = fake_reset_result()
+    del result.leakage[(1, 1, 0, 1)]
+    with pytest.raises(CharError, match="no leakage"):
+        liberty.write([result], {"lt_detffr_1": 30.0}, "case")
+
+
+def test_liberty_of_the_buffer_has_its_own_loads():
+    text = liberty.write([fake_result(), fake_buffer_result()], {"lt_detff_1": 25.4016, "lt_clkdrv_4": 7.2576},
+                         "case")
+    assert 'index_2 ("0.002, 0.008, 0.025, 0.05, 0.1");' in text.split("lu_table_template (delay_5x5_lt_clkdrv_4)")[1]
+    block = cell_block(text, "lt_clkdrv_4")
+    assert "dont_use : true;" in block and "cell_leakage_power : 275;" in block
+    assert 'when : "!A";' in block and 'when : "A";' in block
+    assert "timing_type : combinational;" in block and "timing_sense : positive_unate;" in block
+    assert block.count("(delay_5x5_lt_clkdrv_4)") == 4 and block.count("(energy_5x5_lt_clkdrv_4)") == 2
+    assert "max_capacitance : 0.1;" in block and 'function : "A";' in block
+    assert "(delay_5x5)" in cell_block(text, "lt_detff_1")
+
+
+def test_liberty_of_the_tap():
+    tap = run.Characterised("lt_tap_1", TT, run.read_config()[0], {"kind": "tap"}, {}, {}, {}, {}, 0, 0.0, [])
+    block = cell_block(liberty.write([tap], {"lt_tap_1": 3.6288}, "case"), "lt_tap_1")
+    assert "area : 3.6288;" in block and "dont_touch : true;" in block and "dont_use : true;" in block
+    assert "pin (" not in block and "cell_leakage_power : 0;" in block
+
+
+def test_liberty_cell_without_area_fails():
+    with pytest.raises(CharError, match="no area for lt_clkdrv_4"):
+        liberty.write([fake_buffer_result()], {"lt_detff_1": 25.4016}, "case")

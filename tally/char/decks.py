@@ -72,15 +72,26 @@ def level_text(level, supply):
 # common deck
 # ---------------------------------------------------------------
 
-def frame(corner, netlist_text, cell, roles, load, lines, root=None):
+PIN_ROLES = ("data", "reset", "clock", "input", "output", "inverse")
+RAILS = ("VDD", "VSS")
+TWIN = "t_"
+
+
+def check_ports(order, cell, roles):
+    """Every role names a port, and every signal port has a role."""
+    named = [roles[role] for role in PIN_ROLES if role in roles]
+    for pin in (*named, *RAILS):
+        if pin not in order:
+            raise CharError(f"{cell} has no port {pin}")
+    stray = [port for port in order if port not in named and port not in RAILS]
+    if stray:
+        raise CharError(f"{cell}: port {', '.join(stray)} has no role in char.toml")
+
+
+def frame(corner, netlist_text, cell, roles, load, lines, root=None, loaded="output"):
     order = ports(netlist_text, cell)
+    check_ports(order, cell, roles)
     nets = {port: port.lower() for port in order}
-    for role in ("data", "clock", "output"):
-        if roles[role] not in nets:
-            raise CharError(f"{cell} has no port {roles[role]}")
-    for rail in ("VDD", "VSS"):
-        if rail not in nets:
-            raise CharError(f"{cell} has no port {rail}")
     return "".join([
         f"* characterisation of {cell}\n",
         header(corner, root),
@@ -88,9 +99,23 @@ def frame(corner, netlist_text, cell, roles, load, lines, root=None):
         "vdd vdd 0 {vdd}\n",
         "vss vss 0 0\n",
         f"xdut {' '.join(nets[port] for port in order)} {cell}\n",
-        f"cload {nets[roles['output']]} 0 {number(load * 1e-12)}\n",
+        f"cload {nets[roles[loaded]]} 0 {number(load * 1e-12)}\n",
         "\n".join(lines) + "\n",
     ])
+
+
+def twin(netlist_text, cell, roles, load, sources):
+    """A second instance with the load on the inverse output, its own supply and copies of the input sources."""
+    order = ports(netlist_text, cell)
+    nets = {port: TWIN + port.lower() for port in order}
+    nets["VSS"] = "vss"
+    lines = [
+        f"vtdd {nets['VDD']} 0 {{vdd}}",
+        f"xtwin {' '.join(nets[port] for port in order)} {cell}",
+        f"ctload {nets[roles['inverse']]} 0 {number(load * 1e-12)}",
+    ]
+    lines += [f"{name}t {TWIN}{net} 0 {wave}" for name, net, wave in sources]
+    return lines
 
 
 # ---------------------------------------------------------------
@@ -108,6 +133,14 @@ DELAY_EDGES = (
     (7, 1, 0, None),
 )
 DATA_EDGES = ((1.5, 1), (2.5, 0), (4.5, 1), (5.5, 0))
+DELAY_STOP = 7.5
+
+# RESET_B edges follow with D high, one of each sense at each clock level,
+# and the clock edges between them show that reset acts at both.
+RESET_CLOCK = ((8, 0, 1, "rise"), (9, 1, 0, "fall"), (10, 0, 1, "rise"), (11, 1, 1, None), (12, 0, 0, "fall"))
+RESET_DATA = ((7.5, 1),)
+RESET_EDGES = ((8.5, 0), (9.5, 1), (11.5, 0), (12.5, 1))
+RESET_STOP = 13.0
 
 
 def delay_half_period(slew, load):
@@ -122,23 +155,50 @@ class DelayDeck:
     names: list
 
 
-def delay_deck(corner, netlist_text, cell, roles, slew, load, step_ps, root=None):
+def input_window(meas, letter, index, source, at, hp, ramp):
+    """Supply charge, quiet current and pin charge around an input edge at time at."""
+    start = at - ramp / 2 - 10e-12
+    end = at + hp / 2 - ramp / 2 - 10e-12
+    meas(f"{letter}charge{index}", f"integ i(vdd) from={start:.6e} to={end:.6e}")
+    meas(f"{letter}quiet{index}", f"avg i(vdd) from={at - 0.15 * hp:.6e} to={start:.6e}")
+    meas(f"{letter}pin{index}", f"integ i({source}) from={start:.6e} to={at + ramp / 2 + 50e-12:.6e}")
+
+
+def delay_deck(corner, netlist_text, cell, roles, slew, load, step_ps, root=None, reset_edges=False):
+    reset, inverse = roles.get("reset"), roles.get("inverse")
+    if reset_edges and not reset:
+        raise CharError(f"{cell} has no reset pin for its edges")
     hp = delay_half_period(slew, load)
     ramp = full_ramp(slew) * 1e-9
-    clock = [Edge(index * hp, level) for index, level, _, _ in DELAY_EDGES]
-    data = [Edge(at * hp, level) for at, level in DATA_EDGES]
+    clock_edges = DELAY_EDGES + (RESET_CLOCK if reset_edges else ())
+    data_edges = DATA_EDGES + (RESET_DATA if reset_edges else ())
+    stop = RESET_STOP if reset_edges else DELAY_STOP
+    clock = [Edge(index * hp, level) for index, level, _, _ in clock_edges]
+    data = [Edge(at * hp, level) for at, level in data_edges]
     net_d, net_c, net_q = (roles[key].lower() for key in ("data", "clock", "output"))
     half = "'0.5*vdd'"
-    lines = [
-        f"vclk {net_c} 0 {pwl(clock, ramp)}",
-        f"vdat {net_d} 0 {pwl(data, ramp)}",
-        f".tran {step_ps}p {number(7.5 * hp)}",
-    ]
+
+    sources = [("vclk", net_c, pwl(clock, ramp)), ("vdat", net_d, pwl(data, ramp))]
+    if reset:
+        wave = pwl([Edge(at * hp, level) for at, level in RESET_EDGES], ramp) if reset_edges else "{vdd}"
+        sources.append(("vrst", reset.lower(), wave))
+    lines = [f"{name} {net} 0 {wave}" for name, net, wave in sources]
+    if inverse:
+        lines += twin(netlist_text, cell, roles, load, sources)
+    lines.append(f".tran {step_ps}p {number(stop * hp)}")
     names = []
 
     def meas(name, body):
         lines.append(f".meas tran {name} {body}")
         names.append(name)
+
+    def output_edge(tag, net, index, at, clock_sense, output):
+        window = at - hp / 4
+        low, high = ("'0.2*vdd'", "'0.8*vdd'") if output == "rise" else ("'0.8*vdd'", "'0.2*vdd'")
+        meas(f"{tag}delay{index}", f"trig v({net_c}) val={half} td={window:.6e} {clock_sense}=1 "
+                                   f"targ v({net}) val={half} td={window:.6e} {output}=1")
+        meas(f"{tag}slew{index}", f"trig v({net}) val={low} td={window:.6e} {output}=1 "
+                                  f"targ v({net}) val={high} td={window:.6e} {output}=1")
 
     for index, level, _, output in DELAY_EDGES:
         at = index * hp
@@ -149,12 +209,7 @@ def delay_deck(corner, netlist_text, cell, roles, slew, load, step_ps, root=None
         if index == 1:
             continue
         if output:
-            window = at - hp / 4
-            low, high = ("'0.2*vdd'", "'0.8*vdd'") if output == "rise" else ("'0.8*vdd'", "'0.2*vdd'")
-            meas(f"delay{index}", f"trig v({net_c}) val={half} td={window:.6e} {clock_sense}=1 "
-                                  f"targ v({net_q}) val={half} td={window:.6e} {output}=1")
-            meas(f"slew{index}", f"trig v({net_q}) val={low} td={window:.6e} {output}=1 "
-                                 f"targ v({net_q}) val={high} td={window:.6e} {output}=1")
+            output_edge("", net_q, index, at, clock_sense, output)
         meas(f"settled{index}", f"find v({net_q}) at={end:.6e}")
         meas(f"start{index}", f"find v({net_q}) at={start:.6e}")
         meas(f"charge{index}", f"integ i(vdd) from={start:.6e} to={end:.6e}")
@@ -162,12 +217,28 @@ def delay_deck(corner, netlist_text, cell, roles, slew, load, step_ps, root=None
         meas(f"clock{index}", f"integ i(vclk) from={start:.6e} to={at + ramp / 2 + 50e-12:.6e}")
 
     for number_, (at, _) in enumerate(DATA_EDGES):
-        mid = at * hp
-        start = mid - ramp / 2 - 10e-12
-        end = mid + hp / 2 - ramp / 2 - 10e-12
-        meas(f"dcharge{number_}", f"integ i(vdd) from={start:.6e} to={end:.6e}")
-        meas(f"dquiet{number_}", f"avg i(vdd) from={mid - 0.15 * hp:.6e} to={start:.6e}")
-        meas(f"dpin{number_}", f"integ i(vdat) from={start:.6e} to={mid + ramp / 2 + 50e-12:.6e}")
+        input_window(meas, "d", number_, "vdat", at * hp, hp, ramp)
+
+    # the inverse output on the twin, whose supply is its own
+    if inverse:
+        net_qn = TWIN + inverse.lower()
+        for index, level, _, output in DELAY_EDGES[1:]:
+            at = index * hp
+            start = at - ramp / 2 - 10e-12
+            end = at + hp / 2 - ramp / 2 - 1e-12
+            if output:
+                output_edge("t", net_qn, index, at, "rise" if level else "fall",
+                            "fall" if output == "rise" else "rise")
+            meas(f"tsettled{index}", f"find v({net_qn}) at={end:.6e}")
+            meas(f"tstart{index}", f"find v({net_qn}) at={start:.6e}")
+            meas(f"tcharge{index}", f"integ i(vtdd) from={start:.6e} to={end:.6e}")
+            meas(f"tquiet{index}", f"avg i(vtdd) from={at - 0.15 * hp:.6e} to={start:.6e}")
+
+    if reset_edges:
+        for index, _, _, _ in RESET_CLOCK:
+            meas(f"settled{index}", f"find v({net_q}) at={index * hp + hp / 2 - ramp / 2 - 1e-12:.6e}")
+        for number_, (at, _) in enumerate(RESET_EDGES):
+            input_window(meas, "r", number_, "vrst", at * hp, hp, ramp)
 
     text = frame(corner, netlist_text, cell, roles, load, lines, root) + ".end\n"
     return DelayDeck(text, hp, names)
@@ -201,9 +272,12 @@ def search_half_period(data_slew, clock_slew, reach, settle):
 
 
 def search_deck(kind, corner, netlist_text, cell, roles, data_slew, clock_slew, load, reach,
-                settle, step_ps, root=None):
+                settle, step_ps, root=None, pin="data"):
+    """Setup or hold of the pin of role pin; the other one of D and RESET_B is held high."""
     if kind not in ("setup", "hold"):
         raise CharError(f"unknown search {kind!r}")
+    if pin not in ("data", "reset") or pin not in roles:
+        raise CharError(f"{cell} has no {pin} pin to search")
     hp = search_half_period(data_slew, clock_slew, reach, settle)
     data_ramp = full_ramp(data_slew) * 1e-9
     clock_ramp = full_ramp(clock_slew) * 1e-9
@@ -229,8 +303,9 @@ def search_deck(kind, corner, netlist_text, cell, roles, data_slew, clock_slew, 
         events = HOLD_EVENTS
     data.sort(key=lambda edge: edge.time)
 
-    net_d, net_c, net_q = (roles[key].lower() for key in ("data", "clock", "output"))
+    net_d, net_c, net_q = (roles[key].lower() for key in (pin, "clock", "output"))
     high, low = roles["high_node"].lower(), roles["low_node"].lower()
+    steady = [roles[role].lower() for role in ("data", "reset") if role in roles and role != pin]
     looks, points, measure_lines, measure_names = {}, {}, [], []
     for name, index, level, value in events:
         at = edges[index]
@@ -262,6 +337,7 @@ def search_deck(kind, corner, netlist_text, cell, roles, data_slew, clock_slew, 
         f".param {params}",
         f"vclk {net_c} 0 {pwl(clock, clock_ramp)}",
         f"vdat {net_d} 0 {pwl(data, data_ramp)}",
+        *(f"vhold {net} 0 {{vdd}}" for net in steady),
         f".tran {step_ps}p {number(edges[-1] + hp)}",
     ]
     text = frame(corner, netlist_text, cell, roles, load, lines, root) + ".end\n"
@@ -278,18 +354,76 @@ def search_deck(kind, corner, netlist_text, cell, roles, data_slew, clock_slew, 
 def leak_deck(corner, netlist_text, cell, roles, load, root=None):
     net_d, net_c, net_q = (roles[key].lower() for key in ("data", "clock", "output"))
     high, low = roles["high_node"].lower(), roles["low_node"].lower()
+    params = "clock_level=0 data_level=0 high_level=0 low_level=0 output_level=0"
     lines = [
-        ".param clock_level=0 data_level=0 high_level=0 low_level=0 output_level=0",
+        f".param {params}" + (" reset_level=0" if "reset" in roles else ""),
         f"vclk {net_c} 0 {{clock_level}}",
         f"vdat {net_d} 0 {{data_level}}",
+        *([f"vrst {roles['reset'].lower()} 0 {{reset_level}}"] if "reset" in roles else []),
         f".nodeset v(xdut.{high})={{high_level}} v(xdut.{low})={{low_level}} v({net_q})={{output_level}}",
     ]
     return frame(corner, netlist_text, cell, roles, load, lines, root) + ".end\n"
 
 
-def leak_state(clock, data, output, supply):
-    """Source and node levels of a state: the node open to D is !D, the frozen one !Q."""
+def leak_state(clock, data, output, supply, reset=None):
+    """Source and node levels of a state: the node open to D is !(D & RESET_B), the frozen one !Q."""
     open_node, frozen = ("high", "low") if clock else ("low", "high")
+    stored = data if reset is None else data & reset
     levels = {"clock_level": clock, "data_level": data, "output_level": output,
-              f"{open_node}_level": 1 - data, f"{frozen}_level": 1 - output}
+              f"{open_node}_level": 1 - stored, f"{frozen}_level": 1 - output}
+    if reset is not None:
+        levels["reset_level"] = reset
     return {name: level * supply for name, level in levels.items()}
+
+
+# ---------------------------------------------------------------
+# buffer: one rise and one fall of the input
+# ---------------------------------------------------------------
+
+BUFFER_EDGES = ((1, 1), (2, 0))
+
+
+def buffer_half_period(slew, load):
+    """Half period in s for an input slew in ns and a load in pF."""
+    return (1.0 + 4 * full_ramp(slew) + 0.02 * load * 1e3) * 1e-9
+
+
+def buffer_deck(corner, netlist_text, cell, roles, slew, load, step_ps, root=None):
+    hp = buffer_half_period(slew, load)
+    ramp = full_ramp(slew) * 1e-9
+    net_a, net_x = roles["input"].lower(), roles["output"].lower()
+    half = "'0.5*vdd'"
+    lines = [
+        f"vin {net_a} 0 {pwl([Edge(at * hp, level) for at, level in BUFFER_EDGES], ramp)}",
+        f".tran {step_ps}p {number(3 * hp)}",
+    ]
+    names = []
+
+    def meas(name, body):
+        lines.append(f".meas tran {name} {body}")
+        names.append(name)
+
+    for at, level in BUFFER_EDGES:
+        edge = "rise" if level else "fall"
+        mid = at * hp
+        window = mid - hp / 4
+        start = mid - ramp / 2 - 10e-12
+        end = mid + hp - ramp / 2 - 10e-12
+        low, high = ("'0.2*vdd'", "'0.8*vdd'") if level else ("'0.8*vdd'", "'0.2*vdd'")
+        meas(f"delay_{edge}", f"trig v({net_a}) val={half} td={window:.6e} {edge}=1 "
+                              f"targ v({net_x}) val={half} td={window:.6e} {edge}=1")
+        meas(f"slew_{edge}", f"trig v({net_x}) val={low} td={window:.6e} {edge}=1 "
+                             f"targ v({net_x}) val={high} td={window:.6e} {edge}=1")
+        meas(f"start_{edge}", f"find v({net_x}) at={start:.6e}")
+        meas(f"settled_{edge}", f"find v({net_x}) at={end:.6e}")
+        meas(f"charge_{edge}", f"integ i(vdd) from={start:.6e} to={end:.6e}")
+        meas(f"quiet_{edge}", f"avg i(vdd) from={mid - 0.15 * hp:.6e} to={start:.6e}")
+        meas(f"pin_{edge}", f"integ i(vin) from={start:.6e} to={mid + ramp / 2 + 50e-12:.6e}")
+
+    text = frame(corner, netlist_text, cell, roles, load, lines, root) + ".end\n"
+    return DelayDeck(text, hp, names)
+
+
+def buffer_leak_deck(corner, netlist_text, cell, roles, load, root=None):
+    lines = [".param input_level=0", f"vin {roles['input'].lower()} 0 {{input_level}}"]
+    return frame(corner, netlist_text, cell, roles, load, lines, root) + ".end\n"

@@ -2,7 +2,7 @@
 # liberty.py  Liberty text of characterised cells
 # ---------------------------------------------------------------
 
-from tally.char.run import hold_value, table
+from tally.char.run import event_level, hold_value, reset_floor, table
 from tally.char.search import CharError
 
 ARCS = (("rising_edge", "rising"), ("falling_edge", "falling"))
@@ -11,6 +11,8 @@ CONSTRAINTS = (
     ("setup_falling", "setup", 0), ("hold_falling", "hold", 0),
 )
 STATES = [(clock, data, output) for clock in (0, 1) for data in (0, 1) for output in (0, 1)]
+RESET_STATES = [(clock, data, reset, output) for clock in (0, 1) for data in (0, 1)
+                for reset in (0, 1) for output in (0, 1)]
 
 
 def library_name(corner):
@@ -40,9 +42,8 @@ def group(name, template, rows, indent):
     return f"{pad}{name} ({template}) {{\n{values_block(rows, indent + 2)}\n{pad}}}"
 
 
-def when(clock, data, output, pins):
-    names = (pins["clock"], pins["data"], pins["output"])
-    return "&".join(name if level else f"!{name}" for name, level in zip(names, (clock, data, output)))
+def when(state, names):
+    return "&".join(name if level else f"!{name}" for name, level in zip(names, state))
 
 
 def check(results):
@@ -64,7 +65,7 @@ def constraint_rows(result, kind, level, event):
         values = []
         for clock_slew in grid.constraint_slews:
             try:
-                found = result.constraints[(kind, data_slew, clock_slew)][event]
+                found = result.constraints[("data", kind, data_slew, clock_slew)][event]
             except KeyError:
                 raise CharError(f"{result.cell}: no {kind} {event} at {data_slew}/{clock_slew} ns")
             if kind == "hold":
@@ -72,6 +73,25 @@ def constraint_rows(result, kind, level, event):
             values.append(found)
         rows.append(values)
     return rows
+
+
+def reset_value(result, kind, level, event):
+    """RESET_B's constraint at its one slew pair, as a one-entry table."""
+    pair = result.reset_pairs.get(kind)
+    try:
+        found = result.constraints[("reset", kind, *pair)][event]
+    except (KeyError, TypeError):
+        raise CharError(f"{result.cell}: no RESET_B {kind} {event}")
+    if kind == "hold":
+        found = hold_value(found, reset_floor(result.hold_floor, level, result.grid))
+    return [[found]]
+
+
+def load_templates(result):
+    """Delay and energy templates of a cell; a cell with its own load axis has its own."""
+    if result.loads == result.grid.loads:
+        return "delay_5x5", "energy_5x5"
+    return f"delay_5x5_{result.cell}", f"energy_5x5_{result.cell}"
 
 
 def write(results, areas, source):
@@ -137,9 +157,28 @@ def write(results, areas, source):
         "  }",
     ]
     for result in sorted(results, key=lambda item: item.cell):
+        delay, energy = load_templates(result)
+        if delay == "delay_5x5" or result.kind == "tap":
+            continue
+        out += [
+            f"  lu_table_template ({delay}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({index(slews)});",
+            f"    index_2 ({index(result.loads)});",
+            "  }",
+            f"  power_lut_template ({energy}) {{",
+            "    variable_1 : input_transition_time;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({index(slews)});",
+            f"    index_2 ({index(result.loads)});",
+            "  }",
+        ]
+    writers = {"det": cell, "buffer": buffer_cell, "tap": tap_cell}
+    for result in sorted(results, key=lambda item: item.cell):
         if result.cell not in areas:
             raise CharError(f"no area for {result.cell}")
-        out += cell(result, areas[result.cell])
+        out += writers[result.kind](result, areas[result.cell])
     out.append("}")
     return "\n".join(out) + "\n"
 
@@ -162,14 +201,64 @@ def input_pin(name, role, middle, first, grid, clock=False):
     ]
 
 
+def leakage_groups(result, states, names):
+    missing = [state for state in states if state not in result.leakage]
+    if missing:
+        raise CharError(f"{result.cell}: no leakage in states {missing}")
+    leakage = [result.leakage[state] for state in states]
+    out = [f"    cell_leakage_power : {fmt(sum(leakage) / len(leakage))};"]
+    for state, value in zip(states, leakage):
+        out += ["    leakage_power () {",
+                f'      when : "{when(state, names)}";',
+                f"      value : {fmt(value)};",
+                "    }"]
+    return out
+
+
+def output_pin(result, name, function, related, arcs, arc_prefix, energy_prefix):
+    """Pin group of an output; arcs are (timing_type, edge, sense), edge "" for a combinational arc."""
+    grid = result.grid
+    delay, energy = load_templates(result)
+    loads = result.loads
+
+    def arc_table(figure, edge, sense):
+        key = f"{arc_prefix}{figure}_{edge}_{sense}" if edge else f"{arc_prefix}{figure}_{sense}"
+        return table(result.delays, grid, key, loads)
+
+    out = [
+        f"    pin ({name}) {{",
+        "      direction : output;",
+        f'      function : "{function}";',
+        f"      max_capacitance : {fmt(loads[-1])};",
+    ]
+    for timing_type, edge, sense in arcs:
+        out += [
+            "      timing () {",
+            f'        related_pin : "{related}";',
+            f"        timing_type : {timing_type};",
+            f"        timing_sense : {sense};",
+            group("cell_rise", delay, arc_table("delay", edge, "rise"), 8),
+            group("rise_transition", delay, arc_table("slew", edge, "rise"), 8),
+            group("cell_fall", delay, arc_table("delay", edge, "fall"), 8),
+            group("fall_transition", delay, arc_table("slew", edge, "fall"), 8),
+            "      }",
+        ]
+    out += [
+        "      internal_power () {",
+        f'        related_pin : "{related}";',
+        group("rise_power", energy, table(result.delays, grid, f"{energy_prefix}_rise_energy", loads), 8),
+        group("fall_power", energy, table(result.delays, grid, f"{energy_prefix}_fall_energy", loads), 8),
+        "      }",
+        "    }",
+    ]
+    return out
+
+
 def cell(result, area):
     grid = result.grid
     pins = result.roles
     data, clock, output = pins["data"], pins["clock"], pins["output"]
-    missing = [state for state in STATES if state not in result.leakage]
-    if missing:
-        raise CharError(f"{result.cell}: no leakage in states {missing}")
-    leakage = [result.leakage[state] for state in STATES]
+    reset, inverse = pins.get("reset"), pins.get("inverse")
     first = [result.delays[(i, 0)] for i in range(len(grid.slews))]
     middle = result.delays[(1, 0)]
 
@@ -177,16 +266,19 @@ def cell(result, area):
         f"  cell ({result.cell}) {{",
         f"    area : {fmt(area)};",
         "    dont_use : true;",
-        f"    cell_leakage_power : {fmt(sum(leakage) / len(leakage))};",
     ]
-    for state, value in zip(STATES, leakage):
-        out += ["    leakage_power () {",
-                f'      when : "{when(*state, pins)}";',
-                f"      value : {fmt(value)};",
-                "    }"]
+    if reset:
+        out += leakage_groups(result, RESET_STATES, (clock, data, reset, output))
+    else:
+        out += leakage_groups(result, STATES, (clock, data, output))
+    if reset:
+        out += [
+            f"    /* Reset is synchronous: {reset} is ANDed into {data}, so it acts at the next",
+            "       clock edge of either polarity, and it is timed as data against both edges. */",
+        ]
     out += [
         "    ff (IQ, IQN) {",
-        f'      next_state : "{data}";',
+        f'      next_state : "{f"({data}&{reset})" if reset else data}";',
         f'      clocked_on : "{clock}";',
         f'      clocked_on_also : "!{clock}";',
         "    }",
@@ -207,32 +299,65 @@ def cell(result, area):
         ]
     out.append("    }")
 
-    # output pin
-    out += [
-        f"    pin ({output}) {{",
-        "      direction : output;",
-        '      function : "IQ";',
-        f"      max_capacitance : {fmt(grid.loads[-1])};",
-    ]
-    for timing_type, edge in ARCS:
-        out += [
-            "      timing () {",
-            f'        related_pin : "{clock}";',
-            f"        timing_type : {timing_type};",
-            "        timing_sense : non_unate;",
-            group("cell_rise", "delay_5x5", table(result.delays, grid, f"delay_{edge}_rise"), 8),
-            group("rise_transition", "delay_5x5", table(result.delays, grid, f"slew_{edge}_rise"), 8),
-            group("cell_fall", "delay_5x5", table(result.delays, grid, f"delay_{edge}_fall"), 8),
-            group("fall_transition", "delay_5x5", table(result.delays, grid, f"slew_{edge}_fall"), 8),
-            "      }",
-        ]
-    out += [
-        "      internal_power () {",
-        f'        related_pin : "{clock}";',
-        group("rise_power", "energy_5x5", table(result.delays, grid, "output_rise_energy"), 8),
-        group("fall_power", "energy_5x5", table(result.delays, grid, "output_fall_energy"), 8),
-        "      }",
+    # reset pin, scalar constraints at one slew pair
+    if reset:
+        out += input_pin(reset, "reset", middle, first, grid)
+        for kind in ("setup", "hold"):
+            data_slew, clock_slew = result.reset_pairs[kind]
+            out.append(f"      /* {kind} searched at {reset} slew {fmt(data_slew)} ns and {clock} slew "
+                       f"{fmt(clock_slew)} ns, where {data}'s {kind} is largest */")
+        for timing_type, kind, level in CONSTRAINTS:
+            edge = "rise" if level else "fall"
+            out += [
+                "      timing () {",
+                f'        related_pin : "{clock}";',
+                f"        timing_type : {timing_type};",
+                group("rise_constraint", "scalar", reset_value(result, kind, level, f"{edge}_rise"), 8),
+                group("fall_constraint", "scalar", reset_value(result, kind, level, f"{edge}_fall"), 8),
+                "      }",
+            ]
+        out.append("    }")
+
+    # outputs
+    arcs = [(timing_type, edge, "non_unate") for timing_type, edge in ARCS]
+    out += output_pin(result, output, "IQ", clock, arcs, "", "output")
+    if inverse:
+        out += output_pin(result, inverse, "IQN", clock, arcs, "inverse_", "inverse")
+    out.append("  }")
+    return out
+
+
+def buffer_cell(result, area):
+    grid = result.grid
+    pins = result.roles
+    source, output = pins["input"], pins["output"]
+    middle = result.delays[(1, 0)]
+    rise, fall = middle["input_rise_cap"], middle["input_fall_cap"]
+    out = [
+        f"  cell ({result.cell}) {{",
+        f"    area : {fmt(area)};",
+        "    dont_use : true;",
+        *leakage_groups(result, [(0,), (1,)], (source,)),
+        f"    pin ({source}) {{",
+        "      direction : input;",
+        f"      capacitance : {fmt(max(rise, fall))};",
+        f"      rise_capacitance : {fmt(rise)};",
+        f"      fall_capacitance : {fmt(fall)};",
+        f"      max_transition : {fmt(grid.slews[-1])};",
         "    }",
+    ]
+    out += output_pin(result, output, source, source, [("combinational", "", "positive_unate")], "", "output")
+    out.append("  }")
+    return out
+
+
+def tap_cell(result, area):
+    return [
+        f"  cell ({result.cell}) {{",
+        "    /* Well and substrate tie with no signal pin; its netlist holds no device. */",
+        f"    area : {fmt(area)};",
+        "    dont_touch : true;",
+        "    dont_use : true;",
+        "    cell_leakage_power : 0;",
         "  }",
     ]
-    return out
