@@ -22,6 +22,10 @@ class Table:
     def at(self, row, column=0):
         return self.values[row][column]
 
+    @property
+    def scalar(self):
+        return not self.index_1
+
 
 def text(value):
     return value.value if isinstance(value, EscapedString) else str(value)
@@ -93,6 +97,8 @@ def table(parent, name, axes, known, where):
     group = groups[0]
     where = f"{where} {name}"
     template = text(group.args[0]) if group.args else ""
+    if template == "scalar":
+        return scalar(group, where)
     if template not in known:
         raise LibertyError(f"{where}: no template {template!r}")
     variables, index_1, index_2 = known[template]
@@ -120,3 +126,15 @@ def table(parent, name, axes, known, where):
     if len(axes) == 1:
         return Table(index_1, (0.0,), tuple((value,) for value in values[0]))
     return Table(index_1, index_2, values)
+
+
+def scalar(group, where):
+    """A table of Liberty's predefined scalar template: one value and no index."""
+    rows = group.get_attributes("values")
+    if len(rows) != 1:
+        raise LibertyError(f"{where}: values given {len(rows)} times")
+    items = rows[0] if isinstance(rows[0], list) else [rows[0]]
+    values = [value for item in items for value in numbers(item, where)]
+    if len(values) != 1:
+        raise LibertyError(f"{where}: scalar table holds {len(values)} values")
+    return Table((), (), ((values[0],),))

@@ -70,6 +70,8 @@ def capacitance_unit(library):
 
 def table(timing, name, axes, known, where):
     found = shared_table(timing, name, axes, known, where)
+    if found.scalar:
+        return found
     rows, columns = len(found.index_1), len(found.index_2)
     if rows <= POINT[0] or columns <= POINT[1]:
         raise VerilogError(f"{where} {name}: {rows} x {columns} table has no entry "
@@ -78,6 +80,9 @@ def table(timing, name, axes, known, where):
 
 
 def at_point(found):
+    """Value and its two index entries; a scalar table has no index entries."""
+    if found.scalar:
+        return found.at(0), None, None
     row, column = POINT
     return found.values[row][column], found.index_1[row], found.index_2[column]
 
@@ -330,9 +335,11 @@ def write(name, source, pins, ff, needs_inverse, assigns, paths, checks, load_un
             f"// Timing checks take the larger of rise_constraint and fall_constraint at entry {row + 1}",
             f"// of index_1 (data slew) and entry {column + 1} of index_2 (clock slew).",
         ]
+        if any(point[1] is None for check in checks for point in (check.setup, check.hold)):
+            lines.append("// A scalar constraint has no slews and is taken as it stands.")
     lines += ["", "`timescale 1ns/1ps", "`celldefine"]
     ports = ", ".join(pin for pin, _, _ in pins)
-    lines.append(f"module {name} ({ports});" if ports else f"module {name};")
+    lines.append(f"module {name} ({ports});")
     for pin, direction, _ in pins:
         lines.append(f"  {direction:<6} {pin};")
 
@@ -349,6 +356,10 @@ def write(name, source, pins, ff, needs_inverse, assigns, paths, checks, load_un
         lines.append("")
         lines += [f"  assign {pin} = {value};" for pin, value in assigns]
 
+    # a cell without pins gets the kit's empty specify block
+    if not pins:
+        lines += ["", "  specify", "  endspecify"]
+
     if paths or checks:
         rows = []
         for path in paths:
@@ -360,8 +371,8 @@ def write(name, source, pins, ff, needs_inverse, assigns, paths, checks, load_un
             rows.append((f"{head} = ({number(path.rise)}, {number(path.fall)});",
                          f"slew {number(path.slew)} ns, load {number(path.load)} {load_unit}"))
         for check in checks:
-            points = [f"{check.pin} slew {number(point[1])} ns, "
-                      f"{check.clock} slew {number(point[2])} ns"
+            points = [f"{check.pin} scalar" if point[1] is None else
+                      f"{check.pin} slew {number(point[1])} ns, {check.clock} slew {number(point[2])} ns"
                       for point in (check.setup, check.hold)]
             note = points[0] if points[0] == points[1] else f"setup {points[0]}, hold {points[1]}"
             rows.append((f"$setuphold ({check.edge} {check.clock}, {check.pin}, "

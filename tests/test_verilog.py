@@ -261,3 +261,94 @@ def test_absent_cell_fails(tmp_path):
     assert result.returncode == 1
     assert "no cell lt_detffr_1" in result.stderr
 
+
+
+# ---------------------------------------------------------------
+# reset form, buffer and tap
+# ---------------------------------------------------------------
+
+DETFFR = CASES / "verilog_detffr.lib"
+
+
+def specify_lines(path):
+    return [line.split("//")[0].strip() for line in path.read_text().splitlines()
+            if line.startswith("    (") or line.startswith("    $")]
+
+
+def test_detffr_stores_d_and_reset_b_at_both_edges(tmp_path):
+    result, outdir = generate(tmp_path, DETFFR)
+    assert result.returncode == 0, result.stderr
+    lines = (outdir / "lt_detffr_1.v").read_text().splitlines()
+    assert "module lt_detffr_1 (D, RESET_B, CLK, Q, Q_N);" in lines
+    assert "  always @(posedge CLK or negedge CLK)" in lines
+    assert "    IQ <= D & RESET_B;" in lines
+    assert "  assign IQN = ~IQ;" in lines and "  assign Q_N = IQN;" in lines
+
+
+def test_detffr_specify_numbers(tmp_path):
+    # hand-read from verilog_detffr.lib: the D checks at entry 2 of each
+    # index, the RESET_B checks are scalar, the larger of rise and fall
+    result, outdir = generate(tmp_path, DETFFR)
+    assert result.returncode == 0, result.stderr
+    assert specify_lines(outdir / "lt_detffr_1.v") == [
+        "(posedge CLK => (Q +: (D & RESET_B))) = (0.1889, 0.1705);",
+        "(negedge CLK => (Q +: (D & RESET_B))) = (0.1824, 0.1779);",
+        "(posedge CLK => (Q_N -: (D & RESET_B))) = (0.2034, 0.1917);",
+        "(negedge CLK => (Q_N -: (D & RESET_B))) = (0.1968, 0.1902);",
+        "$setuphold (posedge CLK, D, 0.088, 0.207);",
+        "$setuphold (negedge CLK, D, 0.091, 0.214);",
+        "$setuphold (posedge CLK, RESET_B, 0.127, 0.224);",
+        "$setuphold (negedge CLK, RESET_B, 0.108, 0.231);",
+    ]
+    text = (outdir / "lt_detffr_1.v").read_text()
+    assert "// RESET_B scalar" in text and "scalar constraint has no slews" in text
+
+
+def test_detffr_resets_at_both_edges(tmp_path):
+    result, outdir = generate(tmp_path, DETFFR)
+    assert result.returncode == 0, result.stderr
+    output = simulate(tmp_path, [outdir / "lt_detffr_1.v", CASES / "verilog_detffr_tb.v"])
+    assert "FAIL" not in output
+    assert "PASS 15 checks" in output
+
+
+def test_detffr_testbench_catches_an_asynchronous_reset(tmp_path):
+    result, outdir = generate(tmp_path, DETFFR)
+    assert result.returncode == 0, result.stderr
+    model = outdir / "lt_detffr_1.v"
+    text = model.read_text()
+    model.write_text(text.replace("posedge CLK or negedge CLK)", "posedge CLK or negedge CLK or negedge RESET_B)"))
+    output = simulate(tmp_path, [model, CASES / "verilog_detffr_tb.v"])
+    assert "FAIL reset waits for an edge" in output
+    assert "PASS" not in output
+
+
+def test_buffer_path(tmp_path):
+    result, outdir = generate(tmp_path, CASES / "verilog_buffer.lib")
+    assert result.returncode == 0, result.stderr
+    model = outdir / "lt_buffer_test.v"
+    text = model.read_text()
+    assert "  assign X = A;" in text
+    assert specify_lines(model) == ["(A +=> X) = (0.107, 0.113);"]
+    simulate(tmp_path, [model])
+
+
+def test_tap_is_written_as_the_kit_writes_its_fill_cells(tmp_path):
+    result, outdir = generate(tmp_path, CASES / "verilog_tap.lib")
+    assert result.returncode == 0, result.stderr
+    model = outdir / "lt_tap_test.v"
+    lines = model.read_text().splitlines()
+    body = lines[lines.index("module lt_tap_test ();"):]
+    assert body == ["module lt_tap_test ();", "", "  specify", "  endspecify", "endmodule", "`endcelldefine"]
+    simulate(tmp_path, [model])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("verilog_detffr_no_reset_hold.lib", "pin RESET_B: no hold_falling arc from CLK"),
+    ("verilog_scalar_two_values.lib", "scalar table holds 2 values"),
+])
+def test_bad_reset_liberty_fails(tmp_path, case, message):
+    result, outdir = generate(tmp_path, CASES / case)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not outdir.exists()
