@@ -750,3 +750,25 @@ def test_liberty_of_the_tap():
 def test_liberty_cell_without_area_fails():
     with pytest.raises(CharError, match="no area for lt_clkdrv_4"):
         liberty.write([fake_buffer_result()], {"lt_detff_1": 25.4016}, "case")
+
+
+@pytest.mark.parametrize("single, edges", [("rise_fall", 3), ("fall_rise", 4)])
+def test_single_setup_event_starts_from_the_operating_point(single, edges):
+    deck = decks.search_deck("setup", TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES,
+                             0.0186, 0.0186, 0.012, 0.43e-9, 0.9e-9, 5, pin="reset", single=single)
+    assert list(deck.looks) == [single]
+    assert f".param off_{single}=0\n" in deck.text
+    clock = next(line for line in deck.text.splitlines() if line.startswith("vclk"))
+    assert clock.count("'vdd'") == edges
+    value = 1 if single.endswith("rise") else 0
+    data = next(line for line in deck.text.splitlines() if line.startswith("vdat"))
+    assert data.startswith("vdat reset_b 0 pwl(0 " + ("0 " if value else "'vdd' "))
+    stop = float(next(line for line in deck.text.splitlines() if line.startswith(".tran")).split()[2])
+    assert stop == pytest.approx((edges + 1) * deck.half_period, rel=1e-5)
+
+
+@pytest.mark.parametrize("kind, single", [("setup", "rise_up"), ("hold", "rise_rise")])
+def test_single_event_that_does_not_exist_fails(kind, single):
+    with pytest.raises(CharError, match="no single"):
+        decks.search_deck(kind, TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES,
+                          0.0186, 0.0186, 0.012, 0.43e-9, 0.9e-9, 5, pin="reset", single=single)

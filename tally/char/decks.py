@@ -272,8 +272,12 @@ def search_half_period(data_slew, clock_slew, reach, settle):
 
 
 def search_deck(kind, corner, netlist_text, cell, roles, data_slew, clock_slew, load, reach,
-                settle, step_ps, root=None, pin="data"):
-    """Setup or hold of the pin of role pin; the other one of D and RESET_B is held high."""
+                settle, step_ps, root=None, pin="data", single=None):
+    """Setup or hold of the pin of role pin; the other one of D and RESET_B is held high.
+
+    With single, the deck holds that setup event alone, after the
+    operating point with the pin at its level before the event.
+    """
     if kind not in ("setup", "hold"):
         raise CharError(f"unknown search {kind!r}")
     if pin not in ("data", "reset") or pin not in roles:
@@ -282,15 +286,24 @@ def search_deck(kind, corner, netlist_text, cell, roles, data_slew, clock_slew, 
     data_ramp = full_ramp(data_slew) * 1e-9
     clock_ramp = full_ramp(clock_slew) * 1e-9
     edges = [(index + 1) * hp for index in range(EVENT_EDGES)]
+    setup_events = SETUP_EVENTS
+    if single is not None:
+        found = [event for event in SETUP_EVENTS if event[0] == single]
+        if kind != "setup" or not found:
+            raise CharError(f"no single {kind} event {single!r}")
+        name, _, level, value = found[0]
+        index = 2 if level else 3
+        setup_events = ((name, index, level, value),)
+        edges = edges[:index + 1]
     clock = [Edge(at, 1 - index % 2) for index, at in enumerate(edges)]
 
     if kind == "setup":
         data = []
-        for name, index, _, value in SETUP_EVENTS:
+        for name, index, _, value in setup_events:
             at = edges[index]
             data += [Edge(at, value, f"-off_{name}"), Edge(at + hp / 3, 1 - value),
                      Edge(at + 2 * hp / 3, value)]
-        events = SETUP_EVENTS
+        events = setup_events
     else:
         # D takes the captured value half a period before each event, leaves
         # it at the offset and comes back half a period after the edge.

@@ -284,9 +284,9 @@ def resolution(kind, data_slew, slowest, steps):
     return (reach - low) / 2 ** steps
 
 def search_job(args):
-    kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew, low, reach, settle, folder, pin = args
+    kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew, low, reach, settle, folder, pin, single = args
     deck = decks.search_deck(kind, corner, netlist_text, cell, roles, data_slew, clock_slew,
-                             grid.loads[-1], reach, settle, grid.step_ps, pin=pin)
+                             grid.loads[-1], reach, settle, grid.step_ps, pin=pin, single=single)
     searches = {name: Search(f"{cell} {roles[pin]} {kind} {name} at {data_slew}/{clock_slew} ns",
                              low, reach, grid.steps)
                 for name in deck.looks}
@@ -475,7 +475,7 @@ def characterise(cell, roles, corner, netlist_path, grid, folder, workers):
             bounds[(kind, data_slew, clock_slew)] = (low * 1e-9, reach * 1e-9, settle)
             tag = f"{kind}_{grid.slews.index(data_slew)}_{index}"
             jobs.append((kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew,
-                         low * 1e-9, reach * 1e-9, settle, folder / tag, "data"))
+                         low * 1e-9, reach * 1e-9, settle, folder / tag, "data", None))
 
     constraints = {}
     traces = []
@@ -483,14 +483,17 @@ def characterise(cell, roles, corner, netlist_path, grid, folder, workers):
     def search_all(jobs):
         nonlocal runs, cpu
         for key, results, count, seconds, trace in pool_map(search_job, jobs, workers):
-            constraints[key] = results
+            constraints.setdefault(key, {}).update(results)
             runs += count
             cpu += seconds
             traces.append((key, trace))
 
     search_all(jobs)
 
-    # RESET_B is searched at the one slew pair where D's own constraint is largest
+    # RESET_B is searched at the one slew pair where D's own constraint is
+    # largest. A reset may be held for any time, and the node between the
+    # NAND's series devices creeps towards its leakage level all the while, so
+    # each setup event of RESET_B runs alone after the operating point.
     pairs = {}
     if "reset" in roles:
         jobs = []
@@ -499,8 +502,10 @@ def characterise(cell, roles, corner, netlist_path, grid, folder, workers):
             data_slew, clock_slew = pairs[kind]
             low, reach, settle = bounds[(kind, data_slew, clock_slew)]
             tag = f"reset_{kind}_{grid.slews.index(data_slew)}_{grid.slews.index(clock_slew)}"
-            jobs.append((kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew,
-                         low, reach, settle, folder / tag, "reset"))
+            singles = [name for name, *_ in decks.SETUP_EVENTS] if kind == "setup" else [None]
+            for single in singles:
+                jobs.append((kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew,
+                             low, reach, settle, folder / (f"{tag}_{single}" if single else tag), "reset", single))
         search_all(jobs)
     return Characterised(cell, corner, grid, roles, delays, constraints, floor, leakage, runs, cpu, traces,
                          pairs)
