@@ -7,6 +7,8 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/slices.toml
 
 CELLS   := lt_detff_1
+# cells that tally.char.crosscheck simulates again
+DETS    := $(filter lt_detff%,$(CELLS))
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
@@ -104,7 +106,7 @@ unit:
 # second simulation of the figures that signoff does not simulate again
 crosscheck: $(LIBS) $(EXTRACTED)
 	@status=0; \
-	for cell in $(CELLS); do \
+	for cell in $(DETS); do \
 	    for corner in $(CORNERS); do \
 	        $(PYTHON) -m tally.char.crosscheck build/lib/lt_$$corner.lib $$corner build/extracted/$$cell.spice \
 	            --cell $$cell $(if $(JOBS),--jobs $(JOBS)) || status=1; \

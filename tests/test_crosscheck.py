@@ -8,7 +8,7 @@ import shutil
 
 import pytest
 
-from tally.char import crosscheck, run
+from tally.char import crosscheck, decks, run
 from tally.char.crosscheck import Entry, Planned
 from tally.libread import Table
 from tally.char.search import CharError
@@ -59,19 +59,20 @@ def test_bad_liberty_fails(path, cell, message):
 
 
 def test_missing_liberty_stops_the_command(capsys):
-    code = crosscheck.main([str(CASES / "none.lib"), "tt_1p20V_25C", str(SCHEMATIC), "--jobs", "1"])
+    code = crosscheck.main([str(CASES / "none.lib"), "tt_1p20V_25C", str(SCHEMATIC), "--jobs", "1",
+                            "--cell", "lt_detff_1"])
     assert code == 1
     assert "no Liberty file" in capsys.readouterr().err
 
 
 def test_liberty_of_another_corner_fails(tmp_path):
     with pytest.raises(CharError, match="nom_voltage 1.2 V, corner ss_1p08V_125C has 1.08 V"):
-        crosscheck.crosscheck(BASE, "ss_1p08V_125C", SCHEMATIC, tmp_path, 1)
+        crosscheck.crosscheck(BASE, "ss_1p08V_125C", SCHEMATIC, tmp_path, 1, cell="lt_detff_1")
 
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(CharError, match="no netlist"):
-        crosscheck.crosscheck(BASE, "tt_1p20V_25C", tmp_path / "none.spice", tmp_path, 1)
+        crosscheck.crosscheck(BASE, "tt_1p20V_25C", tmp_path / "none.spice", tmp_path, 1, cell="lt_detff_1")
 
 
 # ---------------------------------------------------------------
@@ -388,3 +389,169 @@ def test_delay_within_ten_percent_or_two_ps(liberty_value, second, holds):
 def test_every_arc_has_its_event():
     assert {tag for _, _, tag in crosscheck.DELAYS} <= set(crosscheck.EVENTS)
     assert len({(timing_type, name) for timing_type, name, _ in crosscheck.DELAYS}) == 4
+
+
+# ---------------------------------------------------------------
+# reset form: RESET_B at its one slew pair, and Q_N
+# ---------------------------------------------------------------
+
+RESET_BASE = CASES / "crosscheck_detffr_tt.lib"
+DETFFR = ROOT / "cells" / "lt_detffr_1.spice"
+RESET_ROLES = run.read_config()[1]["lt_detffr_1"]
+
+
+@pytest.fixture(scope="module")
+def reset_sheet():
+    return crosscheck.read_liberty(RESET_BASE, "lt_detffr_1", RESET_ROLES)
+
+
+def test_reads_the_reset_case(reset_sheet):
+    assert reset_sheet.reset_constraints[("setup_falling", "rise_constraint")].at(0) == 0.378375
+    assert reset_sheet.reset_constraints[("hold_falling", "fall_constraint")].scalar
+    assert reset_sheet.inverse_delays[(0, "cell_fall")].at(0, -1) == 0.215594
+    assert reset_sheet.inverse_energy["rise"].at(4, 0) == 0.00348738
+    assert reset_sheet.reset_energy["fall"].at(1) == 0.00700394
+
+
+@pytest.mark.parametrize("path, message", [
+    (CASES / "crosscheck_detffr_reset_table.lib", "pin RESET_B: hold_rising rise_constraint is not scalar"),
+    (CASES / "crosscheck_detffr_no_qn.lib", r"0 pin \(Q_N\) groups"),
+])
+def test_bad_reset_liberty_fails(path, message):
+    with pytest.raises(CharError, match=message):
+        crosscheck.read_liberty(path, "lt_detffr_1", RESET_ROLES)
+
+
+def test_reset_netlist_without_reset_b_fails(tmp_path):
+    with pytest.raises(CharError, match="lt_detffr_1 has no port RESET_B"):
+        crosscheck.crosscheck(RESET_BASE, "tt_1p20V_25C", CASES / "char_detffr_no_reset.spice", tmp_path, 1,
+                              cell="lt_detffr_1")
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("lt_clkdrv_4", "of kind buffer"), ("lt_tap_1", "of kind tap"), (None, "4 cells, name one with --cell"),
+])
+def test_crosscheck_of_a_cell_that_is_no_det_fails(tmp_path, cell, message):
+    with pytest.raises(CharError, match=message):
+        crosscheck.crosscheck(BASE, "tt_1p20V_25C", SCHEMATIC, tmp_path, 1, cell=cell)
+
+
+def test_reset_pairs_of_the_case(reset_sheet):
+    assert crosscheck.reset_pairs(reset_sheet) == {"setup": (0.6408, 0.6408), "hold": (0.0186, 0.6408)}
+
+
+def pair_sheet(first, second):
+    def square(top_left, bottom_right):
+        return Table((0.0186, 0.6408), (0.0186, 0.6408), ((top_left, 0.1), (0.1, bottom_right)))
+    constraints = {(timing_type, sense): square(0.1, 0.1)
+                   for timing_type in crosscheck.CONSTRAINT_TYPES for sense in crosscheck.SENSES}
+    constraints[("setup_falling", "fall_constraint")] = square(first, second)
+    constraints[("hold_rising", "rise_constraint")] = square(second, first)
+    return crosscheck.Sheet(1.2, constraints, {}, {}, {}, {})
+
+
+@pytest.mark.parametrize("first, second, setup, hold", [
+    (0.31, 0.30, (0.0186, 0.0186), (0.6408, 0.6408)),
+    (0.30, 0.31, (0.6408, 0.6408), (0.0186, 0.0186)),
+])
+def test_reset_pair_follows_the_largest_entry_of_d(first, second, setup, hold):
+    assert crosscheck.reset_pairs(pair_sheet(first, second)) == {"setup": setup, "hold": hold}
+
+
+def reset_floor_sheet(fast, slow, inverse=None):
+    def column(one, two):
+        return Table((0.0186, 0.6408), (0.012,), ((one,), (two,)))
+    delays = {}
+    for level in (0, 1):
+        delays[(level, "cell_rise")] = column(fast if level else 0.1, slow if level else 0.1)
+        delays[(level, "cell_fall")] = column(0.1, 0.1)
+    constraints = {("hold_rising", "rise_constraint"): Table((0.0186, 0.6408), (0.0186, 0.6408),
+                                                               ((0.5, 0.5), (0.5, 0.5)))}
+    inverse_delays = {}
+    if inverse is not None:
+        inverse_delays = {key: column(0.1, 0.1) for key in delays}
+        inverse_delays[(1, "cell_fall")] = column(inverse, 0.1)
+    return crosscheck.Sheet(1.2, constraints, delays, {}, {}, {}, inverse_delays=inverse_delays)
+
+
+@pytest.mark.parametrize("fast, slow", [(0.3, 0.45), (0.45, 0.3)])
+def test_reset_floor_is_the_slowest_clock_slew(fast, slow):
+    assert crosscheck.reset_floor(reset_floor_sheet(fast, slow), 1) == 0.45
+    assert crosscheck.reset_floor(reset_floor_sheet(fast, slow), 0) == 0.1
+
+
+@pytest.mark.parametrize("q, q_n, expected", [(0.45, 0.5, 0.5), (0.5, 0.45, 0.5)])
+def test_floor_takes_q_n_where_it_is_slower(q, q_n, expected):
+    sheet = reset_floor_sheet(q, 0.1, inverse=q_n)
+    assert crosscheck.floor(sheet, 1, 0) == expected
+
+
+def test_reset_plan_of_the_case(reset_sheet):
+    plan = [planned for planned in crosscheck.constraint_plan(reset_sheet, 6, 5) if planned.entry.pin == "reset"]
+    assert len(plan) == 8
+    by_entry = {planned.entry: planned for planned in plan}
+    setup = by_entry[Entry("setup_falling", "rise_constraint", "reset")]
+    assert (setup.value, setup.data_slew, setup.clock_slew, setup.floor) == (0.378375, 0.6408, 0.6408, None)
+    hold = by_entry[Entry("hold_falling", "rise_constraint", "reset")]
+    assert (hold.data_slew, hold.clock_slew) == (0.0186, 0.6408)
+    assert hold.floor == crosscheck.reset_floor(reset_sheet, 0) and hold.at_floor
+    assert set(hold.offsets) == {"at"}
+
+
+def test_swap_lines_of_the_reset_case(reset_sheet):
+    lines = crosscheck.constraint_swaps(crosscheck.constraint_plan(reset_sheet, 6, 5))
+    assert len(lines) == 16
+    assert sum(line.startswith("swap RESET_B ") for line in lines) == 8
+
+
+def test_reset_constraint_deck_drives_reset_b_and_holds_d(reset_sheet):
+    entry = Entry("setup_rising", "rise_constraint", "reset")
+    deck = crosscheck.constraint_deck(entry, 0.2, TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES,
+                                      reset_sheet, 0.6408, 0.6408, 0.012, 5, "case")
+    assert "\nvd rb 0 pwl(" in deck.text and "\nvhold d 0 {vdd}" in deck.text and "\ncq q 0 0.012p" in deck.text
+    assert "xdut d rb clk q qn vdd 0 lt_detffr_1" in deck.text
+
+
+def test_inverse_energy_deck_loads_q_n(reset_sheet):
+    event = crosscheck.INVERSE_EVENTS["clock_rise_qn_rise"]
+    deck = crosscheck.energy_deck(event, TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES, 0.0966, 0.007, 5.0,
+                                  5, "case")
+    assert "\ncqn qn 0 0.007p" in deck.text and "\ncq q" not in deck.text
+    assert "targ v(qn) val='0.5*vdd'" in deck.text and "rise=1" in deck.text.split("targ v(qn)")[1]
+    assert "\nvhold rb 0 {vdd}" in deck.text
+
+
+def test_combine_adds_q_n_and_reset_b():
+    energies = {tag: 0.0 for tag in {**crosscheck.EVENTS, **crosscheck.INVERSE_EVENTS, **crosscheck.RESET_EVENTS}}
+    energies.update({
+        "clock_rise_quiet": -1e-4, "clock_fall_quiet": 5e-3,
+        "clock_rise_qn_rise": 14e-3, "clock_fall_qn_rise": 20e-3,
+        "clock_rise_qn_fall": 3e-3, "clock_fall_qn_fall": 9e-3,
+        "reset_rise_clock_high": 1e-3, "reset_rise_clock_low": 2e-3,
+        "reset_fall_clock_high": 7e-3, "reset_fall_clock_low": 6e-3,
+    })
+    figures = crosscheck.combine(energies, 0.007, 1.2)
+    assert figures["Q_N rise_power"] == pytest.approx(((14e-3 + 1e-4) + (20e-3 - 5e-3)) / 2 - 0.007 * 1.44)
+    assert figures["Q_N fall_power"] == pytest.approx(((3e-3 + 1e-4) + (9e-3 - 5e-3)) / 2)
+    assert figures["RESET_B rise_power"] == pytest.approx(1.5e-3)
+    assert figures["RESET_B fall_power"] == pytest.approx(6.5e-3)
+
+
+def test_events_and_figures_of_each_cell():
+    detff, detffr = ROLES, RESET_ROLES
+    assert set(crosscheck.events_of(detff)) == set(crosscheck.EVENTS)
+    assert len(crosscheck.events_of(detffr)) == len(crosscheck.EVENTS) + 8
+    assert [label for label, *_ in crosscheck.figures_of(detffr)][-4:] == [
+        "Q_N rise_power", "Q_N fall_power", "RESET_B rise_power", "RESET_B fall_power"]
+
+
+def test_reset_constraint_decks_on_the_schematic(ngspice, reset_sheet, tmp_path):
+    entry = Entry("setup_falling", "rise_constraint", "reset")
+    cases = [(0.6, True), (-0.1, False)]
+    decks = [crosscheck.constraint_deck(entry, offset, TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES,
+                                        reset_sheet, 0.6408, 0.6408, 0.012, 5, f"case{number}")
+             for number, (offset, _) in enumerate(cases)]
+    results, _ = crosscheck.run_all(decks, tmp_path, 2)
+    for deck, (_, passes) in zip(decks, cases):
+        passed, _ = crosscheck.constraint_verdict(results[deck.tag], deck.data["looks"], TT.vdd, 10)
+        assert passed is passes

@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import itertools
 import os
 import pathlib
 import shutil
@@ -57,6 +58,10 @@ class Sheet:
     clock_energy: dict
     data_energy: dict
     output_energy: dict
+    reset_constraints: dict = dataclasses.field(default_factory=dict)
+    inverse_delays: dict = dataclasses.field(default_factory=dict)
+    reset_energy: dict = dataclasses.field(default_factory=dict)
+    inverse_energy: dict = dataclasses.field(default_factory=dict)
 
 
 def group_named(parent, kind, name, where):
@@ -116,30 +121,48 @@ def sheet_of(library, path, cell, roles):
     known = templates(library)
     body = group_named(library, "cell", cell, where)
     clock_name, data_name, output_name = roles["clock"], roles["data"], roles["output"]
+    reset_name, inverse_name = roles.get("reset"), roles.get("inverse")
     where = f"{where} {cell}"
-    pins = {name: group_named(body, "pin", name, where) for name in (clock_name, data_name, output_name)}
+    names = [name for name in (clock_name, data_name, output_name, reset_name, inverse_name) if name]
+    pins = {name: group_named(body, "pin", name, where) for name in names}
 
-    constraints = {}
-    for timing_type in CONSTRAINT_TYPES:
-        group = timing(pins[data_name], timing_type, clock_name, f"{where} pin {data_name}")
-        for sense in SENSES:
-            constraints[(timing_type, sense)] = table(group, sense, CONSTRAINT_AXES, known,
-                                                      f"{where} {timing_type}")
-    delays = {}
-    for level, timing_type in ARC_TYPES.items():
-        group = timing(pins[output_name], timing_type, clock_name, f"{where} pin {output_name}")
-        for name in DELAY_TABLES:
-            delays[(level, name)] = table(group, name, DELAY_AXES, known, f"{where} {timing_type}")
+    def constraint_tables(pin_name):
+        found = {}
+        for timing_type in CONSTRAINT_TYPES:
+            group = timing(pins[pin_name], timing_type, clock_name, f"{where} pin {pin_name}")
+            for sense in SENSES:
+                found[(timing_type, sense)] = table(group, sense, CONSTRAINT_AXES, known,
+                                                    f"{where} {pin_name} {timing_type}")
+        return found
 
-    return Sheet(
+    def delay_tables(pin_name):
+        found = {}
+        for level, timing_type in ARC_TYPES.items():
+            group = timing(pins[pin_name], timing_type, clock_name, f"{where} pin {pin_name}")
+            for name in DELAY_TABLES:
+                found[(level, name)] = table(group, name, DELAY_AXES, known, f"{where} {pin_name} {timing_type}")
+        return found
+
+    sheet = Sheet(
         vdd=vdd,
-        constraints=constraints,
-        delays=delays,
+        constraints=constraint_tables(data_name),
+        delays=delay_tables(output_name),
         clock_energy=energy(pins[clock_name], known, ENERGY_AXES[:1], f"{where} pin {clock_name}"),
         data_energy=energy(pins[data_name], known, ENERGY_AXES[:1], f"{where} pin {data_name}"),
         output_energy=energy(pins[output_name], known, ENERGY_AXES, f"{where} pin {output_name}",
                              related=clock_name),
     )
+    if reset_name:
+        sheet.reset_constraints = constraint_tables(reset_name)
+        off = [key for key, found in sheet.reset_constraints.items() if not found.scalar]
+        if off:
+            raise CharError(f"{where} pin {reset_name}: {' '.join(off[0])} is not scalar")
+        sheet.reset_energy = energy(pins[reset_name], known, ENERGY_AXES[:1], f"{where} pin {reset_name}")
+    if inverse_name:
+        sheet.inverse_delays = delay_tables(inverse_name)
+        sheet.inverse_energy = energy(pins[inverse_name], known, ENERGY_AXES, f"{where} pin {inverse_name}",
+                                      related=clock_name)
+    return sheet
 
 
 # ---------------------------------------------------------------
@@ -153,7 +176,29 @@ def slowest(sheet, column):
 
 
 def floor(sheet, level, column):
-    return max(sheet.delays[(level, name)].at(column, -1) for name in ("cell_rise", "cell_fall"))
+    """Slower of CLK to Q and CLK to Q_N of one clock edge at clock slew index column and the largest load."""
+    return max(tables[(level, name)].at(column, -1) for tables in (sheet.delays, sheet.inverse_delays) if tables
+               for name in ("cell_rise", "cell_fall"))
+
+
+def reset_floor(sheet, level):
+    """Floor of a scalar hold: the largest floor over the clock slews of the constraint tables."""
+    slews = sheet.delays[(1, "cell_rise")].index_1
+    found = sheet.constraints[("hold_rising", "rise_constraint")]
+    return max(floor(sheet, level, slews.index(clock_slew)) for clock_slew in found.index_2)
+
+
+def reset_pairs(sheet):
+    """Slew pair of RESET_B's setup and of its hold: where D's own table is largest, as tally.char chose it."""
+    pairs = {}
+    for kind in ("setup", "hold"):
+        tables = {key: found for key, found in sheet.constraints.items() if key[0].startswith(kind)}
+        first = next(iter(tables.values()))
+        by_pair = {(data_slew, clock_slew): {key: found.at(row, column) for key, found in tables.items()}
+                   for row, data_slew in enumerate(first.index_1)
+                   for column, clock_slew in enumerate(first.index_2)}
+        pairs[kind] = run.worst_pair(by_pair)
+    return pairs
 
 
 def settle(sheet, column):
@@ -221,12 +266,21 @@ class Deck:
     data: dict
 
 
-def deck(corner, netlist_text, cell, roles, load, clock, data, stop_ns, step_ps, probes, title):
+NETS = {"clock": "clk", "data": "d", "reset": "rb", "output": "q", "inverse": "qn"}
+OUTPUTS = ("output", "inverse")
+
+
+def deck(corner, netlist_text, cell, roles, load, clock, data, stop_ns, step_ps, probes, title,
+         driven="data", loaded="output"):
+    """One transient: the driven one of D and RESET_B takes data, the other is held high."""
     order = decks.ports(netlist_text, cell)
-    nets = {roles["clock"]: "clk", roles["data"]: "d", roles["output"]: "q", "VDD": "vdd", "VSS": "0"}
-    missing = [port for port in order if port not in nets]
-    if missing or len(set(order)) != len(nets):
-        raise CharError(f"{cell}: ports {' '.join(order)} are not D, CLK, Q, VDD, VSS")
+    try:
+        decks.check_ports(order, cell, roles)
+    except CharError as error:
+        raise CharError(f"{error}; the ports are {' '.join(order)}") from None
+    nets = {roles[role]: net for role, net in NETS.items() if role in roles}
+    nets.update(VDD="vdd", VSS="0")
+    held = [NETS[role] for role in ("data", "reset") if role in roles and role != driven]
     lines = [
         f"* {title}",
         header(corner).rstrip(),
@@ -234,8 +288,9 @@ def deck(corner, netlist_text, cell, roles, load, clock, data, stop_ns, step_ps,
         f"xdut {' '.join(nets[port] for port in order)} {cell}",
         "vdd vdd 0 {vdd}",
         f"vclk clk 0 {clock}",
-        f"vd d 0 {data}",
-        f"cq q 0 {load:g}p",
+        f"vd {NETS[driven]} 0 {data}",
+        *(f"vhold {net} 0 {{vdd}}" for net in held),
+        f"c{NETS[loaded]} {NETS[loaded]} 0 {load:g}p",
         f".tran {step_ps:g}p {stop_ns:.6f}n",
         *[f".meas tran {name} {body}" for name, body in probes],
         ".end",
@@ -256,6 +311,7 @@ def node(name, roles):
 class Entry:
     timing_type: str
     sense: str
+    pin: str = "data"
 
     @property
     def kind(self):
@@ -267,13 +323,18 @@ class Entry:
         return 1 if self.timing_type.endswith("rising") else 0
 
     @property
+    def label(self):
+        return f"{'RESET_B ' if self.pin == 'reset' else ''}{self.timing_type}"
+
+    @property
     def value(self):
-        """The value of D that the clock edge must capture."""
+        """The value of D (or RESET_B) that the clock edge must capture."""
         data_rises = self.sense == "rise_constraint"
         return int(data_rises) if self.kind == "setup" else int(not data_rises)
 
 
 ENTRIES = tuple(Entry(timing_type, sense) for timing_type in CONSTRAINT_TYPES for sense in SENSES)
+RESET_ENTRIES = tuple(Entry(timing_type, sense, "reset") for timing_type in CONSTRAINT_TYPES for sense in SENSES)
 
 
 # The transient starts from the operating point with D steady, so the
@@ -318,8 +379,10 @@ def constraint_deck(entry, offset, corner, netlist_text, cell, roles, sheet, dat
 
     probes = [(f"j_{look.point}_{look.node}", f"find {node(look.node, roles)} at={marks[look.point]:.6f}n")
               for look in looks]
-    title = f"crosscheck {entry.timing_type} {entry.sense} of {cell}, D {offset * 1e3:.2f} ps from CLK"
-    text_, names = deck(corner, netlist_text, cell, roles, load, clock, data, stop, step_ps, probes, title)
+    title = (f"crosscheck {entry.timing_type} {entry.sense} of {cell}, {roles[entry.pin]} "
+             f"{offset * 1e3:.2f} ps from CLK")
+    text_, names = deck(corner, netlist_text, cell, roles, load, clock, data, stop, step_ps, probes, title,
+                        driven=entry.pin)
     return Deck(tag, text_, names, {"looks": looks})
 
 
@@ -346,12 +409,18 @@ def energy_window(slew, time_out):
 
 @dataclasses.dataclass(frozen=True)
 class Event:
-    """A clock edge into level, with D at value and Q at before, or a D edge to value at clock level."""
+    """A clock edge into level, with D at value and Q at before, or a D edge to value at clock level.
+
+    driven names the input that takes the data edges (the other one of D and
+    RESET_B is held high), and loaded the output that carries the load.
+    """
     pin: str
     level: int
     value: int
     before: int
     idle: bool = False
+    driven: str = "data"
+    loaded: str = "output"
 
     @property
     def q_levels(self):
@@ -393,8 +462,10 @@ def energy_deck(event, corner, netlist_text, cell, roles, slew, load, width, ste
     if event.pin == "clock" and event.value != event.before:
         clock_sense = "rise" if level else "fall"
         output_sense = "rise" if value else "fall"
+        if event.loaded == "inverse":
+            output_sense = "fall" if value else "rise"
         probes.append(("delay", f"trig v(clk) val='0.5*vdd' td={start:.6f}n {clock_sense}=1 "
-                                f"targ v(q) val='0.5*vdd' td={start:.6f}n {output_sense}=1"))
+                                f"targ v({NETS[event.loaded]}) val='0.5*vdd' td={start:.6f}n {output_sense}=1"))
     probes += [
         ("quiet", f"avg i(vdd) from={start - QUIET_NS:.6f}n to={start:.6f}n"),
         ("charge", f"integ i(vdd) from={start:.6f}n to={end:.6f}n"),
@@ -403,7 +474,8 @@ def energy_deck(event, corner, netlist_text, cell, roles, slew, load, width, ste
         ("level_after", f"find v(q) at={end:.6f}n"),
     ]
     text_, names = deck(corner, netlist_text, cell, roles, load, clock, data, end + 0.05,
-                        step_ps, probes, f"crosscheck energy {tag} of {cell}")
+                        step_ps, probes, f"crosscheck energy {tag} of {cell}",
+                        driven=event.driven, loaded=event.loaded)
     spans = {"whole": (end - start) * 1e-9, "half": (edge + width / 2 - start) * 1e-9}
     return Deck(tag, text_, names, {"spans": spans, "event": event})
 
@@ -435,6 +507,27 @@ EVENTS = {
     "data_fall_clock_high":  Event("data", 1, 0, 1),
     "data_fall_clock_low":   Event("data", 0, 0, 1),
 }
+INVERSE_EVENTS = {
+    "clock_rise_qn_rise":    Event("clock", 1, 0, 1, loaded="inverse"),
+    "clock_fall_qn_rise":    Event("clock", 0, 0, 1, loaded="inverse"),
+    "clock_rise_qn_fall":    Event("clock", 1, 1, 0, loaded="inverse"),
+    "clock_fall_qn_fall":    Event("clock", 0, 1, 0, loaded="inverse"),
+}
+RESET_EVENTS = {
+    "reset_rise_clock_high": Event("data", 1, 1, 0, driven="reset"),
+    "reset_rise_clock_low":  Event("data", 0, 1, 0, driven="reset"),
+    "reset_fall_clock_high": Event("data", 1, 0, 1, driven="reset"),
+    "reset_fall_clock_low":  Event("data", 0, 0, 1, driven="reset"),
+}
+
+
+def events_of(roles):
+    found = dict(EVENTS)
+    if "inverse" in roles:
+        found.update(INVERSE_EVENTS)
+    if "reset" in roles:
+        found.update(RESET_EVENTS)
+    return found
 
 # Liberty figure, pin and edge, and whether it counts. The other quiet
 # clock edges are shown against the same figure to give the spread between
@@ -451,6 +544,19 @@ FIGURES = (
     ("Q rise_power",                 "output", "rise", True),
     ("Q fall_power",                 "output", "fall", True),
 )
+INVERSE_FIGURES = (
+    ("Q_N rise_power",               "inverse", "rise", True),
+    ("Q_N fall_power",               "inverse", "fall", True),
+)
+RESET_FIGURES = (
+    ("RESET_B rise_power",           "reset",  "rise", True),
+    ("RESET_B fall_power",           "reset",  "fall", True),
+)
+
+
+def figures_of(roles):
+    return (FIGURES + (INVERSE_FIGURES if "inverse" in roles else ())
+            + (RESET_FIGURES if "reset" in roles else ()))
 
 
 # CLK to Q arcs: Liberty timing type and table, and the event that shows it
@@ -459,6 +565,12 @@ DELAYS = (
     ("rising_edge",  "cell_fall", "clock_rise_q_fall"),
     ("falling_edge", "cell_rise", "clock_fall_q_rise"),
     ("falling_edge", "cell_fall", "clock_fall_q_fall"),
+)
+INVERSE_DELAYS = (
+    ("rising_edge",  "cell_rise", "clock_rise_qn_rise"),
+    ("rising_edge",  "cell_fall", "clock_rise_qn_fall"),
+    ("falling_edge", "cell_rise", "clock_fall_qn_rise"),
+    ("falling_edge", "cell_fall", "clock_fall_qn_fall"),
 )
 # D has been steady here for several ns before the edge, and for half a
 # period in the characteriser's run. The charge left on the data node then
@@ -493,7 +605,28 @@ def combine(energies, load, supply):
         "D fall_power": (energies["data_fall_clock_high"] + energies["data_fall_clock_low"]) / 2,
         "Q rise_power": switched["rise"] - load * supply ** 2,
         "Q fall_power": switched["fall"],
+        **inverse_figures(energies, quiet, load, supply),
+        **reset_figures(energies),
     }
+
+
+def inverse_figures(energies, quiet, load, supply):
+    """Q_N's power by Q's definition; the quiet edges switch no output, so Q's serve."""
+    if "clock_rise_qn_rise" not in energies:
+        return {}
+    switched = {
+        direction: sum(energies[f"clock_{edge}_qn_{direction}"] - quiet[edge] for edge in ("rise", "fall")) / 2
+        for direction in ("rise", "fall")
+    }
+    return {"Q_N rise_power": switched["rise"] - load * supply ** 2, "Q_N fall_power": switched["fall"]}
+
+
+def reset_figures(energies):
+    if "reset_rise_clock_high" not in energies:
+        return {}
+    return {f"RESET_B {direction}_power": (energies[f"reset_{direction}_clock_high"]
+                                           + energies[f"reset_{direction}_clock_low"]) / 2
+            for direction in ("rise", "fall")}
 
 
 # ---------------------------------------------------------------
@@ -560,13 +693,32 @@ def constraint_plan(sheet, steps, guard_ps):
         limit = floor(sheet, entry.clock_level, column) if entry.kind == "hold" else None
         plan.append(Planned(entry, found.at(0, 0), tolerance(entry.kind, sheet, data_slew, column, steps, guard_ps),
                             limit, data_slew, clock_slew))
+    if sheet.reset_constraints:
+        plan += reset_plan(sheet, steps, guard_ps)
+    return plan
+
+
+def reset_plan(sheet, steps, guard_ps):
+    """RESET_B's scalar entries at the slew pair of their search, with its tolerance and the scalar floor."""
+    slews = sheet.delays[(1, "cell_rise")].index_1
+    pairs = reset_pairs(sheet)
+    plan = []
+    for entry in RESET_ENTRIES:
+        data_slew, clock_slew = pairs[entry.kind]
+        if clock_slew not in slews:
+            raise CharError(f"clock slew {clock_slew} ns is not a slew of the delay tables")
+        column = slews.index(clock_slew)
+        limit = reset_floor(sheet, entry.clock_level) if entry.kind == "hold" else None
+        plan.append(Planned(entry, sheet.reset_constraints[(entry.timing_type, entry.sense)].at(0),
+                            tolerance(entry.kind, sheet, data_slew, column, steps, guard_ps),
+                            limit, data_slew, clock_slew))
     return plan
 
 
 def judge_constraint(planned, passed):
     """passed maps "at" and, off the floor, "below" to the second simulation's verdict."""
     entry, value = planned.entry, planned.value
-    name = f"{entry.timing_type:<13} {entry.sense:<15} L {value:.4f} ns"
+    name = f"{entry.label:<21} {entry.sense:<15} L {value:.4f} ns"
     if planned.floor is not None and value < planned.floor - FLOOR_NS:
         return Line(f"{name}: below its CLK to Q floor {planned.floor:.4f} ns: FAIL", False)
     at = "passes" if passed["at"] else "FAILS"
@@ -593,9 +745,10 @@ SWAP_PAIRS = (
 
 def constraint_swaps(plan):
     found = {planned.entry: planned for planned in plan}
+    pins = [pin for pin in ("data", "reset") if any(entry.pin == pin for entry in found)]
     lines = []
-    for first, second in SWAP_PAIRS:
-        one_, two = found[Entry(*first)], found[Entry(*second)]
+    for pin, (first, second) in itertools.product(pins, SWAP_PAIRS):
+        one_, two = found[Entry(*first, pin)], found[Entry(*second, pin)]
         tol = max(one_.tolerance, two.tolerance)
         if swap_caught(one_.value, two.value, tol):
             verdict = "caught by the simulation"
@@ -604,7 +757,8 @@ def constraint_swaps(plan):
             verdict = "caught by the floor"
         else:
             verdict = "would not be caught"
-        lines.append(f"swap {' '.join(first)} / {' '.join(second)}: {one_.value:.4f} vs {two.value:.4f} ns, "
+        lines.append(f"swap {'RESET_B ' if pin == 'reset' else ''}{' '.join(first)} / {' '.join(second)}: "
+                     f"{one_.value:.4f} vs {two.value:.4f} ns, "
                      f"2 x tol {2 * tol * 1e3:.1f} ps: {verdict}")
     return lines
 
@@ -645,6 +799,8 @@ def setting(config, cell, corner_name):
         cell = next(iter(cells))
     if cell not in cells:
         raise CharError(f"{config}: no entry for {cell}")
+    if cells[cell]["kind"] != "det":
+        raise CharError(f"{config}: {cell} is of kind {cells[cell]['kind']}, and the crosscheck simulates DET cells")
     corners = {item.name: item for item in read_corners()}
     if corner_name not in corners:
         raise CharError(f"no corner {corner_name} in the locked limits")
@@ -669,7 +825,7 @@ def crosscheck(liberty_path, corner_name, netlist_path, folder, jobs, cell=None,
     for planned in plan:
         entry = planned.entry
         for key, offset in planned.offsets.items():
-            tag = f"{entry.timing_type}_{entry.sense.split('_')[0]}_{key}"
+            tag = f"{'reset_' if entry.pin == 'reset' else ''}{entry.timing_type}_{entry.sense.split('_')[0]}_{key}"
             constraint_decks[(entry, key)] = constraint_deck(
                 entry, offset, corner, netlist_text, cell, roles, sheet, planned.data_slew,
                 planned.clock_slew, largest, grid.step_ps, tag)
@@ -684,8 +840,13 @@ def crosscheck(liberty_path, corner_name, netlist_path, folder, jobs, cell=None,
     if sheet.delays[(1, "cell_rise")].index_1 != rise.index_1 or sheet.delays[(1, "cell_rise")].index_2 != rise.index_2:
         raise CharError(f"{liberty_path}: Q's power and delay tables have different indices")
     width = energy_window(slew, output_time(sheet, i, j))
+    for pin in (sheet.inverse_energy, sheet.reset_energy):
+        if pin and (pin["rise"].index_1 != rise.index_1 or pin["fall"].index_1 != rise.index_1):
+            raise CharError(f"{liberty_path}: Q_N or RESET_B power is not indexed by the slews of Q's power")
+    if sheet.inverse_energy and any(sheet.inverse_energy[edge].index_2 != rise.index_2 for edge in ("rise", "fall")):
+        raise CharError(f"{liberty_path}: Q_N's power is not indexed by the loads of Q's power")
     energy_decks = {tag: energy_deck(event, corner, netlist_text, cell, roles, slew, load, width, grid.step_ps, tag)
-                    for tag, event in EVENTS.items()}
+                    for tag, event in events_of(roles).items()}
 
     folder = pathlib.Path(folder)
     if folder.exists():
@@ -697,6 +858,10 @@ def crosscheck(liberty_path, corner_name, netlist_path, folder, jobs, cell=None,
         Line(f"constraints at data slew {plan[0].data_slew:g} ns, clock slew {plan[0].clock_slew:g} ns, "
              f"load {largest:g} pF; tol = {grid.steps}-step search resolution + {grid.guard_ps:g} ps guard + {MARGIN_NS * 1e3:g} ps", True),
     ]
+    if sheet.reset_constraints:
+        pairs = reset_pairs(sheet)
+        lines.append(Line("RESET_B scalar constraints at the slew pair of their search: "
+                          + ", ".join(f"{kind} at {pairs[kind][0]:g}/{pairs[kind][1]:g} ns" for kind in pairs), True))
     for planned in plan:
         passed = {}
         for key in planned.offsets:
@@ -714,21 +879,26 @@ def crosscheck(liberty_path, corner_name, netlist_path, folder, jobs, cell=None,
                             f"{values['level_after']:.3f} V after the edge")
         whole[tag], half[tag] = edge_energy(values, one_deck.data["spans"], corner.vdd)
     second, early = combine(whole, load, corner.vdd), combine(half, load, corner.vdd)
-    tables = {"clock": sheet.clock_energy, "data": sheet.data_energy, "output": sheet.output_energy}
-    liberty_values = {label: tables[pin][edge].at(i, j if pin == "output" else 0)
-                      for label, pin, edge, _ in FIGURES}
+    tables = {"clock": sheet.clock_energy, "data": sheet.data_energy, "output": sheet.output_energy,
+              "inverse": sheet.inverse_energy, "reset": sheet.reset_energy}
+    figures = figures_of(roles)
+    liberty_values = {label: tables[pin][edge].at(i, j if pin in OUTPUTS else 0)
+                      for label, pin, edge, _ in figures}
     lines.append(Line(f"energy at slew {slew:g} ns (index {i}), load {load:g} pF (index {j}), "
                       f"window {width:.2f} ns after each edge", True))
     lines += [judge_energy(label, liberty_values[label], second[label], early[label], counted)
-              for label, _, _, counted in FIGURES]
+              for label, _, _, counted in figures]
     levels = {"rising_edge": 1, "falling_edge": 0}
-    for timing_type, name, tag in DELAYS:
-        lines.append(judge_delay(f"{timing_type} {name}", sheet.delays[(levels[timing_type], name)].at(i, j),
-                                 results[tag]["delay"] * 1e9))
+    arcs = [("", sheet.delays, DELAYS)] + ([("Q_N ", sheet.inverse_delays, INVERSE_DELAYS)] if sheet.inverse_delays else [])
+    for prefix, delays_, events in arcs:
+        for timing_type, name, tag in events:
+            lines.append(judge_delay(f"{prefix}{timing_type} {name}", delays_[(levels[timing_type], name)].at(i, j),
+                                     results[tag]["delay"] * 1e9))
+    pins = [("CLK", "clock"), ("D", "data"), ("Q", "output"), ("Q_N", "inverse"), ("RESET_B", "reset")]
     lines += [Line(text_, True) for text_ in energy_swaps({
-        pin: (tables[key]["rise"].at(i, j if key == "output" else 0),
-              tables[key]["fall"].at(i, j if key == "output" else 0))
-        for pin, key in (("CLK", "clock"), ("D", "data"), ("Q", "output"))})]
+        pin: (tables[key]["rise"].at(i, j if key in OUTPUTS else 0),
+              tables[key]["fall"].at(i, j if key in OUTPUTS else 0))
+        for pin, key in pins if tables[key]})]
     lines.append(Line(f"{len(results)} ngspice runs, {cpu:.1f} CPU-s", True))
     return lines
 
