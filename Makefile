@@ -61,7 +61,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 extract: $(EXTRACTED)
 
 build/lib/lt_%.lib: $(EXTRACTED) char.toml frame.toml $(filter-out tally/char/crosscheck.py,$(wildcard tally/char/*.py)) tally/spice.py
-	$(PYTHON) -m tally.char $* $@
+	$(PYTHON) -m tally.char $* $@ --cells $(CELLS)
 
 build/verilog/%.v: $(TYPICAL) tally/verilog.py
 	$(PYTHON) -m tally.verilog $(TYPICAL) build/verilog --cell $*
