@@ -2,7 +2,7 @@
 # detff.py  lt_detff_1 dynamic DET flip-flop slice
 # ---------------------------------------------------------------
 
-from tally.draw.slice import DrawError, GATE_LENGTH, Slice
+from tally.draw.slice import DrawError, GATE_LENGTH, Slice, check_entry, check_range, width_table
 
 NAME = "lt_detff_1"
 PORTS = ["D", "CLK", "Q", "VDD", "VSS"]
@@ -103,8 +103,8 @@ Y_Q_HIGH_VIA = 3.085
 
 PAD_HALF     = 0.15
 CONT_HALF    = 0.08
-SHARED       = [("MP7", "MP1"), ("MN8", "MN2"), ("MP3", "MP4"), ("MN5", "MN6"),
-                ("MP9", "MP10"), ("MN11", "MN12")]
+CORE_SHARED  = [("MP3", "MP4"), ("MN5", "MN6"), ("MP9", "MP10"), ("MN11", "MN12")]
+SHARED       = [("MP7", "MP1"), ("MN8", "MN2")] + CORE_SHARED
 
 
 def centre(gate):
@@ -116,33 +116,26 @@ def centre(gate):
 # ---------------------------------------------------------------
 
 def widths(entry):
-    try:
-        table = entry["width"]
-    except KeyError:
-        raise DrawError(f"{NAME}: frame.toml has no [cell.{NAME}.width] table")
-    for first, second in SHARED:
-        for device in (first, second):
-            if device not in table:
-                raise DrawError(f"{NAME}: no width for {device} in frame.toml")
-        if table[first] != table[second]:
-            raise DrawError(f"{NAME}: {first} and {second} share a diffusion and must be equally wide")
-    return table
+    return width_table(NAME, entry, SHARED)
+
+
+# clocked branches and C-element, also drawn in lt_detffr_1
+def check_core(name, table):
+    if round(N_BOTTOM + table["MN5"], 6) > N1_FLARE_TOP - 0.04:
+        raise DrawError(f"{name}: MN5/MN6 wider than the clock pads below N1 allow")
+    if round(P_TOP - table["MP3"], 6) < 2.60:
+        raise DrawError(f"{name}: MP3/MP4 wider than the pads above the clocked branches allow")
+    if table["MP9"] > 0.15 or table["MN11"] > 0.15:
+        raise DrawError(f"{name}: the C-element rows are drawn for the widths in the schematic")
 
 
 def check_widths(table, frame):
-    devices = frame["devices"]
-    for device, width in table.items():
-        limit = devices["w_max_p"] if device.startswith("MP") else devices["w_max_n"]
-        steps = width / devices["w_step"]
-        if not devices["w_min"] <= width <= limit or abs(steps - round(steps)) > 1e-6:
-            raise DrawError(f"{NAME}: {device} w={width} is outside {devices['w_min']} to {limit} "
-                            f"in steps of {devices['w_step']}")
-    if round(N_BOTTOM + table["MN5"], 6) > N1_FLARE_TOP - 0.04:
-        raise DrawError(f"{NAME}: MN5/MN6 wider than the clock pads below N1 allow")
-    if round(P_TOP - table["MP3"], 6) < 2.60 or round(P_TOP - table["MP7"], 6) < 2.80:
-        raise DrawError(f"{NAME}: PMOS wider than the pads above the clocked branches allow")
-    if table["MN8"] > 0.30 or table["MP9"] > 0.15 or table["MN11"] > 0.15:
-        raise DrawError(f"{NAME}: the data pair and C-element rows are drawn for the widths in the schematic")
+    check_range(NAME, table, frame)
+    check_core(NAME, table)
+    if round(P_TOP - table["MP7"], 6) < 2.80:
+        raise DrawError(f"{NAME}: MP7/MP1 wider than the pads above the data pair allow")
+    if table["MN8"] > 0.30:
+        raise DrawError(f"{NAME}: the data pair row is drawn for the widths in the schematic")
 
 
 # ---------------------------------------------------------------
@@ -151,11 +144,13 @@ def check_widths(table, frame):
 
 def diffusion(cell, table):
     n_data, p_data = round(N_BOTTOM + table["MN8"], 6), round(P_TOP - table["MP7"], 6)
-    n_pass, p_pass = round(N_BOTTOM + table["MN5"], 6), round(P_TOP - table["MP3"], 6)
-    n_stack, p_stack = round(N_BOTTOM + table["MN11"], 6), round(P_TOP - table["MP9"], 6)
-
     cell.rect("Activ", CHAIN1[0], N_BOTTOM, CHAIN1[1], n_data)
     cell.rect("Activ", CHAIN1[0], p_data, CHAIN1[1], P_TOP)
+
+
+def core_diffusion(cell, table):
+    n_pass, p_pass = round(N_BOTTOM + table["MN5"], 6), round(P_TOP - table["MP3"], 6)
+    n_stack, p_stack = round(N_BOTTOM + table["MN11"], 6), round(P_TOP - table["MP9"], 6)
 
     cell.rect("Activ", CHAIN2[0], N_BOTTOM, CHAIN2[1], n_pass)
     cell.rect("Activ", CHAIN2[0], N_BOTTOM, N1_FLARE_X, N1_FLARE_TOP)
@@ -176,18 +171,21 @@ def diffusion(cell, table):
 # supplies
 # ---------------------------------------------------------------
 
-def supplies(cell):
-    for x, y, rail in ((X_RAIL1, Y_NCONT, 0), (X_RAIL1, Y_PCONT, cell.height),
-                       (X_VSS3, Y_NCONT, 0), (X_VDD3, Y_PCONT, cell.height)):
-        cell.contact(x, y)
-        cell.rect("Metal1", x - CONT_HALF, y, x + CONT_HALF, rail)
+def supply(cell, x, y, rail, endcap="x"):
+    cell.contact(x, y, endcap)
+    cell.rect("Metal1", x - CONT_HALF, y, x + CONT_HALF, rail)
+
+
+def core_supplies(cell):
+    supply(cell, X_VSS3, Y_NCONT, 0)
+    supply(cell, X_VDD3, Y_PCONT, cell.height)
 
 
 # ---------------------------------------------------------------
 # clock inverter and clocked gates
 # ---------------------------------------------------------------
 
-def clock(cell, pin_x):
+def clock(cell):
     # inverter output CLKB, a wall at the left edge
     cell.contact(X_CLKB, Y_NCONT, "y")
     cell.contact(X_CLKB, Y_PCONT, "y")
@@ -202,6 +200,8 @@ def clock(cell, pin_x):
     # CLK in GatPoly from the inverter gate to the NMOS of N1
     cell.rect("GatPoly", GATE_CLK + GATE_LENGTH, CLK_TRACK[0], GATE_PASS_L, CLK_TRACK[1])
 
+
+def pass_gates(cell, pin_x):
     # left gate column: CLKB over N1 (PMOS), CLK under it (NMOS)
     left, right = GATE_PASS_L, GATE_PASS_R
     cell.gate(left, N_END, CLK_TRACK[1])
@@ -236,8 +236,14 @@ def data(cell, pin_x):
 
     for y in (Y_NCONT, Y_PCONT):
         cell.contact(X_PN1, y)
+    shared_nodes(cell, ((Y_NCONT, X_PN1), (Y_PCONT, X_PN1)))
+
+
+# P and N rows from where the data stage leaves them
+def shared_nodes(cell, starts):
+    for y, start in starts:
         cell.contact(X_PN2, y)
-        cell.rect("Metal1", X_PN1, y - CONT_HALF, X_PN2, y + CONT_HALF)
+        cell.rect("Metal1", start, y - CONT_HALF, X_PN2, y + CONT_HALF)
 
 
 # ---------------------------------------------------------------
@@ -316,27 +322,29 @@ def output(cell, pin_x):
 # cell
 # ---------------------------------------------------------------
 
+# clocked branches, quiet tracks and C-element, in the cell's own x
+def core(cell, table, clk_x, q_x):
+    core_diffusion(cell, table)
+    core_supplies(cell)
+    pass_gates(cell, clk_x)
+    quiet(cell)
+    storage(cell)
+    c_element(cell)
+    output(cell, q_x)
+
+
 def draw(frame, entry):
-    sites = entry.get("sites")
-    if not isinstance(sites, int) or sites < SITES_MIN:
-        raise DrawError(f"{NAME} needs at least {SITES_MIN} sites, frame.toml gives {sites}")
-    pins = entry.get("pins", {})
-    if pins != PIN_COLUMNS:
-        raise DrawError(f"{NAME}: pins must be {PIN_COLUMNS}, frame.toml gives {pins}")
-    if list(entry.get("ports", [])) != PORTS:
-        raise DrawError(f"{NAME}: ports must be {PORTS}, frame.toml gives {entry.get('ports')}")
+    sites = check_entry(NAME, entry, PORTS, PIN_COLUMNS, SITES_MIN)
     table = widths(entry)
     check_widths(table, frame)
 
     cell = Slice(frame, NAME, sites)
     cell.frame_shapes()
-    diffusion(cell, table)
-    supplies(cell)
     places = {net: cell.pin(net, index) for net, index in PIN_COLUMNS.items()}
-    clock(cell, places["CLK"])
+    diffusion(cell, table)
+    supply(cell, X_RAIL1, Y_NCONT, 0)
+    supply(cell, X_RAIL1, Y_PCONT, cell.height)
+    clock(cell)
     data(cell, places["D"])
-    quiet(cell)
-    storage(cell)
-    c_element(cell)
-    output(cell, places["Q"])
+    core(cell, table, places["CLK"], places["Q"])
     return cell

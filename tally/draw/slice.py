@@ -38,6 +38,45 @@ class DrawError(Exception):
     pass
 
 
+# ---------------------------------------------------------------
+# entry checks shared by the drawers
+# ---------------------------------------------------------------
+
+def check_entry(name, entry, ports, pins, sites_min):
+    sites = entry.get("sites")
+    if not isinstance(sites, int) or sites < sites_min:
+        raise DrawError(f"{name} needs at least {sites_min} sites, frame.toml gives {sites}")
+    if entry.get("pins", {}) != pins:
+        raise DrawError(f"{name}: pins must be {pins}, frame.toml gives {entry.get('pins', {})}")
+    if list(entry.get("ports", [])) != ports:
+        raise DrawError(f"{name}: ports must be {ports}, frame.toml gives {entry.get('ports')}")
+    return sites
+
+
+def width_table(name, entry, shared):
+    try:
+        table = entry["width"]
+    except KeyError:
+        raise DrawError(f"{name}: frame.toml has no [cell.{name}.width] table")
+    for first, second in shared:
+        for device in (first, second):
+            if device not in table:
+                raise DrawError(f"{name}: no width for {device} in frame.toml")
+        if table[first] != table[second]:
+            raise DrawError(f"{name}: {first} and {second} share a diffusion and must be equally wide")
+    return table
+
+
+def check_range(name, table, frame):
+    devices = frame["devices"]
+    for device, width in table.items():
+        limit = devices["w_max_p"] if device.startswith("MP") else devices["w_max_n"]
+        steps = width / devices["w_step"]
+        if not devices["w_min"] <= width <= limit or abs(steps - round(steps)) > 1e-6:
+            raise DrawError(f"{name}: {device} w={width} is outside {devices['w_min']} to {limit} "
+                            f"in steps of {devices['w_step']}")
+
+
 def to_dbu(value, grid):
     steps = value / grid
     if abs(steps - round(steps)) > 1e-6:
@@ -192,3 +231,32 @@ class Slice:
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         self.layout.write(str(path), options)
+
+
+# ---------------------------------------------------------------
+# shifted view of a slice
+# ---------------------------------------------------------------
+
+# Draws a group of shapes whose x positions are written for another
+# cell, moved right by dx. Pin columns stay on their grid only when dx
+# is a whole number of sites.
+class Shifted:
+    def __init__(self, cell, dx):
+        self.cell = cell
+        self.dx = dx
+        self.height = cell.height
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.cell.rect(layer, round(x1 + self.dx, 6), y1, round(x2 + self.dx, 6), y2)
+
+    def gate(self, x, y1, y2):
+        self.cell.gate(round(x + self.dx, 6), y1, y2)
+
+    def contact(self, x, y, endcap="x"):
+        self.cell.contact(round(x + self.dx, 6), y, endcap)
+
+    def poly_contact(self, x, y, endcap="x"):
+        self.cell.poly_contact(round(x + self.dx, 6), y, endcap)
+
+    def via1(self, x, y, endcap="y"):
+        self.cell.via1(round(x + self.dx, 6), y, endcap)
