@@ -6,7 +6,7 @@ PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(or $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIG  := signoff/slices.toml
 
-CELLS   := lt_detff_1
+CELLS   := lt_detff_1 lt_detffr_1
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)

@@ -9,8 +9,8 @@ XM7  CLKB CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 XM8  CLKB CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 
 * NAND of D and RESET_B in place of the data pair
-XM1  P D       VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XM13 P RESET_B VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XM1  P D       VDD VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
+XM13 P RESET_B VDD VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
 XM2  N D       NR  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XM14 NR RESET_B VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 
