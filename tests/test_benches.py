@@ -33,12 +33,20 @@ def pwl(points):
     return "pwl(" + "  ".join(f"{time:g}n {{{level:g}*vdd}}" for time, level in points) + ")"
 
 
-def stand_in(waveforms):
-    """lt_detff_1 whose inner nodes and Q are ideal sources."""
-    lines = [".subckt lt_detff_1 D CLK Q VDD VSS"]
+PORTS = {
+    "lt_detff_1":  "D CLK Q VDD VSS",
+    "lt_detffr_1": "D RESET_B CLK Q Q_N VDD VSS",
+}
+
+
+def stand_in(waveforms, cell="lt_detff_1"):
+    """A cell whose inner nodes and Q are ideal sources."""
+    lines = [f".subckt {cell} {PORTS[cell]}"]
     for node, points in waveforms.items():
         lines.append(f"v{node}  {node}  0  {pwl(points)}")
-    lines.append(".ends lt_detff_1")
+    if "Q_N" in PORTS[cell]:
+        lines.append("rq_n  q_n  0  1meg")
+    lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
 
@@ -173,7 +181,15 @@ def frozen_level(rail, move):
     return rail + (move if rail == 0 else -move) / 100
 
 
-def retention_cell(moves=None, q=Q_TOGGLING, drop=(), spikes=None):
+# The bench prints the figures of lt_detffr_1 with a tag before the unit.
+TAGS = {"lt_detff_1": "", "lt_detffr_1": "_detffr"}
+
+
+def named(base, cell, unit="pct"):
+    return f"{base}{TAGS[cell]}_{unit}"
+
+
+def retention_cell(moves=None, q=Q_TOGGLING, drop=(), spikes=None, cell="lt_detff_1"):
     """Stand-in from (move as Q leaves its rail, move in the window) per edge.
 
     Every move is in % of VDD toward the other rail. The node holds its first
@@ -194,21 +210,34 @@ def retention_cell(moves=None, q=Q_TOGGLING, drop=(), spikes=None):
             points += [(time + offset - 0.05, window), (time + offset, peak), (time + offset + 0.05, window)]
         points.append((time + 3.2, window))
     waveforms["q"] = q
-    return stand_in({node: points for node, points in waveforms.items() if node not in drop})
+    return stand_in({node: points for node, points in waveforms.items() if node not in drop}, cell)
 
 
-def run_retention(ngspice, folder, cell_text):
-    return run_bench(ngspice, folder, (BENCHES / "retention.sp").read_text(), cell_text)
+def both_cells(make):
+    return lambda: make() + make(cell="lt_detffr_1")
 
 
-def test_retention_clean_run(ngspice, tmp_path):
-    _, figures = run_retention(ngspice, tmp_path, retention_cell())
+def run_retention(ngspice, folder, *cells):
+    """Run the retention bench; a cell left out gets a clean stand-in."""
+    text = "".join(cells)
+    for cell in TAGS:
+        if f".subckt {cell} " not in text:
+            text += retention_cell(cell=cell)
+    return run_bench(ngspice, folder, (BENCHES / "retention.sp").read_text(), text)
+
+
+CELLS = list(TAGS)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_retention_clean_run(ngspice, tmp_path, cell):
+    _, figures = run_retention(ngspice, tmp_path, retention_cell(cell=cell))
     for name, _, _, _ in EDGES:
-        assert figures.get(f"delay_{name}_ns") == pytest.approx(0.165, abs=1e-4)
-        assert figures.get(f"droop_{name}_pct") == pytest.approx(2, abs=1e-4)
-        assert figures.get(f"step_{name}_pct") == pytest.approx(2, abs=1e-4)
-    assert figures.get("droop_pct") == pytest.approx(2, abs=1e-4)
-    assert figures.get("droop_step_pct") == pytest.approx(2, abs=1e-4)
+        assert figures.get(named(f"delay_{name}", cell, "ns")) == pytest.approx(0.165, abs=1e-4)
+        assert figures.get(named(f"droop_{name}", cell)) == pytest.approx(2, abs=1e-4)
+        assert figures.get(named(f"step_{name}", cell)) == pytest.approx(2, abs=1e-4)
+    assert figures.get(named("droop", cell)) == pytest.approx(2, abs=1e-4)
+    assert figures.get(named("droop_step", cell)) == pytest.approx(2, abs=1e-4)
 
 
 # largest at each position, ascending and descending among them
@@ -220,73 +249,93 @@ ORDERS = [
 ]
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("droops", ORDERS)
-def test_retention_droop_pct_is_largest(ngspice, tmp_path, droops):
+def test_retention_droop_pct_is_largest(ngspice, tmp_path, droops, cell):
     moves = {name: (0, droop) for name, droop in zip(EDGE_NAMES, droops)}
-    _, figures = run_retention(ngspice, tmp_path, retention_cell(moves))
+    _, figures = run_retention(ngspice, tmp_path, retention_cell(moves, cell=cell))
     for name, droop in zip(EDGE_NAMES, droops):
-        assert figures.get(f"droop_{name}_pct") == pytest.approx(droop, abs=1e-4)
-    assert figures.get("droop_pct") == pytest.approx(max(droops), abs=1e-4)
+        assert figures.get(named(f"droop_{name}", cell)) == pytest.approx(droop, abs=1e-4)
+    assert figures.get(named("droop", cell)) == pytest.approx(max(droops), abs=1e-4)
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("steps", ORDERS)
-def test_retention_droop_step_pct_is_largest(ngspice, tmp_path, steps):
+def test_retention_droop_step_pct_is_largest(ngspice, tmp_path, steps, cell):
     # Each node is beyond its rail as Q leaves, and stays beyond it by 2 %
     # in the window, so every droop reads 0 while the steps differ.
     moves = {name: (-step - 2, -2) for name, step in zip(EDGE_NAMES, steps)}
-    _, figures = run_retention(ngspice, tmp_path, retention_cell(moves))
+    _, figures = run_retention(ngspice, tmp_path, retention_cell(moves, cell=cell))
     for name, step in zip(EDGE_NAMES, steps):
-        assert figures.get(f"step_{name}_pct") == pytest.approx(step, abs=1e-4)
-    assert figures.get("droop_pct") == pytest.approx(0, abs=1e-4)
-    assert figures.get("droop_step_pct") == pytest.approx(max(steps), abs=1e-4)
+        assert figures.get(named(f"step_{name}", cell)) == pytest.approx(step, abs=1e-4)
+    assert figures.get(named("droop", cell)) == pytest.approx(0, abs=1e-4)
+    assert figures.get(named("droop_step", cell)) == pytest.approx(max(steps), abs=1e-4)
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("edge", EDGE_NAMES)
-def test_retention_droop_just_past_ten_percent(ngspice, tmp_path, edge):
-    _, figures = run_retention(ngspice, tmp_path, retention_cell({edge: (0, 10.5)}))
-    assert figures.get(f"droop_{edge}_pct") == pytest.approx(10.5, abs=1e-4)
-    assert figures.get("droop_pct") == pytest.approx(10.5, abs=1e-4)
-    assert figures["droop_pct"] > 10
+def test_retention_droop_just_past_ten_percent(ngspice, tmp_path, edge, cell):
+    _, figures = run_retention(ngspice, tmp_path, retention_cell({edge: (0, 10.5)}, cell=cell))
+    assert figures.get(named(f"droop_{edge}", cell)) == pytest.approx(10.5, abs=1e-4)
+    assert figures.get(named("droop", cell)) == pytest.approx(10.5, abs=1e-4)
+    assert figures[named("droop", cell)] > 10
 
 
-def test_retention_droop_just_inside_ten_percent(ngspice, tmp_path):
-    _, figures = run_retention(ngspice, tmp_path, retention_cell({"fall_down": (0, 9.5)}))
-    assert figures.get("droop_pct") == pytest.approx(9.5, abs=1e-4)
-    assert figures["droop_pct"] < 10
+@pytest.mark.parametrize("cell", CELLS)
+def test_retention_droop_just_inside_ten_percent(ngspice, tmp_path, cell):
+    _, figures = run_retention(ngspice, tmp_path, retention_cell({"fall_down": (0, 9.5)}, cell=cell))
+    assert figures.get(named("droop", cell)) == pytest.approx(9.5, abs=1e-4)
+    assert figures[named("droop", cell)] < 10
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("offset, counted", [(0.9, False), (1.1, True), (2.9, True), (3.1, False)])
 @pytest.mark.parametrize("edge", EDGE_NAMES)
-def test_retention_window_from_one_to_three_ns(ngspice, tmp_path, edge, offset, counted):
-    _, figures = run_retention(ngspice, tmp_path, retention_cell(spikes={edge: (offset, 20)}))
-    assert figures.get(f"droop_{edge}_pct") == pytest.approx(20 if counted else 2, abs=1e-4)
+def test_retention_window_from_one_to_three_ns(ngspice, tmp_path, edge, offset, counted, cell):
+    _, figures = run_retention(ngspice, tmp_path, retention_cell(spikes={edge: (offset, 20)}, cell=cell))
+    assert figures.get(named(f"droop_{edge}", cell)) == pytest.approx(20 if counted else 2, abs=1e-4)
 
 
-def test_retention_move_beyond_rail_counts_as_zero(ngspice, tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_retention_move_beyond_rail_counts_as_zero(ngspice, tmp_path, cell):
     moves = {name: (0, -beyond) for name, beyond in zip(EDGE_NAMES, [1, 3, 5, 7])}
-    _, figures = run_retention(ngspice, tmp_path, retention_cell(moves))
+    _, figures = run_retention(ngspice, tmp_path, retention_cell(moves, cell=cell))
     for name in EDGE_NAMES:
-        assert figures.get(f"droop_{name}_pct") == pytest.approx(0, abs=1e-4)
-    assert figures.get("droop_pct") == pytest.approx(0, abs=1e-4)
+        assert figures.get(named(f"droop_{name}", cell)) == pytest.approx(0, abs=1e-4)
+    assert figures.get(named("droop", cell)) == pytest.approx(0, abs=1e-4)
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("edge", EDGE_NAMES)
-def test_retention_one_move_beyond_rail_leaves_the_others(ngspice, tmp_path, edge):
+def test_retention_one_move_beyond_rail_leaves_the_others(ngspice, tmp_path, edge, cell):
     moves = {name: (0, 4) for name in EDGE_NAMES} | {edge: (0, -6)}
-    _, figures = run_retention(ngspice, tmp_path, retention_cell(moves))
-    assert figures.get(f"droop_{edge}_pct") == pytest.approx(0, abs=1e-4)
-    assert figures.get("droop_pct") == pytest.approx(4, abs=1e-4)
+    _, figures = run_retention(ngspice, tmp_path, retention_cell(moves, cell=cell))
+    assert figures.get(named(f"droop_{edge}", cell)) == pytest.approx(0, abs=1e-4)
+    assert figures.get(named("droop", cell)) == pytest.approx(4, abs=1e-4)
 
 
-def test_retention_without_q_toggle_fails(ngspice, tmp_path):
-    result, figures = run_retention(ngspice, tmp_path, retention_cell(q=Q_STILL))
-    assert "delay_rise_up_ns" not in figures
-    assert result.returncode != 0 or "droop_pct" not in figures
+@pytest.mark.parametrize("cell", CELLS)
+def test_retention_without_q_toggle_fails(ngspice, tmp_path, cell):
+    result, figures = run_retention(ngspice, tmp_path, retention_cell(q=Q_STILL, cell=cell))
+    assert named("delay_rise_up", cell, "ns") not in figures
+    assert result.returncode != 0 or named("droop", cell) not in figures
 
 
-def test_retention_without_n2_fails(ngspice, tmp_path):
-    result, figures = run_retention(ngspice, tmp_path, retention_cell(drop=["n2"]))
-    assert result.returncode != 0 or "droop_pct" not in figures
+# The other cell's clean figures stay, so a failed measure of one cell
+# never borrows a value of the other.
+@pytest.mark.parametrize("cell, other", [CELLS, CELLS[::-1]])
+def test_retention_without_n2_fails(ngspice, tmp_path, cell, other):
+    result, figures = run_retention(ngspice, tmp_path, retention_cell(drop=["n2"], cell=cell))
+    assert result.returncode != 0 or named("droop", cell) not in figures
+    assert figures.get(named("droop", other)) == pytest.approx(2, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(8, 3), (3, 8)])
+def test_retention_cells_keep_their_own_droop(ngspice, tmp_path, first, second):
+    cells = [retention_cell({"fall_up": (0, move)}, cell=cell) for move, cell in zip((first, second), CELLS)]
+    _, figures = run_retention(ngspice, tmp_path, *cells)
+    assert figures.get("droop_pct") == pytest.approx(first, abs=1e-4)
+    assert figures.get("droop_detffr_pct") == pytest.approx(second, abs=1e-4)
 
 
 # ---------------------------------------------------------------
@@ -298,7 +347,8 @@ def test_retention_without_n2_fails(ngspice, tmp_path):
 # shows as missing figures.
 @pytest.mark.parametrize("bench, cell, reported", [
     ("table1.sp",    table1_cell,    ROWS + ["q_rows"]),
-    ("retention.sp", retention_cell, ["droop_pct", "droop_step_pct"]),
+    ("retention.sp", both_cells(retention_cell), ["droop_pct", "droop_step_pct",
+                                                  "droop_detffr_pct", "droop_step_detffr_pct"]),
 ])
 def test_truncated_bench_fails(ngspice, tmp_path, bench, cell, reported):
     text = (BENCHES / bench).read_text()
@@ -327,7 +377,7 @@ N1_IDEAL = [(0, 1), (10.1, 1), (10.2, 0), (13.6, 0), (13.7, 1), (23.6, 1), (23.7
 N2_IDEAL = [(0, 1), (8.6, 1), (8.7, 0), (15.1, 0), (15.2, 1), (25.1, 1), (25.2, 0), (28.6, 0), (28.7, 1)]
 
 
-def d_change_cell(steps=None, still=(), drop=(), spikes=None):
+def d_change_cell(steps=None, still=(), drop=(), spikes=None, cell="lt_detff_1"):
     """Ideal cell with a step of the frozen node at each D change.
 
     A step is in % of VDD toward the other rail and lasts until the next
@@ -356,67 +406,84 @@ def d_change_cell(steps=None, still=(), drop=(), spikes=None):
 
     waveforms = {node: sorted(points) for node, points in levels.items()}
     waveforms["q"] = Q_TOGGLING
-    return stand_in({node: points for node, points in waveforms.items() if node not in drop})
+    return stand_in({node: points for node, points in waveforms.items() if node not in drop}, cell)
 
 
-def test_droop_d_clean_run(ngspice, tmp_path):
-    _, figures = run_retention(ngspice, tmp_path, d_change_cell())
+@pytest.mark.parametrize("cell", CELLS)
+def test_droop_d_clean_run(ngspice, tmp_path, cell):
+    _, figures = run_retention(ngspice, tmp_path, d_change_cell(cell=cell))
     for name in D_CASES:
-        assert figures.get(f"step_d_{name}_pct") == pytest.approx(2, abs=1e-4)
-    assert figures.get("droop_d_pct") == pytest.approx(2, abs=1e-4)
+        assert figures.get(named(f"step_d_{name}", cell)) == pytest.approx(2, abs=1e-4)
+    assert figures.get(named("droop_d", cell)) == pytest.approx(2, abs=1e-4)
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("steps", ORDERS)
-def test_droop_d_is_largest(ngspice, tmp_path, steps):
-    _, figures = run_retention(ngspice, tmp_path, d_change_cell(dict(zip(D_CASES, steps))))
+def test_droop_d_is_largest(ngspice, tmp_path, steps, cell):
+    _, figures = run_retention(ngspice, tmp_path, d_change_cell(dict(zip(D_CASES, steps)), cell=cell))
     for name, step in zip(D_CASES, steps):
-        assert figures.get(f"step_d_{name}_pct") == pytest.approx(step, abs=1e-4)
-    assert figures.get("droop_d_pct") == pytest.approx(max(steps), abs=1e-4)
+        assert figures.get(named(f"step_d_{name}", cell)) == pytest.approx(step, abs=1e-4)
+    assert figures.get(named("droop_d", cell)) == pytest.approx(max(steps), abs=1e-4)
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("case", D_CASES)
-def test_droop_d_just_past_ten_percent(ngspice, tmp_path, case):
-    _, figures = run_retention(ngspice, tmp_path, d_change_cell({case: 10.5}))
-    assert figures.get("droop_d_pct") == pytest.approx(10.5, abs=1e-4)
-    assert figures["droop_d_pct"] > 10
+def test_droop_d_just_past_ten_percent(ngspice, tmp_path, case, cell):
+    _, figures = run_retention(ngspice, tmp_path, d_change_cell({case: 10.5}, cell=cell))
+    assert figures.get(named("droop_d", cell)) == pytest.approx(10.5, abs=1e-4)
+    assert figures[named("droop_d", cell)] > 10
 
 
-def test_droop_d_just_inside_ten_percent(ngspice, tmp_path):
-    _, figures = run_retention(ngspice, tmp_path, d_change_cell({"high_0": 9.5}))
-    assert figures.get("droop_d_pct") == pytest.approx(9.5, abs=1e-4)
-    assert figures["droop_d_pct"] < 10
+@pytest.mark.parametrize("cell", CELLS)
+def test_droop_d_just_inside_ten_percent(ngspice, tmp_path, cell):
+    _, figures = run_retention(ngspice, tmp_path, d_change_cell({"high_0": 9.5}, cell=cell))
+    assert figures.get(named("droop_d", cell)) == pytest.approx(9.5, abs=1e-4)
+    assert figures[named("droop_d", cell)] < 10
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("offset, counted", [(0.3, True), (1.3, True), (1.45, False)])
 @pytest.mark.parametrize("case", D_CASES)
-def test_droop_d_spike_inside_the_window(ngspice, tmp_path, case, offset, counted):
+def test_droop_d_spike_inside_the_window(ngspice, tmp_path, case, offset, counted, cell):
     # The window ends 100 ps before the next edge; a spike centred at
     # 1.45 ns rises from 1.4 ns on and reaches only 2 % by 1.4 ns.
-    _, figures = run_retention(ngspice, tmp_path, d_change_cell(spikes={case: (offset, 20)}))
-    assert figures.get(f"step_d_{case}_pct") == pytest.approx(20 if counted else 2, abs=1e-4)
+    _, figures = run_retention(ngspice, tmp_path, d_change_cell(spikes={case: (offset, 20)}, cell=cell))
+    assert figures.get(named(f"step_d_{case}", cell)) == pytest.approx(20 if counted else 2, abs=1e-4)
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("case", D_CASES)
-def test_droop_d_move_beyond_own_rail_counts_as_zero(ngspice, tmp_path, case):
-    _, figures = run_retention(ngspice, tmp_path, d_change_cell({case: -5} | {other: 3 for other in D_CASES if other != case}))
-    assert figures.get(f"step_d_{case}_pct") == pytest.approx(0, abs=1e-4)
-    assert figures.get("droop_d_pct") == pytest.approx(3, abs=1e-4)
+def test_droop_d_move_beyond_own_rail_counts_as_zero(ngspice, tmp_path, case, cell):
+    steps = {case: -5} | {other: 3 for other in D_CASES if other != case}
+    _, figures = run_retention(ngspice, tmp_path, d_change_cell(steps, cell=cell))
+    assert figures.get(named(f"step_d_{case}", cell)) == pytest.approx(0, abs=1e-4)
+    assert figures.get(named("droop_d", cell)) == pytest.approx(3, abs=1e-4)
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("case", D_CASES)
-def test_droop_d_without_the_d_change_gives_no_figure(ngspice, tmp_path, case):
-    result, figures = run_retention(ngspice, tmp_path, d_change_cell(still=[case]))
-    assert result.returncode != 0 or "droop_d_pct" not in figures
+def test_droop_d_without_the_d_change_gives_no_figure(ngspice, tmp_path, case, cell):
+    result, figures = run_retention(ngspice, tmp_path, d_change_cell(still=[case], cell=cell))
+    assert result.returncode != 0 or named("droop_d", cell) not in figures
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("node", ["n1", "n2"])
-def test_droop_d_without_a_probe_fails(ngspice, tmp_path, node):
-    result, figures = run_retention(ngspice, tmp_path, d_change_cell(drop=[node]))
-    assert result.returncode != 0 or "droop_d_pct" not in figures
+def test_droop_d_without_a_probe_fails(ngspice, tmp_path, node, cell):
+    result, figures = run_retention(ngspice, tmp_path, d_change_cell(drop=[node], cell=cell))
+    assert result.returncode != 0 or named("droop_d", cell) not in figures
+
+
+@pytest.mark.parametrize("first, second", [(7, 4), (4, 7)])
+def test_droop_d_cells_keep_their_own_steps(ngspice, tmp_path, first, second):
+    cells = [d_change_cell({"low_1": step}, cell=cell) for step, cell in zip((first, second), CELLS)]
+    _, figures = run_retention(ngspice, tmp_path, *cells)
+    assert figures.get("droop_d_pct") == pytest.approx(first, abs=1e-4)
+    assert figures.get("droop_d_detffr_pct") == pytest.approx(second, abs=1e-4)
 
 
 def test_droop_d_of_a_truncated_bench_fails(ngspice, tmp_path):
     text = (BENCHES / "retention.sp").read_text()
-    cut = text.index("let droop_d_pct")
-    result, figures = run_bench(ngspice, tmp_path, text[:cut], d_change_cell())
-    assert result.returncode != 0 or "droop_d_pct" not in figures
+    cut = text.index("let droop_d{$tag}_pct")
+    result, figures = run_bench(ngspice, tmp_path, text[:cut], both_cells(d_change_cell)())
+    assert result.returncode != 0 or not {"droop_d_pct", "droop_d_detffr_pct"} & set(figures)
