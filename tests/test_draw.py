@@ -11,10 +11,11 @@ import pytest
 
 from tally import draw
 from tally import frame as frames
-from tally.draw import detff
+from tally.draw import detff, detffr
 from tally.draw.slice import DrawError
 
 CELL = "lt_detff_1"
+CELLS = ["lt_detff_1", "lt_detffr_1"]
 DBU = 0.001
 
 
@@ -35,12 +36,17 @@ def frame():
     return frames.load()
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory, frame):
-    path = draw.build(CELL, tmp_path_factory.mktemp("gds") / f"{CELL}.gds")
+def read_built(folder, name):
+    path = draw.build(name, folder / f"{name}.gds")
     layout = db.Layout()
     layout.read(str(path))
-    return layout, frame["frame"], frames.cell(frame, CELL)
+    return layout
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def built(request, tmp_path_factory, frame):
+    layout = read_built(tmp_path_factory.mktemp("gds"), request.param)
+    return layout, frame["frame"], frames.cell(frame, request.param), request.param
 
 
 # ---------------------------------------------------------------
@@ -48,13 +54,13 @@ def built(tmp_path_factory, frame):
 # ---------------------------------------------------------------
 
 def test_top_cell_and_units(built):
-    layout, _, _ = built
-    assert [cell.name for cell in layout.top_cells()] == [CELL]
+    layout, _, _, name = built
+    assert [cell.name for cell in layout.top_cells()] == [name]
     assert layout.dbu == pytest.approx(DBU)
 
 
 def test_boundary_is_the_cell_box(built):
-    layout, rules, entry = built
+    layout, rules, entry, _ = built
     cell = layout.top_cell()
     width = entry["sites"] * rules["site_width"]
     boundary = region(cell, (189, 4))
@@ -64,7 +70,7 @@ def test_boundary_is_the_cell_box(built):
 
 
 def test_rails_and_supply_labels(built):
-    layout, rules, entry = built
+    layout, rules, entry, _ = built
     cell = layout.top_cell()
     width, half = entry["sites"] * rules["site_width"], rules["rail_width"] / 2
     metal1, labels = region(cell, (8, 0)), texts(cell, (8, 25))
@@ -76,7 +82,7 @@ def test_rails_and_supply_labels(built):
 
 
 def test_pins_on_the_grid(built):
-    layout, rules, entry = built
+    layout, rules, entry, _ = built
     cell = layout.top_cell()
     pins, labels = region(cell, (10, 2)), texts(cell, (10, 25))
     assert pins.count() == len(entry["pins"])
@@ -90,7 +96,7 @@ def test_pins_on_the_grid(built):
 
 
 def test_wells_and_ties(built):
-    layout, rules, entry = built
+    layout, rules, entry, _ = built
     cell = layout.top_cell()
     width = entry["sites"] * rules["site_width"]
     overhang = rules["nwell_overhang"]
@@ -108,7 +114,7 @@ def test_wells_and_ties(built):
 
 
 def test_devices_match_the_schematic_widths(built):
-    layout, _, entry = built
+    layout, _, entry, _ = built
     cell = layout.top_cell()
     channels = region(cell, (5, 0)) & region(cell, (1, 0))
     sizes = sorted((box.height(), box.width()) for box in (polygon.bbox() for polygon in channels.each()))
@@ -199,3 +205,119 @@ def test_off_grid_coordinate_fails(frame):
     cell = detff.draw(frame, frames.cell(frame, CELL))
     with pytest.raises(DrawError, match="grid"):
         cell.rect("Metal1", 0.0, 0.0, 0.162, 0.2)
+
+
+# ---------------------------------------------------------------
+# limits of the lt_detffr_1 drawer
+# ---------------------------------------------------------------
+
+RESET_CELL = "lt_detffr_1"
+
+
+def reset_entry(frame, **keys):
+    entry = copy.deepcopy(frames.cell(frame, RESET_CELL))
+    entry.update(keys)
+    return entry
+
+
+def reset_widths(frame, **widths):
+    return reset_entry(frame, width=dict(frames.cell(frame, RESET_CELL)["width"], **widths))
+
+
+def test_detffr_one_site_too_few_fails(frame):
+    with pytest.raises(DrawError, match="at least"):
+        detffr.draw(frame, reset_entry(frame, sites=detffr.SITES_MIN - 1))
+
+
+def test_detffr_one_site_more_widens_the_boundary(frame):
+    cell = detffr.draw(frame, reset_entry(frame, sites=detffr.SITES_MIN + 1))
+    assert cell.width == pytest.approx((detffr.SITES_MIN + 1) * frame["frame"]["site_width"])
+
+
+@pytest.mark.parametrize("net, moved", [("Q_N", 15), ("RESET_B", 3)])
+def test_detffr_moved_pin_fails(frame, net, moved):
+    pins = dict(frames.cell(frame, RESET_CELL)["pins"], **{net: moved})
+    with pytest.raises(DrawError, match="pins must be"):
+        detffr.draw(frame, reset_entry(frame, pins=pins))
+
+
+def test_detffr_ports_out_of_order_fail(frame):
+    ports = ["RESET_B", "D", "CLK", "Q", "Q_N", "VDD", "VSS"]
+    with pytest.raises(DrawError, match="ports must be"):
+        detffr.draw(frame, reset_entry(frame, ports=ports))
+
+
+@pytest.mark.parametrize("widths, message", [
+    ({"MN2": 0.695, "MN14": 0.695}, "MN2/MN14 wider"),
+    ({"MP1": 0.655, "MP13": 0.655}, "MP1/MP13 must lie"),
+    ({"MP1": 0.785, "MP13": 0.785}, "MP1/MP13 must lie"),
+    ({"MN8": 0.605}, "cannot be wider"),
+    ({"MP7": 0.705}, "cannot be wider"),
+    ({"MN16": 0.295}, "MN16 is narrower"),
+    ({"MN16": 0.965}, "NWell edge"),
+    ({"MP15": 1.245}, "NWell edge"),
+    ({"MN5": 0.65, "MN6": 0.65}, "MN5/MN6 wider"),
+])
+def test_detffr_width_just_past_a_limit_fails(frame, widths, message):
+    with pytest.raises(DrawError, match=message):
+        detffr.draw(frame, reset_widths(frame, **widths))
+
+
+@pytest.mark.parametrize("widths", [
+    {"MN2": 0.69, "MN14": 0.69},
+    {"MP1": 0.66, "MP13": 0.66},
+    {"MP1": 0.78, "MP13": 0.78},
+    {"MN16": 0.96, "MP15": 1.24},
+])
+def test_detffr_width_at_a_limit_draws(frame, widths):
+    detffr.draw(frame, reset_widths(frame, **widths))
+
+
+@pytest.mark.parametrize("first, second", [(0.60, 0.55), (0.55, 0.60)])
+def test_detffr_unequal_nand_pair_fails(frame, first, second):
+    with pytest.raises(DrawError, match="equally wide"):
+        detffr.draw(frame, reset_widths(frame, MN2=first, MN14=second))
+
+
+@pytest.mark.parametrize("device", ["MP15", "MN8"])
+def test_detffr_missing_width_fails(frame, device):
+    entry = reset_entry(frame)
+    del entry["width"][device]
+    with pytest.raises(DrawError, match=device):
+        detffr.draw(frame, entry)
+
+
+def test_detffr_without_width_table_fails(frame):
+    entry = reset_entry(frame)
+    del entry["width"]
+    with pytest.raises(DrawError, match="no \\[cell.lt_detffr_1.width\\] table"):
+        detffr.draw(frame, entry)
+
+
+# ---------------------------------------------------------------
+# lt_detffr_1 keeps the lt_detff_1 drawing from N1 to Q
+# ---------------------------------------------------------------
+
+CORE_LAYERS = [(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)]
+
+
+def window(layout, layer, left, right):
+    cell = layout.top_cell()
+    box = db.Region(db.Box(um(left), um(-0.5), um(right), um(4.5)))
+    return region(cell, layer) & box
+
+
+def test_detffr_core_holds_every_shape_of_lt_detff_1(tmp_path, frame):
+    plain, reset = (read_built(tmp_path, name) for name in CELLS)
+    shift = um(detffr.SHIFT)
+    q_edge = frame["frame"]["pin_x0"] + detff.PIN_COLUMNS["Q"] * frame["frame"]["pin_pitch"] + 0.105
+    left = detff.CHAIN2[0] - 0.1
+    for layer in CORE_LAYERS:
+        core = window(plain, layer, left, q_edge).moved(shift, 0)
+        placed = window(reset, layer, left + detffr.SHIFT, q_edge + detffr.SHIFT)
+        assert (core - placed).is_empty(), f"layer {layer}"
+
+
+def test_detffr_shift_is_whole_sites(frame):
+    steps = detffr.SHIFT / frame["frame"]["site_width"]
+    assert abs(steps - round(steps)) < 1e-9

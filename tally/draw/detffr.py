@@ -72,6 +72,9 @@ PAD_M1        = 0.155
 N_NAND_MAX    = 0.69
 P_NAND_RANGE  = (0.66, 0.78)
 
+# NWell enclosure of P+ and space to N+ diffusion (NW.c, NW.d)
+WELL_GAP      = 0.31
+
 NAND_SHARED   = [("MP1", "MP13"), ("MN2", "MN14")]
 SHARED        = NAND_SHARED + detff.CORE_SHARED
 
@@ -101,8 +104,9 @@ def check_widths(table, frame):
     if table["MN8"] > table["MN2"] or table["MP7"] > table["MP1"]:
         raise DrawError(f"{NAME}: the clock inverter shares its diffusion with the NAND and "
                         f"cannot be wider than it")
-    if round(N_BOTTOM + table["MN16"], 6) > Y_QN_PAD - 0.135 or round(P_TOP - table["MP15"], 6) < 2.06:
-        raise DrawError(f"{NAME}: MP15/MN16 wider than the rows beside the Q pad allow")
+    edge = frame["frame"]["nwell_y"][0]
+    if round(N_BOTTOM + table["MN16"], 6) > edge - WELL_GAP or round(P_TOP - table["MP15"], 6) < edge + WELL_GAP:
+        raise DrawError(f"{NAME}: MP15/MN16 reach within {WELL_GAP} um of the NWell edge")
 
 
 # ---------------------------------------------------------------
