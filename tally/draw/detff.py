@@ -2,7 +2,7 @@
 # detff.py  lt_detff_1 dynamic DET flip-flop slice
 # ---------------------------------------------------------------
 
-from tally.draw.slice import DrawError, GATE_LENGTH, Slice, check_entry, check_range, width_table
+from tally.draw.slice import DrawError, GATE_LENGTH, check_range, framed, width_table
 
 NAME = "lt_detff_1"
 PORTS = ["D", "CLK", "Q", "VDD", "VSS"]
@@ -185,11 +185,16 @@ def core_supplies(cell):
 # clock inverter and clocked gates
 # ---------------------------------------------------------------
 
+# inverter output, from the NMOS row to the PMOS row
+def wall(cell, x):
+    cell.contact(x, Y_NCONT, "y")
+    cell.contact(x, Y_PCONT, "y")
+    cell.rect("Metal1", x - CONT_HALF, Y_NCONT, x + CONT_HALF, Y_PCONT)
+
+
 def clock(cell):
     # inverter output CLKB, a wall at the left edge
-    cell.contact(X_CLKB, Y_NCONT, "y")
-    cell.contact(X_CLKB, Y_PCONT, "y")
-    cell.rect("Metal1", X_CLKB - CONT_HALF, Y_NCONT, X_CLKB + CONT_HALF, Y_PCONT)
+    wall(cell, X_CLKB)
     cell.gate(GATE_CLK, N_END, P_END)
 
     # CLKB in Metal1 to a pad left of N1, then in GatPoly under N1
@@ -334,12 +339,10 @@ def core(cell, table, clk_x, q_x):
 
 
 def draw(frame, entry):
-    sites = check_entry(NAME, entry, PORTS, PIN_COLUMNS, SITES_MIN)
+    cell = framed(frame, NAME, entry, PORTS, PIN_COLUMNS, SITES_MIN)
     table = widths(entry)
     check_widths(table, frame)
 
-    cell = Slice(frame, NAME, sites)
-    cell.frame_shapes()
     places = {net: cell.pin(net, index) for net, index in PIN_COLUMNS.items()}
     diffusion(cell, table)
     supply(cell, X_RAIL1, Y_NCONT, 0)

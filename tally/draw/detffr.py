@@ -4,8 +4,8 @@
 
 from tally.draw import detff
 from tally.draw.detff import (CLK_TRACK, CLKB_TRACK, CONT_HALF, GATE_PASS_L, N_BOTTOM, N_END, P_END, P_TOP,
-                              PAD_HALF, Y_NCONT, Y_PCONT, centre, supply)
-from tally.draw.slice import DrawError, GATE_LENGTH, Shifted, Slice, check_entry, check_range, width_table
+                              PAD_HALF, Y_NCONT, Y_PCONT, centre, supply, wall)
+from tally.draw.slice import DrawError, GATE_LENGTH, Shifted, check_range, framed, width_table
 
 NAME = "lt_detffr_1"
 PORTS = ["D", "RESET_B", "CLK", "Q", "Q_N", "VDD", "VSS"]
@@ -130,9 +130,7 @@ def diffusion(cell, table):
 
 def clock(cell):
     # inverter output CLKB, a wall at the left edge
-    cell.contact(X_CLKB, Y_NCONT, "y")
-    cell.contact(X_CLKB, Y_PCONT, "y")
-    cell.rect("Metal1", X_CLKB - CONT_HALF, Y_NCONT, X_CLKB + CONT_HALF, Y_PCONT)
+    wall(cell, X_CLKB)
     cell.gate(GATE_CLK, N_END, P_END)
 
     # CLK leaves the inverter gate on a pad right of the CLKB wall
@@ -186,9 +184,7 @@ def inverter(cell, q_x, qn_x):
     supply(cell, X_RAIL_QN, Y_NCONT, 0, "y")
     supply(cell, X_RAIL_QN, Y_PCONT, cell.height, "y")
 
-    cell.contact(X_QN, Y_NCONT, "y")
-    cell.contact(X_QN, Y_PCONT, "y")
-    cell.rect("Metal1", X_QN - CONT_HALF, Y_NCONT, X_QN + CONT_HALF, Y_PCONT)
+    wall(cell, X_QN)
     cell.via1(qn_x, Y_QN_PAD)
 
 
@@ -206,12 +202,10 @@ def shields(cell):
 # ---------------------------------------------------------------
 
 def draw(frame, entry):
-    sites = check_entry(NAME, entry, PORTS, PIN_COLUMNS, SITES_MIN)
+    cell = framed(frame, NAME, entry, PORTS, PIN_COLUMNS, SITES_MIN)
     table = widths(entry)
     check_widths(table, frame)
 
-    cell = Slice(frame, NAME, sites)
-    cell.frame_shapes()
     places = {net: cell.pin(net, index) for net, index in PIN_COLUMNS.items()}
     diffusion(cell, table)
     clock(cell)

@@ -53,6 +53,12 @@ def check_entry(name, entry, ports, pins, sites_min):
     return sites
 
 
+def framed(frame, name, entry, ports, pins, sites_min):
+    cell = Slice(frame, name, check_entry(name, entry, ports, pins, sites_min))
+    cell.frame_shapes()
+    return cell
+
+
 def width_table(name, entry, shared):
     try:
         table = entry["width"]
