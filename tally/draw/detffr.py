@@ -83,10 +83,6 @@ SHARED        = NAND_SHARED + detff.CORE_SHARED
 # widths
 # ---------------------------------------------------------------
 
-def widths(entry):
-    return width_table(NAME, entry, SHARED)
-
-
 def check_widths(table, frame):
     for device in ("MP7", "MN8", "MP15", "MN16"):
         if device not in table:
@@ -203,7 +199,7 @@ def shields(cell):
 
 def draw(frame, entry):
     cell = framed(frame, NAME, entry, PORTS, PIN_COLUMNS, SITES_MIN)
-    table = widths(entry)
+    table = width_table(NAME, entry, SHARED)
     check_widths(table, frame)
 
     places = {net: cell.pin(net, index) for net, index in PIN_COLUMNS.items()}
