@@ -57,6 +57,8 @@ The repository is laid out as in the following table.
 
 lt_detff_1 is drawn with the project's klayout.db drawer in 14 sites (25.40 um2) and passes DRC, abutment, LVS, extraction, LEF and originality in `signoff run`. lclayout 0.0.18 installs from PyPI but did not draw the cell in the frame, and the reason is kept in `frame.toml`. The table1 and retention benches run on the extracted cell at both locked corners. N1 and N2 are shielded from each other, so a change of D between edges moves the frozen node by at most 3.9 % of VDD (droop_d). Row 2T of Table 1 misses, as the plan expects for this circuit, and the three attempts at it are recorded in `doc/table1/`. Every row, cell, view and fault that is not built or not met yet is listed in `signoff/pending` with its reason, and the findings of the three design reviews are kept in `doc/design_review.rst`.
 
+lt_detffr_1 is drawn in 17 sites (30.84 um2). Its drawer places the lt_detff_1 drawing from N1 to Q one site to the right, between the clock inverter with the NAND of D and RESET_B on the left and the Q_N inverter on the right, and the cell passes DRC, abutment, LVS, extraction, LEF and originality. The retention bench runs it beside lt_detff_1 with RESET_B high. The frozen node then drops by at most 7.1 % of VDD after a toggling edge, and a change of D between edges moves it by at most 4.4 %. Its Liberty and Verilog model are not written yet, so `make build` stops at the Verilog model of lt_detffr_1, and its logic, Liberty and arcs and the fault that cuts RESET_B stand in `signoff/pending`.
+
 ## 5. Timing views
 
 `tally.char` characterises the extracted netlist that `signoff extract` writes, at each locked corner, into one Liberty file per corner. The grid and the cell roles are kept in `char.toml`. The views of lt_detff_1 are summarised in the following table, read from the files in `lib/` that `make build` wrote on 2026-12-20 on 8 cores.
