@@ -254,8 +254,8 @@ def test_detffr_ports_out_of_order_fail(frame):
     ({"MN8": 0.605}, "cannot be wider"),
     ({"MP7": 0.705}, "cannot be wider"),
     ({"MN16": 0.295}, "MN16 is narrower"),
-    ({"MN16": 0.965}, "NWell edge"),
-    ({"MP15": 1.245}, "NWell edge"),
+    ({"MN16": 0.965}, "NWell edge or the Q pad"),
+    ({"MP15": 1.185}, "NWell edge or the Q pad"),
     ({"MN5": 0.65, "MN6": 0.65}, "MN5/MN6 wider"),
 ])
 def test_detffr_width_just_past_a_limit_fails(frame, widths, message):
@@ -267,7 +267,7 @@ def test_detffr_width_just_past_a_limit_fails(frame, widths, message):
     {"MN2": 0.69, "MN14": 0.69},
     {"MP1": 0.66, "MP13": 0.66},
     {"MP1": 0.78, "MP13": 0.78},
-    {"MN16": 0.96, "MP15": 1.24},
+    {"MN16": 0.96, "MP15": 1.18},
 ])
 def test_detffr_width_at_a_limit_draws(frame, widths):
     detffr.draw(frame, reset_widths(frame, **widths))

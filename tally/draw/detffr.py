@@ -72,8 +72,10 @@ PAD_M1        = 0.155
 N_NAND_MAX    = 0.69
 P_NAND_RANGE  = (0.66, 0.78)
 
-# NWell enclosure of P+ and space to N+ diffusion (NW.c, NW.d)
+# NWell enclosure of P+ and space to N+ diffusion (NW.c, NW.d), and
+# GatPoly space to Activ (Gat.d)
 WELL_GAP      = 0.31
+POLY_GAP      = 0.07
 
 NAND_SHARED   = [("MP1", "MP13"), ("MN2", "MN14")]
 SHARED        = NAND_SHARED + detff.CORE_SHARED
@@ -101,8 +103,10 @@ def check_widths(table, frame):
         raise DrawError(f"{NAME}: the clock inverter shares its diffusion with the NAND and "
                         f"cannot be wider than it")
     edge = frame["frame"]["nwell_y"][0]
-    if round(N_BOTTOM + table["MN16"], 6) > edge - WELL_GAP or round(P_TOP - table["MP15"], 6) < edge + WELL_GAP:
-        raise DrawError(f"{NAME}: MP15/MN16 reach within {WELL_GAP} um of the NWell edge")
+    low = min(edge - WELL_GAP, Y_QN_PAD - PAD_HALF - POLY_GAP)
+    high = max(edge + WELL_GAP, Y_QN_PAD + PAD_HALF + POLY_GAP)
+    if round(N_BOTTOM + table["MN16"], 6) > low or round(P_TOP - table["MP15"], 6) < high:
+        raise DrawError(f"{NAME}: MP15/MN16 reach the NWell edge or the Q pad")
 
 
 # ---------------------------------------------------------------
