@@ -67,6 +67,8 @@ lt_tap_1 (2 sites) and lt_clkdrv_4 (5 sites) are drawn with klayout.db drawers o
 
 The project row clkdrv_dcd bounds dcd to 2 % of the period at both corners. Neither cell has a Liberty view or a Verilog model yet, so `make build` stops at the Verilog model of lt_clkdrv_4.
 
+lt_detffr_1 is drawn in 17 sites (30.84 um2). Its drawer places the lt_detff_1 drawing from N1 to Q one site to the right, between the clock inverter with the NAND of D and RESET_B on the left and the Q_N inverter on the right, and the cell passes DRC, abutment, LVS, extraction, LEF and originality. The retention bench runs it beside lt_detff_1 with RESET_B high. The frozen node then drops by at most 7.1 % of VDD after a toggling edge, and a change of D between edges moves it by at most 4.4 %. Its Liberty and Verilog model are not written yet, so `make build` stops at the Verilog model of lt_detffr_1, and its logic, Liberty and arcs and the fault that cuts RESET_B stand in `signoff/pending`.
+
 ## 5. Timing views
 
 `tally.char` characterises the extracted netlist that `signoff extract` writes, at each locked corner, into one Liberty file per corner. The grid and the cell roles are kept in `char.toml`. The views of lt_detff_1 are summarised in the following table, read from the files in `lib/` that `make build` wrote on 2026-12-20 on 8 cores.
