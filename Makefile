@@ -6,7 +6,9 @@ PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(or $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIG  := signoff/slices.toml
 
-CELLS   := lt_detff_1 lt_clkdrv_4 lt_tap_1
+CELLS   := lt_detff_1 lt_detffr_1 lt_clkdrv_4 lt_tap_1
+# cells that tally.char.crosscheck simulates again
+DETS    := $(filter lt_detff%,$(CELLS))
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
@@ -61,7 +63,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 extract: $(EXTRACTED)
 
 build/lib/lt_%.lib: $(EXTRACTED) char.toml frame.toml $(filter-out tally/char/crosscheck.py,$(wildcard tally/char/*.py)) tally/spice.py
-	$(PYTHON) -m tally.char $* $@
+	$(PYTHON) -m tally.char $* $@ --cells $(CELLS)
 
 build/verilog/%.v: $(TYPICAL) tally/verilog.py
 	$(PYTHON) -m tally.verilog $(TYPICAL) build/verilog --cell $*
@@ -106,7 +108,7 @@ unit:
 # second simulation of the figures that signoff does not simulate again
 crosscheck: $(LIBS) $(EXTRACTED)
 	@status=0; \
-	for cell in $(CELLS); do \
+	for cell in $(DETS); do \
 	    for corner in $(CORNERS); do \
 	        $(PYTHON) -m tally.char.crosscheck build/lib/lt_$$corner.lib $$corner build/extracted/$$cell.spice \
 	            --cell $$cell $(if $(JOBS),--jobs $(JOBS)) || status=1; \
