@@ -29,7 +29,7 @@ DEMO_CORES   ?= 2
 DEMO_WORK    := build/demo/work
 DEMO_RESULTS := $(DEMO_WORK)/results/ihp-sg13g2/lt_demo/base
 DEMO_SOURCES := $(wildcard flow/demo/*)
-DEMO_CELLS   := lt_detff_1 lt_clkdrv_4 lt_tap_1
+DEMO_CELLS   := lt_detff_1 lt_detffr_1 lt_clkdrv_4 lt_tap_1
 DEMO_VIEWS   := $(DEMO_CELLS:%=lef/%.lef) $(DEMO_CELLS:%=build/gds/%.gds)
 
 .PHONY: all build views refresh extract demo unit test crosscheck signoff study clean

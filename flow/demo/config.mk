@@ -23,15 +23,17 @@ export SDC_FILE        = $(LT_ROOT)/flow/demo/demo.sdc
 # This platform builds LIB_FILES from ADDITIONAL_TYP_LIBS, not from
 # ADDITIONAL_LIBS, so the Liberty goes in there.
 export ADDITIONAL_LEFS     = $(LT_ROOT)/lef/lt_detff_1.lef \
+                             $(LT_ROOT)/lef/lt_detffr_1.lef \
                              $(LT_ROOT)/lef/lt_clkdrv_4.lef \
                              $(LT_ROOT)/lef/lt_tap_1.lef
 export ADDITIONAL_TYP_LIBS = $(LT_LIBERTY)
 export ADDITIONAL_GDS      = $(LT_ROOT)/build/gds/lt_detff_1.gds \
+                             $(LT_ROOT)/build/gds/lt_detffr_1.gds \
                              $(LT_ROOT)/build/gds/lt_clkdrv_4.gds \
                              $(LT_ROOT)/build/gds/lt_tap_1.gds
 
 # The slices are instantiated by hand or placed by tapcell only.
-export DONT_USE_CELLS += lt_detff_1 lt_clkdrv_4 lt_tap_1
+export DONT_USE_CELLS += lt_detff_1 lt_detffr_1 lt_clkdrv_4 lt_tap_1
 
 # lt_tap_1 every four flip-flop slices, distance worked out there
 export TAPCELL_TCL       = $(LT_ROOT)/flow/demo/tapcell.tcl
@@ -40,6 +42,12 @@ export TAPCELL_TCL       = $(LT_ROOT)/flow/demo/tapcell.tcl
 export PRE_GLOBAL_PLACE_TCL = $(LT_ROOT)/flow/demo/keep.tcl
 export PRE_CTS_TCL          = $(LT_ROOT)/flow/demo/release.tcl
 export POST_CTS_TCL         = $(LT_ROOT)/flow/demo/keep.tcl
+
+# CTS builds the tree of clk only, up to the kit flip-flops and the
+# clock drivers. Each lt_clkdrv_4 then drives the CLK pins of its bank
+# itself, as it is sized to, and not through kit buffers that would
+# bring their own rise and fall delays.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
 
 # These kit cells bring their pSD within 0.31 um of the tie column of
 # lt_tap_1 (pSD.b) when they abut it on one side or the other, so they

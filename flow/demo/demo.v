@@ -7,18 +7,28 @@ module lt_demo (
     input  wire       rst_n,
     input  wire       load,
     input  wire [3:0] d,
-    output wire [3:0] q
+    output wire [3:0] q,
+    output wire [3:0] q_reset
 );
 
     wire       clk_plain;
+    wire       clk_reset;
     wire [3:0] d_det;
     wire [3:0] q_det;
     wire [3:0] q_det_n;
+    wire [3:0] d_rst;
+    wire [3:0] q_rst;
+    wire [3:0] q_rst_n;
 
-    // clock driver of the DET bank, kept by dont_touch (keep.tcl)
+    // clock drivers of the two DET banks, kept by dont_touch (keep.tcl)
     lt_clkdrv_4 u_clkdrv_plain (
         .A (clk),
         .X (clk_plain)
+    );
+
+    lt_clkdrv_4 u_clkdrv_reset (
+        .A (clk),
+        .X (clk_reset)
     );
 
     // each bit: load mux, DET flip-flop, inverter, kit flip-flop
@@ -48,6 +58,34 @@ module lt_demo (
                 .D       (q_det_n[index]),
                 .RESET_B (rst_n),
                 .Q       (q[index]),
+                .Q_N     ()
+            );
+        end
+    endgenerate
+
+    // each bit: load mux on Q_N, DET flip-flop with reset, kit flip-flop
+    generate
+        for (index = 0; index < 4; index = index + 1) begin : g_reset
+            sg13g2_mux2_1 u_toggle (
+                .A0 (q_rst_n[index]),
+                .A1 (d[index]),
+                .S  (load),
+                .X  (d_rst[index])
+            );
+
+            lt_detffr_1 u_det (
+                .D       (d_rst[index]),
+                .RESET_B (rst_n),
+                .CLK     (clk_reset),
+                .Q       (q_rst[index]),
+                .Q_N     (q_rst_n[index])
+            );
+
+            sg13g2_dfrbp_1 u_out (
+                .CLK     (clk),
+                .D       (q_rst[index]),
+                .RESET_B (rst_n),
+                .Q       (q_reset[index]),
                 .Q_N     ()
             );
         end
