@@ -242,12 +242,23 @@ def test_tap_column_spans_both_wells(tap_built):
     assert len(pieces) == 2
 
     p_part, n_part = sorted(pieces, key=lambda piece: piece.bbox().bottom)
-    assert p_part.bbox().top == um(nwell_low - 0.24)
+    assert p_part.bbox().top == um(1.26)
     assert n_part.bbox().bottom == um(nwell_low + 0.24)
     assert (db.Region(p_part) - psd).is_empty()
     assert (db.Region(n_part) & psd).is_empty()
     # pSD.c1 around the p+ part
     assert (db.Region(p_part).sized(um(0.03)) - psd).is_empty()
+
+
+def test_tap_psd_keeps_clear_of_kit_pmos_bands(tap_built):
+    layout, rules, _ = tap_built
+    cell = layout.top_cell()
+    psd = region(cell, (14, 0))
+    # a neighbour's PMOS pSD from y = 1.60, 0.16 um into the tap on either side
+    width = um(0.96)
+    for left in (-um(0.30), width - um(0.16)):
+        band = db.Region(db.Box(left, um(1.60), left + um(0.46), um(3.60)))
+        assert (psd.separation_check(band, um(0.31), False, db.Metrics.Euclidian)).is_empty()
 
 
 def test_tap_contacts_reach_the_rails(tap_built):

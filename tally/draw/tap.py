@@ -9,15 +9,22 @@ PORTS = ["VDD", "VSS"]
 SITES = 2
 
 # One tie column on the cell's centre line. The p+ part rises from the
-# VSS tie row to NW.f below the NWell edge, the n+ part falls from the
-# VDD tie row to NW.e inside it. The upper half carries no pSD, so the
-# PMOS band of the frame is left out of this cell.
+# VSS tie row, the n+ part falls from the VDD tie row to NW.e inside the
+# NWell. The upper half carries no pSD, so the PMOS band of the frame is
+# left out of this cell.
+# The kit's cells carry their PMOS pSD 0.07 to 0.16 um past their sides,
+# from as low as y = 1.60 (read from sg13g2_stdcell.gds), so the pSD of
+# the p+ part stops 0.31 um below that (pSD.b) for any neighbour. Ending
+# it at NW.f instead put it 0.22 to 0.29 um from the pSD of
+# sg13g2_buf_2, sg13g2_nor2b_1 and others in the routed block.
 
 # ---------------------------------------------------------------
 # kit rules (um)
 # ---------------------------------------------------------------
 
 NWELL_TO_PTIE  = 0.24    # NW.f
+PSD_SPACE      = 0.31    # pSD.b
+KIT_PSD_LOW    = 1.60
 NWELL_TO_NTIE  = 0.24    # NW.e
 PSD_ENCLOSURE  = 0.03    # pSD.c1
 CONT_ENCLOSURE = 0.07    # Cnt.c
@@ -57,7 +64,7 @@ def wells(cell, x_left, x_right, p_top):
 
 def column(cell):
     nwell_low = cell.frame["nwell_y"][0]
-    p_top = round(nwell_low - NWELL_TO_PTIE, 6)
+    p_top = round(min(nwell_low - NWELL_TO_PTIE, KIT_PSD_LOW - PSD_SPACE - PSD_ENCLOSURE), 6)
     n_bottom = round(nwell_low + NWELL_TO_NTIE, 6)
     centre = cell.width / 2
     x_left, x_right = round(centre - COLUMN_WIDTH / 2, 6), round(centre + COLUMN_WIDTH / 2, 6)
