@@ -49,14 +49,6 @@ export POST_CTS_TCL         = $(LT_ROOT)/flow/demo/keep.tcl
 # bring their own rise and fall delays.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
 
-# These kit cells bring their pSD within 0.31 um of the tie column of
-# lt_tap_1 (pSD.b) when they abut it on one side or the other, so they
-# are kept out of the block. sg13g2_slgcp_1 does the same and is kept
-# out by the platform already.
-export DONT_USE_CELLS += sg13g2_a21o_2 sg13g2_buf_2 sg13g2_buf_8 \
-                         sg13g2_nor2b_1 sg13g2_nor2b_2
-export FILL_CELLS      = sg13g2_fill_1 sg13g2_fill_2 sg13g2_decap_8
-
 # ---------------------------------------------------------------
 # floorplan, place, route
 # ---------------------------------------------------------------

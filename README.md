@@ -92,7 +92,6 @@ The demo block in `flow/demo` holds two banks of four DET slices, lt_detff_1 and
 | lt_tap_1 | `tapcell.tcl` places it at both ends of every row and at a pitch of four widths of the widest lt_detff* slice plus one tap (33.60 um, distance 17.04 um) | at most four flip-flop slices (32.64 um) lie between two ties, as in the tiler |
 | lt_clkdrv_4 | dont_touch from global placement on, lifted for CTS only (`keep.tcl`, `release.tcl`) | remove_buffers takes it out otherwise, CTS stops with ODB-0370 on it, and global_connect leaves the supply pins of a dont_touch instance open |
 | clock tree | CTS builds the tree of clk only (`-clk_nets clk`) | each driver reaches its CLK pins without kit buffers in between |
-| kit cells beside lt_tap_1 | sg13g2_a21o_2, buf_2, buf_8, nor2b_1 and nor2b_2 are dont_use, and decap_4 is no filler | their pSD comes within 0.31 um of the tie column of the tap (pSD.b) |
 
 With the placeholder Liberty the routed block has a worst setup slack of 0.71 ns and a worst hold slack of 0.08 ns at tt and a 5 ns clock. These figures hold only as far as the placeholder does.
 
