@@ -348,7 +348,12 @@ def write(name, source, pins, ff, needs_inverse, assigns, paths, checks, load_un
         if needs_inverse:
             lines.append(f"  wire {ff['inverse']};")
         events = " or ".join(f"{edge} {clock}" for clock, edge in ff["edges"])
-        lines += ["", f"  always @({events})", f"    {ff['state']} <= {expression(ff['next'])};"]
+        lines.append("")
+        stored = sorted(str(symbol) for symbol in ff["next"].free_symbols)
+        if len(ff["edges"]) > 1 and len(stored) > 1:
+            lines.append(f"  // {' and '.join(stored)} act only at the next edge of "
+                         f"{ff['edges'][0][0]}, of either polarity")
+        lines += [f"  always @({events})", f"    {ff['state']} <= {expression(ff['next'])};"]
         if needs_inverse:
             lines += ["", f"  assign {ff['inverse']} = ~{ff['state']};"]
 

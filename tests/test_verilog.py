@@ -283,6 +283,13 @@ def test_detffr_stores_d_and_reset_b_at_both_edges(tmp_path):
     assert "  always @(posedge CLK or negedge CLK)" in lines
     assert "    IQ <= D & RESET_B;" in lines
     assert "  assign IQN = ~IQ;" in lines and "  assign Q_N = IQN;" in lines
+    assert "  // D and RESET_B act only at the next edge of CLK, of either polarity" in lines
+
+
+def test_detff_has_no_reset_note(tmp_path):
+    result, outdir = generate(tmp_path, DETFF)
+    assert result.returncode == 0, result.stderr
+    assert "act only at" not in (outdir / "lt_detff_1.v").read_text()
 
 
 def test_detffr_specify_numbers(tmp_path):
