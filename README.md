@@ -14,7 +14,7 @@ The entry points are given in the following table.
 | `make demo` | places and routes the demo block `flow/demo` with OpenROAD-flow-scripts into `build/demo/` |
 | `make study` | runs the studies (outside CI) and rewrites their records in `doc/` |
 
-`.ci/run` makes a fresh virtual environment in `.venv` from `requirements.txt` and then calls `make test`. Outside CI, `make PYTHON=$PYTHON_EXE` uses an interpreter that already has the `klayout` module. The demo block reads the Liberty file `lib/lt_tt_1p20V_25C.lib`, and another one can be given with `make demo DEMO_LIBERTY=path`. That file holds lt_detff_1 only so far, so the block is routed with a placeholder under `build/demo/placeholder/` that adds lt_detffr_1, lt_clkdrv_4 and lt_tap_1 with guessed figures and is never committed.
+`.ci/run` makes a fresh virtual environment in `.venv` from `requirements.txt` and then calls `make test`. Outside CI, `make PYTHON=$PYTHON_EXE` uses an interpreter that already has the `klayout` module. The demo block reads the Liberty file `lib/lt_tt_1p20V_25C.lib`, and another one can be given with `make demo DEMO_LIBERTY=path`.
 
 ## 2. Tools
 
@@ -93,7 +93,7 @@ The demo block in `flow/demo` holds two banks of four DET slices, lt_detff_1 and
 | lt_clkdrv_4 | dont_touch from global placement on, lifted for CTS only (`keep.tcl`, `release.tcl`) | remove_buffers takes it out otherwise, CTS stops with ODB-0370 on it, and global_connect leaves the supply pins of a dont_touch instance open |
 | clock tree | CTS builds the tree of clk only (`-clk_nets clk`) | each driver reaches its CLK pins without kit buffers in between |
 
-With the placeholder Liberty the routed block has a worst setup slack of 0.71 ns and a worst hold slack of 0.08 ns at tt and a 5 ns clock. These figures hold only as far as the placeholder does.
+With the committed typical Liberty and a 5 ns clock, the routed block has a worst setup slack of 0.70 ns and a worst hold slack of 0.00 ns at tt, the only corner that the flow times. The hold path is the feedback of lt_detffr_1 from Q_N to its own D, which the flow meets with two kit delay cells and no margin.
 
 ## 6. CI time
 
