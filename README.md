@@ -57,7 +57,7 @@ The repository is laid out as in the following table.
 
 lt_detff_1 is drawn with the project's klayout.db drawer in 14 sites (25.40 um2) and passes DRC, abutment, LVS, extraction, LEF and originality in `signoff run`. lclayout 0.0.18 installs from PyPI but did not draw the cell in the frame, and the reason is kept in `frame.toml`. The table1 and retention benches run on the extracted cell at both locked corners. N1 and N2 are shielded from each other, so a change of D between edges moves the frozen node by at most 3.9 % of VDD (droop_d). Row 2T of Table 1 misses, as the plan expects for this circuit, and the three attempts at it are recorded in `doc/table1/`. Every row, cell, view and fault that is not built or not met yet is listed in `signoff/pending` with its reason, and the findings of the three design reviews are kept in `doc/design_review.rst`.
 
-lt_tap_1 (2 sites) and lt_clkdrv_4 (5 sites) are drawn with klayout.db drawers of their own and pass DRC, abutment, LVS, extraction and LEF in `signoff run`, and lt_clkdrv_4 passes originality as well. The originality check leaves out cells without devices, so lt_tap_1 is not compared with the kit's cells. The clkdrv bench drives the extracted clock driver into eight CLK pins and their Metal3 track with a 2 ns clock, and its duty-cycle distortion is given in the following table.
+lt_tap_1 (2 sites) and lt_clkdrv_4 (5 sites) are drawn with klayout.db drawers of their own and pass DRC, abutment, LVS, extraction and LEF in `signoff run`, and lt_clkdrv_4 passes originality as well. The originality check leaves out cells without devices, so lt_tap_1 is not compared with the kit's cells. The pSD of the tap's p+ column ends 0.31 um below the lowest PMOS pSD of the kit's cells, because the first routed block found pSD.b markers where kit cells such as sg13g2_decap_4 abutted the tap, and `signoff`'s abutment check pairs the slices with three kit cells only. The clkdrv bench drives the extracted clock driver into eight CLK pins and their Metal3 track with a 2 ns clock, and its duty-cycle distortion is given in the following table (`signoff sim signoff/slices.toml clkdrv`).
 
 | figure | tt_1p20V_25C | ss_1p08V_125C |
 |---|---|---|
@@ -65,9 +65,9 @@ lt_tap_1 (2 sites) and lt_clkdrv_4 (5 sites) are drawn with klayout.db drawers o
 | A to X fall delay | 138.3 ps | 201.1 ps |
 | dcd (output less input high time) | -1.2 ps (-0.06 %) | +1.0 ps (+0.05 %) |
 
-The project row clkdrv_dcd bounds dcd to 2 % of the period at both corners. Neither cell has a Liberty view or a Verilog model yet, so `make build` stops at the Verilog model of lt_clkdrv_4.
+The project row clkdrv_dcd bounds dcd to 2 % of the period at both corners. `tests/test_clkdrv.py` compares the bench's delays on the schematic at tt with a hand calculation (C VDD / 2 I_on of each stage plus the input-slope term, with I_on from a DC run of the kit devices), and they must agree within 0.85 to 1.40 times the hand value.
 
-lt_detffr_1 is drawn in 17 sites (30.84 um2). Its drawer places the lt_detff_1 drawing from N1 to Q one site to the right, between the clock inverter with the NAND of D and RESET_B on the left and the Q_N inverter on the right, and the cell passes DRC, abutment, LVS, extraction, LEF and originality. The retention bench runs it beside lt_detff_1 with RESET_B high. The frozen node then drops by at most 7.1 % of VDD after a toggling edge, and a change of D between edges moves it by at most 4.4 %. Its Liberty and Verilog model are not written yet, so `make build` stops at the Verilog model of lt_detffr_1, and its logic, Liberty and arcs and the fault that cuts RESET_B stand in `signoff/pending`.
+lt_detffr_1 is drawn in 17 sites (30.84 um2). Its drawer places the lt_detff_1 drawing from N1 to Q one site to the right, between the clock inverter with the NAND of D and RESET_B on the left and the Q_N inverter on the right, and the cell passes DRC, abutment, LVS, extraction, LEF and originality. The retention bench runs it beside lt_detff_1 with RESET_B high. The frozen node then drops by at most 7.1 % of VDD after a toggling edge, and a change of D between edges moves it by at most 4.4 %, both under project rows of 10 %. The fault detffr_cut_reset ties the NAND's RESET_B gates high in schematic and layout alike, and `signoff`'s logic check catches it.
 
 ## 5. Timing views
 
