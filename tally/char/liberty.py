@@ -254,6 +254,22 @@ def output_pin(result, name, function, related, arcs, arc_prefix, energy_prefix)
     return out
 
 
+def constraint_timings(clock, template, values):
+    """Setup and hold groups against both clock edges; values(kind, level, edges) gives each table."""
+    out = []
+    for timing_type, kind, level in CONSTRAINTS:
+        edge = "rise" if level else "fall"
+        out += [
+            "      timing () {",
+            f'        related_pin : "{clock}";',
+            f"        timing_type : {timing_type};",
+            group("rise_constraint", template, values(kind, level, f"{edge}_rise"), 8),
+            group("fall_constraint", template, values(kind, level, f"{edge}_fall"), 8),
+            "      }",
+        ]
+    return out
+
+
 def cell(result, area):
     grid = result.grid
     pins = result.roles
@@ -287,16 +303,7 @@ def cell(result, area):
     # clock and data pins
     out += input_pin(clock, "clock", middle, first, grid, clock=True) + ["    }"]
     out += input_pin(data, "data", middle, first, grid)
-    for timing_type, kind, level in CONSTRAINTS:
-        edge = "rise" if level else "fall"
-        out += [
-            "      timing () {",
-            f'        related_pin : "{clock}";',
-            f"        timing_type : {timing_type};",
-            group("rise_constraint", "constraint_2x2", constraint_rows(result, kind, level, f"{edge}_rise"), 8),
-            group("fall_constraint", "constraint_2x2", constraint_rows(result, kind, level, f"{edge}_fall"), 8),
-            "      }",
-        ]
+    out += constraint_timings(clock, "constraint_2x2", lambda *key: constraint_rows(result, *key))
     out.append("    }")
 
     # reset pin, scalar constraints at one slew pair
@@ -306,16 +313,7 @@ def cell(result, area):
             data_slew, clock_slew = result.reset_pairs[kind]
             out.append(f"      /* {kind} searched at {reset} slew {fmt(data_slew)} ns and {clock} slew "
                        f"{fmt(clock_slew)} ns, where {data}'s {kind} is largest */")
-        for timing_type, kind, level in CONSTRAINTS:
-            edge = "rise" if level else "fall"
-            out += [
-                "      timing () {",
-                f'        related_pin : "{clock}";',
-                f"        timing_type : {timing_type};",
-                group("rise_constraint", "scalar", reset_value(result, kind, level, f"{edge}_rise"), 8),
-                group("fall_constraint", "scalar", reset_value(result, kind, level, f"{edge}_fall"), 8),
-                "      }",
-            ]
+        out += constraint_timings(clock, "scalar", lambda *key: reset_value(result, *key))
         out.append("    }")
 
     # outputs
