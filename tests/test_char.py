@@ -4,6 +4,7 @@
 
 import dataclasses
 import pathlib
+import re
 import shutil
 
 import pytest
@@ -525,8 +526,13 @@ def reset_values(extra=None):
     return values
 
 
+def reset_form_figures(values, reset_half_period=1.2e-8):
+    return run.delay_figures(values, 1.2, 0.004, 2e-9, 10, "case", inverse=True, reset_edges=True,
+                             reset_half_period=reset_half_period)
+
+
 def test_reset_form_figures():
-    figures = run.delay_figures(reset_values(), 1.2, 0.004, 2e-9, 10, "case", inverse=True, reset_edges=True)
+    figures = reset_form_figures(reset_values())
     assert figures["inverse_delay_rising_rise"] == pytest.approx(0.12)
     assert figures["reset_rise_cap"] == pytest.approx(2.3e-15 / 1.2 * 1e12)
     assert figures["reset_fall_cap"] == pytest.approx(2.1e-15 / 1.2 * 1e12)
@@ -545,16 +551,37 @@ def test_reset_form_figures():
 def test_reset_and_q_n_must_settle(key, level, message):
     values = reset_values({key: level})
     if message is None:
-        run.delay_figures(values, 1.2, 0.004, 2e-9, 10, "case", inverse=True, reset_edges=True)
+        reset_form_figures(values)
     else:
         with pytest.raises(CharError, match=message):
-            run.delay_figures(values, 1.2, 0.004, 2e-9, 10, "case", inverse=True, reset_edges=True)
+            reset_form_figures(values)
+
+
+def test_reset_energy_takes_the_quiet_current_over_its_own_window():
+    values = reset_values({"rcharge1": -3e-15, "rcharge3": -4e-15, "rquiet1": -2e-8, "rquiet3": -1e-8})
+    figures = reset_form_figures(values)
+    rise = -1.2 * (-3e-15 + 2e-8 * 6e-9) * 1e12, -1.2 * (-4e-15 + 1e-8 * 6e-9) * 1e12
+    assert figures["reset_rise_energy"] == pytest.approx(sum(rise) / 2)
+    # D's window is still half of the delay half period
+    assert figures["data_rise_energy"] == pytest.approx(-1.2 * (-3e-15 + 1e-11 * 1e-9) * 1e12)
+
+
+@pytest.mark.parametrize("half_period, message", [
+    (1e-12, None), (0.0, "no half period of their own"), (-1e-9, "no half period of their own"),
+    (None, "no half period of their own"),
+])
+def test_reset_edges_need_their_own_half_period(half_period, message):
+    if message is None:
+        reset_form_figures(reset_values(), half_period)
+    else:
+        with pytest.raises(CharError, match=message):
+            reset_form_figures(reset_values(), half_period)
 
 
 def test_reset_charge_of_the_wrong_sign_fails():
     values = reset_values({"rpin1": 2.3e-15})
     with pytest.raises(CharError, match="reset pin charge"):
-        run.delay_figures(values, 1.2, 0.004, 2e-9, 10, "case", inverse=True, reset_edges=True)
+        reset_form_figures(values)
 
 
 def buffer_values(extra=None):
@@ -619,6 +646,25 @@ def test_reset_edges_of_a_cell_without_reset_fail():
         decks.delay_deck(TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, 0.0966, 0.002, 5, reset_edges=True)
 
 
+def clock_edges(deck_text):
+    """50 % times of the edges of vclk."""
+    wave = re.search(r"^vclk \S+ 0 pwl\((.*)\)$", deck_text, re.MULTILINE).group(1).split()
+    points = [(float(at), level) for at, level in zip(wave[::2], wave[1::2])]
+    return [(first[0] + second[0]) / 2 for first, second in zip(points, points[1:]) if first[1] != second[1]]
+
+
+@pytest.mark.parametrize("slew", run.read_config()[0].slews)
+def test_reset_b_quiet_window_clears_the_clock_edge_before_it(slew):
+    """The clock edge that resets Q still drew about 100 nA 1 ns after it at ss."""
+    deck = decks.delay_deck(TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES, slew, 0.001, 5, reset_edges=True)
+    edges = clock_edges(deck.text)
+    starts = [float(value) for value in re.findall(r"^\.meas tran rquiet\d avg i\(vdd\) from=(\S+)", deck.text,
+                                                   re.MULTILINE)]
+    assert len(starts) == 4
+    for start in starts:
+        assert start - max(edge for edge in edges if edge < start) > 3.5e-9
+
+
 def test_twin_carries_the_load_on_q_n_only():
     deck = decks.delay_deck(TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES, 0.0966, 0.007, 5)
     assert "cload q 0 7e-15" in deck.text and "ctload t_q_n 0 7e-15" in deck.text
@@ -640,6 +686,15 @@ def test_reset_form_delay_run_on_the_schematic(ngspice, tmp_path):
             assert 0.05 < figures[f"inverse_delay_{edge}_{sense}"] < 0.5
     assert 0.001 < figures["reset_rise_cap"] < 0.005
     assert 0.001 < figures["reset_fall_energy"] < 0.02
+
+
+def test_reset_b_quiet_current_on_the_schematic(ngspice, tmp_path):
+    """Before each RESET_B edge the supply current has fallen well below the clock edge's tail."""
+    deck = decks.delay_deck(TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES, 0.0186, 0.001, 5, reset_edges=True)
+    output, _ = batch(tmp_path, deck.text)
+    values = measures(output, deck.names, str(tmp_path))
+    quiet = [-values[f"rquiet{index}"] for index in range(4)]
+    assert max(quiet) < 30e-9, quiet
 
 
 def test_buffer_delay_run_on_the_schematic(ngspice, tmp_path):

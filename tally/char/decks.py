@@ -136,11 +136,20 @@ DATA_EDGES = ((1.5, 1), (2.5, 0), (4.5, 1), (5.5, 0))
 DELAY_STOP = 7.5
 
 # RESET_B edges follow with D high, one of each sense at each clock level,
-# and the clock edges between them show that reset acts at both.
+# and the clock edges between them show that reset acts at both. Positions
+# past DELAY_STOP count in half periods of the reset stretch.
 RESET_CLOCK = ((8, 0, 1, "rise"), (9, 1, 0, "fall"), (10, 0, 1, "rise"), (11, 1, 1, None), (12, 0, 0, "fall"))
 RESET_DATA = ((7.5, 1),)
 RESET_EDGES = ((8.5, 0), (9.5, 1), (11.5, 0), (12.5, 1))
 RESET_STOP = 13.0
+
+# After the clock edge that resets Q, and after each RESET_B edge, the floating
+# nodes P, N and NR drift in subthreshold and the supply current falls roughly
+# as 1/t. The reset stretch is given this much more than a delay half period.
+# With none, the quiet window before a RESET_B rise lay about 1 ns after that
+# clock edge and read 65 to 140 nA, six to nine times what it reads now, and
+# the rise energy came out 2 to 7 % low.
+RESET_SETTLE_NS = 10.0
 
 
 def delay_half_period(slew, load):
@@ -148,11 +157,17 @@ def delay_half_period(slew, load):
     return (1.5 + 4 * full_ramp(slew) + 0.25 * load * 1e3) * 1e-9
 
 
+def reset_half_period(slew, load):
+    """Half period in s of the RESET_B stretch for an input slew in ns and a load in pF."""
+    return delay_half_period(slew, load) + RESET_SETTLE_NS * 1e-9
+
+
 @dataclasses.dataclass
 class DelayDeck:
     text: str
     half_period: float
     names: list
+    reset_half_period: float = None
 
 
 def input_window(meas, letter, index, source, at, hp, ramp):
@@ -173,19 +188,24 @@ def delay_deck(corner, netlist_text, cell, roles, slew, load, step_ps, root=None
     clock_edges = DELAY_EDGES + (RESET_CLOCK if reset_edges else ())
     data_edges = DATA_EDGES + (RESET_DATA if reset_edges else ())
     stop = RESET_STOP if reset_edges else DELAY_STOP
-    clock = [Edge(index * hp, level) for index, level, _, _ in clock_edges]
-    data = [Edge(at * hp, level) for at, level in data_edges]
+    reset_hp = reset_half_period(slew, load) if reset_edges else None
+
+    def time_of(at):
+        return at * hp if at <= DELAY_STOP else DELAY_STOP * hp + (at - DELAY_STOP) * reset_hp
+
+    clock = [Edge(time_of(index), level) for index, level, _, _ in clock_edges]
+    data = [Edge(time_of(at), level) for at, level in data_edges]
     net_d, net_c, net_q = (roles[key].lower() for key in ("data", "clock", "output"))
     half = "'0.5*vdd'"
 
     sources = [("vclk", net_c, pwl(clock, ramp)), ("vdat", net_d, pwl(data, ramp))]
     if reset:
-        wave = pwl([Edge(at * hp, level) for at, level in RESET_EDGES], ramp) if reset_edges else "{vdd}"
+        wave = pwl([Edge(time_of(at), level) for at, level in RESET_EDGES], ramp) if reset_edges else "{vdd}"
         sources.append(("vrst", reset.lower(), wave))
     lines = [f"{name} {net} 0 {wave}" for name, net, wave in sources]
     if inverse:
         lines += twin(netlist_text, cell, roles, load, sources)
-    lines.append(f".tran {step_ps}p {number(stop * hp)}")
+    lines.append(f".tran {step_ps}p {number(time_of(stop))}")
     names = []
 
     def meas(name, body):
@@ -236,12 +256,13 @@ def delay_deck(corner, netlist_text, cell, roles, slew, load, step_ps, root=None
 
     if reset_edges:
         for index, _, _, _ in RESET_CLOCK:
-            meas(f"settled{index}", f"find v({net_q}) at={index * hp + hp / 2 - ramp / 2 - 1e-12:.6e}")
+            end = time_of(index) + reset_hp / 2 - ramp / 2 - 1e-12
+            meas(f"settled{index}", f"find v({net_q}) at={end:.6e}")
         for number_, (at, _) in enumerate(RESET_EDGES):
-            input_window(meas, "r", number_, "vrst", at * hp, hp, ramp)
+            input_window(meas, "r", number_, "vrst", time_of(at), reset_hp, ramp)
 
     text = frame(corner, netlist_text, cell, roles, load, lines, root) + ".end\n"
-    return DelayDeck(text, hp, names)
+    return DelayDeck(text, hp, names, reset_hp)
 
 
 # ---------------------------------------------------------------

@@ -133,8 +133,11 @@ ARC_EDGES = ((5, "rising_rise"), (3, "rising_fall"), (2, "falling_rise"), (6, "f
 INVERSE_EDGES = ((3, "rising_rise"), (5, "rising_fall"), (6, "falling_rise"), (2, "falling_fall"))
 
 
-def delay_figures(values, supply, load, half_period, band_pct, source, inverse=False, reset_edges=False):
+def delay_figures(values, supply, load, half_period, band_pct, source, inverse=False, reset_edges=False,
+                  reset_half_period=None):
     """Delays, slews, energies and pin charges of one delay run, in ns, pJ and pF."""
+    if reset_edges and (reset_half_period is None or not reset_half_period > 0):
+        raise CharError(f"{source}: the RESET_B edges have no half period of their own")
     levels = [(index, level, "D") for index, level in Q_AFTER.items()]
     if reset_edges:
         levels += [(index, level, "RESET_B") for index, level in Q_AFTER_RESET.items()]
@@ -149,7 +152,8 @@ def delay_figures(values, supply, load, half_period, band_pct, source, inverse=F
                 raise CharError(f"{source}: Q_N is {level_seen:.3f} V before D changes after edge {index}")
 
     # Supply energy of a window less the quiet current before it, in pJ. Every
-    # clock edge has a window of the same length, as has every D edge.
+    # clock edge has a window of the same length, as has every D edge and
+    # every RESET_B edge.
     def energy(charge, quiet, span):
         return -supply * (values[charge] - values[quiet] * span) * 1e12
 
@@ -198,7 +202,7 @@ def delay_figures(values, supply, load, half_period, band_pct, source, inverse=F
 
     pins = [("data", ("dpin0", "dpin2"), ("dpin1", "dpin3")), ("clock", ("clock7",), ("clock4",))]
     if reset_edges:
-        reset = [energy(f"rcharge{index}", f"rquiet{index}", data_span) for index in range(4)]
+        reset = [energy(f"rcharge{index}", f"rquiet{index}", reset_half_period / 2) for index in range(4)]
         figures["reset_rise_energy"] = 0.5 * (reset[1] + reset[3])
         figures["reset_fall_energy"] = 0.5 * (reset[0] + reset[2])
         pins.append(("reset", ("rpin1", "rpin3"), ("rpin0", "rpin2")))
@@ -253,7 +257,8 @@ def delay_job(args):
     output, cpu = batch(folder, deck.text)
     values = measures(output, deck.names, str(folder))
     figures = delay_figures(values, corner.vdd, load, deck.half_period, grid.band_pct, str(folder),
-                            inverse="inverse" in roles, reset_edges=reset_edges)
+                            inverse="inverse" in roles, reset_edges=reset_edges,
+                            reset_half_period=deck.reset_half_period)
     return (i, j), figures, 1, cpu
 
 
