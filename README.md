@@ -85,6 +85,22 @@ The cell is written as an `ff` group with `clocked_on : "CLK"` and `clocked_on_a
 
 `signoff run` passes logic, liberty and arcs for lt_detff_1 at both corners. It reads no state from an `ff` group with `clocked_on_also`, so it compares the transistors with the Verilog model only, checks no timing sense and no missing arc, and simulates no setup or hold, and it finds no input sequence for the falling-edge fall arc. These are notes of a passing check, so no pending row can hold them. `tests/test_liberty.py` checks the groups, arcs and constraint tables of both committed files and the hold floor, and `make crosscheck` compares the constraints, the energies per edge and all four CLK to Q arcs at one point with simulations of their own.
 
+The views of the other three cells are summarised in the following table, read from the same files after the rebuild of 2026-12-20.
+
+| figure | tt_1p20V_25C | ss_1p08V_125C |
+|---|---|---|
+| lt_detffr_1 CLK to Q, 1 to 12 fF | 96 to 614 ps | 157 to 1062 ps |
+| lt_detffr_1 CLK to Q_N, 1 to 12 fF | 125 to 430 ps | 208 to 705 ps |
+| lt_detffr_1 D setup / hold | 22 to 430 / 454 to 1064 ps | 32 to 587 / 819 to 1878 ps |
+| lt_detffr_1 RESET_B setup / hold (scalar) | 170 to 457 / 614 to 1064 ps | 222 to 639 / 1010 to 1878 ps |
+| lt_detffr_1 leakage, mean of 16 states | 105 pW | 465 pW |
+| lt_detffr_1 ngspice runs, CPU time | 119, 277 CPU-s | 119, 393 CPU-s |
+| lt_clkdrv_4 A to X, 2 to 100 fF | 56 to 360 ps | 84 to 514 ps |
+| lt_clkdrv_4 leakage, mean of two states | 163 pW | 889 pW |
+| lt_clkdrv_4 ngspice runs, CPU time | 27, 11 CPU-s | 27, 13 CPU-s |
+
+lt_detffr_1 stores D & RESET_B at both clock edges, so its reset acts only at the next edge of either polarity, and its Liberty and Verilog model say so. RESET_B is timed as data against both edges with scalar constraints, searched at the one slew pair where D's own setup (or hold) table is largest, with D held high. Q's tables are taken with Q_N open and Q_N's with Q open, each from its own instance in one transient, because `signoff` loads only the pin it measures. lt_clkdrv_4 has its own load axis up to 100 fF, and both it and lt_tap_1 carry `dont_use`, so that neither is picked up unasked. lt_tap_1 has an area and no pin, and its Verilog module is empty, as the kit writes its fill cells. `signoff run` passes logic, liberty and arcs for all four cells at both corners. The notes for lt_detff_1 above apply to lt_detffr_1 as well, and `make crosscheck` also compares RESET_B's eight scalar constraints, the four CLK to Q_N arcs and the RESET_B and Q_N energies.
+
 The demo block in `flow/demo` holds two banks of four DET slices, lt_detff_1 and lt_detffr_1, between kit cells. Each bank is clocked by its own lt_clkdrv_4, which drives the four CLK pins itself, and every DET takes D through a kit multiplexer, so no DET output drives another DET. lt_detffr_1 takes RESET_B from the block's rst_n and feeds Q_N back through its multiplexer. The block is placed and routed with OpenROAD-flow-scripts on the kit's platform and passes DRC and LVS in `signoff run`, and all 36 Metal2 signal pins of the slices were reached. The settings that the slices need are given in the following table.
 
 | item | setting | reason |
