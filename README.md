@@ -113,17 +113,19 @@ With the committed typical Liberty and a 5 ns clock, the routed block has a wors
 
 ## 6. CI time
 
-`.ci/run` prints each stage's wall time, and the characteriser prints its run count and CPU time per cell and corner. The following table gives the times of a clean clone beside a copy of `shared/`, run with an empty HOME on 2 cores (`taskset -c 0,1`) on 2026-12-20, against the plan's budget.
+`.ci/run` prints each stage's wall time, and the characteriser prints its run count and CPU time per cell and corner. The following table gives the times of a clean clone at commit e879efa beside a copy of `shared/`, run with an empty HOME on 2 cores (`taskset -c 0,1`) on 2026-12-20, against the plan's budget.
 
 | stage | measured | runs, CPU time | plan's budget |
 |---|---|---|---|
-| install | 31 s | | 2 min |
-| unit tests | 60 s | 424 passed, 1 listed miss | 2 min |
-| build: layout, LEF, extraction | 3 s | | 2 min |
-| build: characterisation of lt_detff_1 at 2 corners | 206 s | 162 runs, 397 CPU-s | 4 min for both dynamic cells at 5 corners |
-| crosscheck at 2 corners | 26 s | 57 runs, 46 CPU-s | none |
-| demo block to GDS | 64 s | | 6 min |
-| `signoff run` | 54 s | | 30 min in four lines |
-| total | 444 s | | 60 min |
+| install | 40 s | | 2 min |
+| unit tests | 103 s | 715 passed, 1 listed miss | 2 min |
+| build: layout, LEF, extraction of four cells | about 5 s | | 2 min |
+| build: characterisation of lt_detff_1 at 2 corners | 198 s | 162 runs, 385 CPU-s | 4 min for both dynamic cells at 5 corners |
+| build: characterisation of lt_detffr_1 at 2 corners | 421 s | 238 runs, 786 CPU-s | (in the line above) |
+| build: characterisation of lt_clkdrv_4 at 2 corners | 12 s | 54 runs, 23 CPU-s | 1 min at 5 corners |
+| crosscheck of both dynamic cells at 2 corners | 82 s | 160 runs, 157 CPU-s | none |
+| demo block to GDS | 66 s | | 6 min |
+| `signoff run`, with three faults | 189 s | | 30 min in four lines |
+| total | 1121 s | | 60 min |
 
-The characterisation of one dynamic cell at two corners already takes 3.4 minutes on 2 cores against the plan's 4 minutes for two dynamic cells at five corners. Counted the same way, both dynamic cells at five corners would take about 17 minutes, so the searches and the delay transients must be cut before the other cells and corners are added. Most of a transient is spent on the time between events at the fixed 5 ps step.
+Both dynamic cells at two corners now take 10.3 minutes of characterisation on 2 cores against the plan's 4 minutes for the same cells at five corners. Counted the same way, five corners would take about 26 minutes for the dynamic cells alone, and the static cells cost about twice as much per transient, so the plan's total cannot close until the characterisation is cut. A larger print step of 10 ps halved the CPU time of lt_detff_1 but moved three constraint entries by a whole search step (up to 28 ps), and 20 ps moved 13 entries and 65 slews past 1 %, so the 5 ps step stays (`char.toml`). lt_detffr_1 costs more than lt_detff_1 because each delay run holds two instances, one loaded on Q and one on Q_N, and its RESET_B setups run one per deck from the operating point.
