@@ -101,7 +101,7 @@ The views of the other three cells are summarised in the following table, read f
 
 lt_detffr_1 stores D & RESET_B at both clock edges, so its reset acts only at the next edge of either polarity, and its Liberty and Verilog model say so. RESET_B is timed as data against both edges with scalar constraints, searched at the one slew pair where D's own setup (or hold) table is largest, with D held high. Q's tables are taken with Q_N open and Q_N's with Q open, each from its own instance in one transient, because `signoff` loads only the pin it measures. lt_clkdrv_4 has its own load axis up to 100 fF, and both it and lt_tap_1 carry `dont_use`, so that neither is picked up unasked. lt_tap_1 has an area and no pin, and its Verilog module is empty, as the kit writes its fill cells. `signoff run` passes logic, liberty and arcs for all four cells at both corners. The notes for lt_detff_1 above apply to lt_detffr_1 as well, and `make crosscheck` also compares RESET_B's eight scalar constraints, the four CLK to Q_N arcs and the RESET_B and Q_N energies.
 
-The demo block in `flow/demo` holds two banks of four DET slices, lt_detff_1 and lt_detffr_1, between kit cells. Each bank is clocked by its own lt_clkdrv_4, which drives the four CLK pins itself, and every DET takes D through a kit multiplexer, so no DET output drives another DET. lt_detffr_1 takes RESET_B from the block's rst_n and feeds Q_N back through its multiplexer. The block is placed and routed with OpenROAD-flow-scripts on the kit's platform and passes DRC and LVS in `signoff run`, and all 36 Metal2 signal pins of the slices were reached. The settings that the slices need are given in the following table.
+The demo block in `flow/demo` holds two banks of four DET slices, lt_detff_1 and lt_detffr_1, between kit cells. Each bank is clocked by its own lt_clkdrv_4, which drives the four CLK pins itself, and every DET takes D through a kit multiplexer, so no DET output drives another DET. lt_detffr_1 takes RESET_B from the block's rst_n and feeds Q_N back through its multiplexer. The block is placed and routed with OpenROAD-flow-scripts on the kit's platform and passes DRC and LVS in `signoff run`, and all 36 Metal2 signal pins of the slices carry routing, as read from the routed database by a script that is not kept. The settings that the slices need are given in the following table.
 
 | item | setting | reason |
 |---|---|---|
