@@ -2,7 +2,7 @@
 # clkdrv.py  lt_clkdrv_4 two-inverter clock driver slice
 # ---------------------------------------------------------------
 
-from tally.draw.slice import CONT, DrawError, GATE_LENGTH, M1_ENDCAP, POLY_PAD, Slice
+from tally.draw.slice import CONT, DrawError, GATE_LENGTH, M1_ENDCAP, POLY_PAD, framed
 
 NAME = "lt_clkdrv_4"
 PORTS = ["A", "X", "VDD", "VSS"]
@@ -217,19 +217,10 @@ def output(cell, pin_x):
 # ---------------------------------------------------------------
 
 def draw(frame, entry):
-    sites = entry.get("sites")
-    if not isinstance(sites, int) or isinstance(sites, bool) or sites < SITES_MIN:
-        raise DrawError(f"{NAME} needs at least {SITES_MIN} sites, frame.toml gives {sites}")
-    pins = entry.get("pins", {})
-    if pins != PIN_COLUMNS:
-        raise DrawError(f"{NAME}: pins must be {PIN_COLUMNS}, frame.toml gives {pins}")
-    if list(entry.get("ports", [])) != PORTS:
-        raise DrawError(f"{NAME}: ports must be {PORTS}, frame.toml gives {entry.get('ports')}")
+    cell = framed(frame, NAME, entry, PORTS, PIN_COLUMNS, SITES_MIN)
     sizes = widths(entry, frame)
     n_low, p_high, _, _ = rows(frame)
 
-    cell = Slice(frame, NAME, sites)
-    cell.frame_shapes()
     n_rows, p_rows = diffusion(cell, sizes, n_low, p_high)
     gates(cell, n_low, p_high)
     sources(cell, n_low, p_high, n_rows, p_rows)
