@@ -18,13 +18,13 @@ XM4  N2 CLK  P VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
 XM5  N2 CLKB N VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XM6  N1 CLK  N VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 
-* N1 keeper, closed while CLK is low
+* N1 keeper, closed while CLK is low; the clocked devices sit at the rails
 XM17 K1 N1  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XM18 K1 N1  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XM19 H1 K1  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XM20 N1 CLK H1  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XM21 N1 CLKB L1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XM22 L1 K1  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XM19 N1 K1  H1  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XM20 H1 CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XM21 L1 CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XM22 N1 K1  L1  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 
 * N2 keeper, closed while CLK is high
 XM23 K2 N2  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
@@ -44,13 +44,14 @@ XM12 NS N2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XM29 SB S VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
 XM30 SB S VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 
-* S keeper, let go by N1 and N2 in parallel when they agree
-XM31 KU SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XM32 S  N1 KU  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XM33 S  N2 KU  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XM34 KD SB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XM35 S  N1 KD  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XM36 S  N2 KD  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+* S keeper, let go by N1 and N2 in parallel when they agree; the parallel
+* pair sits at the rails and the SB-gated device at S
+XM31 S  SB KU  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XM32 KU N1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XM33 KU N2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XM34 S  SB KD  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XM35 KD N1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XM36 KD N2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 
 * outputs
 XM37 Q   SB VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1 m=1

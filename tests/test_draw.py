@@ -11,11 +11,12 @@ import pytest
 
 from tally import draw
 from tally import frame as frames
-from tally.draw import clkdrv, detff, detffr, tap
+from tally import lef
+from tally.draw import clkdrv, detff, detffk, detffkr, detffr, tap
 from tally.draw.slice import DrawError
 
 CELL = "lt_detff_1"
-CELLS = ["lt_detff_1", "lt_detffr_1", "lt_clkdrv_4"]
+CELLS = ["lt_detff_1", "lt_detffr_1", "lt_clkdrv_4", "lt_detffk_1", "lt_detffkr_1"]
 DBU = 0.001
 
 
@@ -527,3 +528,275 @@ def test_detffr_core_holds_every_shape_of_lt_detff_1(tmp_path, frame):
 def test_detffr_shift_is_whole_sites(frame):
     steps = detffr.SHIFT / frame["frame"]["site_width"]
     assert abs(steps - round(steps)) < 1e-9
+
+
+# ---------------------------------------------------------------
+# limits of the lt_detffk_1 drawer
+# ---------------------------------------------------------------
+
+STATIC = "lt_detffk_1"
+
+
+def static_entry(frame, **keys):
+    entry = copy.deepcopy(frames.cell(frame, STATIC))
+    entry.update(keys)
+    return entry
+
+
+def static_widths(frame, **widths):
+    return static_entry(frame, width=dict(frames.cell(frame, STATIC)["width"], **widths))
+
+
+def test_detffk_one_site_too_few_fails(frame):
+    with pytest.raises(DrawError, match="at least"):
+        detffk.draw(frame, static_entry(frame, sites=detffk.SITES_MIN - 1))
+
+
+def test_detffk_one_site_more_widens_the_boundary(frame):
+    cell = detffk.draw(frame, static_entry(frame, sites=detffk.SITES_MIN + 1))
+    assert cell.width == pytest.approx((detffk.SITES_MIN + 1) * frame["frame"]["site_width"])
+
+
+@pytest.mark.parametrize("net, moved", [("Q", 24), ("Q_N", 22), ("CLK", 6)])
+def test_detffk_moved_pin_fails(frame, net, moved):
+    pins = dict(frames.cell(frame, STATIC)["pins"], **{net: moved})
+    with pytest.raises(DrawError, match="pins must be"):
+        detffk.draw(frame, static_entry(frame, pins=pins))
+
+
+def test_detffk_ports_out_of_order_fail(frame):
+    with pytest.raises(DrawError, match="ports must be"):
+        detffk.draw(frame, static_entry(frame, ports=["D", "CLK", "Q_N", "Q", "VDD", "VSS"]))
+
+
+# The limits were drawn and run through the kit's DRC deck: outputs at 0.30
+# and at 1.08 (PMOS) and 0.96 (NMOS), the forward inverter's PMOS at 0.30
+# and 0.40, the branch NMOS and the data pair at 0.30.
+@pytest.mark.parametrize("widths, message", [
+    ({"MP25": 0.155}, "MP25 is drawn 0.15"),
+    ({"MN36": 0.20}, "MN36 is drawn 0.15"),
+    ({"MP9": 0.305, "MP10": 0.305}, "MP9 is drawn 0.3"),
+    ({"MN11": 0.295, "MN12": 0.295}, "MN11 is drawn 0.3"),
+    ({"MN5": 0.605, "MN6": 0.605}, "MN5/MN6 wider"),
+    ({"MN5": 0.295, "MN6": 0.295}, "MN5/MN6 are narrower"),
+    ({"MP3": 0.705, "MP4": 0.705}, "MP3/MP4 wider"),
+    ({"MP3": 0.695, "MP4": 0.695}, "MP3/MP4 are narrower"),
+    ({"MP29": 0.405}, "MP29 reaches"),
+    ({"MP29": 0.295}, "MP29/MN30 are narrower"),
+    ({"MN30": 0.305}, "MN30 reaches"),
+    ({"MN30": 0.295}, "MP29/MN30 are narrower"),
+    ({"MP37": 1.085, "MP39": 1.085}, "MP37/MP39 reach"),
+    ({"MP37": 0.295, "MP39": 0.295}, "MP37 is narrower"),
+    ({"MN38": 0.965, "MN40": 0.965}, "MN38/MN40 reach"),
+    ({"MN38": 0.295, "MN40": 0.295}, "MN38 is narrower"),
+    ({"MP7": 0.505, "MP1": 0.505}, "MP7/MP1 wider"),
+    ({"MP7": 0.295, "MP1": 0.295}, "MP7 is narrower"),
+    ({"MN8": 0.305, "MN2": 0.305}, "data pair row"),
+    ({"MN8": 0.295, "MN2": 0.295}, "MN8 is narrower"),
+])
+def test_detffk_width_just_past_a_limit_fails(frame, widths, message):
+    with pytest.raises(DrawError, match=message):
+        detffk.draw(frame, static_widths(frame, **widths))
+
+
+@pytest.mark.parametrize("widths", [
+    {"MP37": 1.08, "MP39": 1.08, "MN38": 0.96, "MN40": 0.96},
+    {"MP37": 0.30, "MP39": 0.30, "MN38": 0.30, "MN40": 0.30},
+    {"MP29": 0.30},
+    {"MN5": 0.30, "MN6": 0.30},
+    {"MP7": 0.30, "MP1": 0.30},
+])
+def test_detffk_width_at_a_limit_draws(frame, widths):
+    detffk.draw(frame, static_widths(frame, **widths))
+
+
+@pytest.mark.parametrize("first, second, pair", [
+    (0.74, 0.79, ("MP37", "MP39")), (0.79, 0.74, ("MP37", "MP39")),
+    (0.50, 0.45, ("MP7", "MP1")), (0.45, 0.50, ("MP7", "MP1")),
+    (0.30, 0.35, ("MN11", "MN12")), (0.35, 0.30, ("MN11", "MN12")),
+])
+def test_detffk_unequal_shared_diffusion_fails(frame, first, second, pair):
+    with pytest.raises(DrawError, match="equally wide"):
+        detffk.draw(frame, static_widths(frame, **{pair[0]: first, pair[1]: second}))
+
+
+@pytest.mark.parametrize("device", ["MP33", "MN40", "MN2", "MP29"])
+def test_detffk_missing_width_fails(frame, device):
+    entry = static_entry(frame)
+    del entry["width"][device]
+    with pytest.raises(DrawError, match=device):
+        detffk.draw(frame, entry)
+
+
+def test_detffk_without_width_table_fails(frame):
+    entry = static_entry(frame)
+    del entry["width"]
+    with pytest.raises(DrawError, match="no \\[cell.lt_detffk_1.width\\] table"):
+        detffk.draw(frame, entry)
+
+
+FRONT_LAYERS = [(1, 0), (5, 0), (6, 0), (19, 0)]
+
+
+def test_detffk_front_holds_every_shape_of_lt_detff_1(tmp_path):
+    plain, static = (read_built(tmp_path, name) for name in (CELL, STATIC))
+    right = detff.GATE_PASS_R + detff.GATE_LENGTH
+    for layer in FRONT_LAYERS:
+        front = window(plain, layer, -0.5, right)
+        assert (front - window(static, layer, -0.5, right)).is_empty(), f"layer {layer}"
+
+
+# ---------------------------------------------------------------
+# Metal2 of the static slices
+# ---------------------------------------------------------------
+
+STATIC_CELLS = [STATIC, "lt_detffkr_1"]
+
+
+def inner_metal2(layout, rules, entry):
+    cell = layout.top_cell()
+    metal2 = region(cell, (10, 0))
+    pins = db.Region()
+    for index in entry["pins"].values():
+        x = rules["pin_x0"] + index * rules["pin_pitch"]
+        pins.insert(db.Box(um(x - rules["pin_width"] / 2), um(-1), um(x + rules["pin_width"] / 2), um(5)))
+    return metal2.interacting(region(cell, (10, 2)), 1, 1) ^ metal2, pins
+
+
+@pytest.mark.parametrize("name", STATIC_CELLS)
+def test_jumpers_keep_clear_of_pin_columns(tmp_path, frame, name):
+    layout = read_built(tmp_path, name)
+    jumpers, pins = inner_metal2(layout, frame["frame"], frames.cell(frame, name))
+    assert jumpers.count() == 5
+    # M2.b, and no jumper crosses a pin column's x range
+    assert jumpers.separation_check(pins, um(0.21)).is_empty()
+    assert (jumpers & pins).is_empty()
+
+
+@pytest.mark.parametrize("name", STATIC_CELLS)
+def test_lef_blocks_the_jumpers(tmp_path, frame, name):
+    layout = read_built(tmp_path, name)
+    jumpers, _ = inner_metal2(layout, frame["frame"], frames.cell(frame, name))
+    text = lef.render(name, tmp_path / f"{name}.gds", frame)
+    block = text[text.index("  OBS"):text.index("  END\nEND")]
+    metal2 = block[block.index("LAYER Metal2"):]
+    covered = db.Region()
+    for line in metal2.splitlines()[1:]:
+        if "RECT" not in line:
+            break
+        left, bottom, right, top = (um(float(value)) for value in line.split()[1:5])
+        covered.insert(db.Box(left, bottom, right, top))
+    assert (jumpers - covered).is_empty()
+
+
+# ---------------------------------------------------------------
+# limits of the lt_detffkr_1 drawer
+# ---------------------------------------------------------------
+
+STATIC_RESET = "lt_detffkr_1"
+
+
+def static_reset_entry(frame, **keys):
+    entry = copy.deepcopy(frames.cell(frame, STATIC_RESET))
+    entry.update(keys)
+    return entry
+
+
+def static_reset_widths(frame, **widths):
+    return static_reset_entry(frame, width=dict(frames.cell(frame, STATIC_RESET)["width"], **widths))
+
+
+def test_detffkr_one_site_too_few_fails(frame):
+    with pytest.raises(DrawError, match="at least"):
+        detffkr.draw(frame, static_reset_entry(frame, sites=detffkr.SITES_MIN - 1))
+
+
+def test_detffkr_one_site_more_widens_the_boundary(frame):
+    cell = detffkr.draw(frame, static_reset_entry(frame, sites=detffkr.SITES_MIN + 1))
+    assert cell.width == pytest.approx((detffkr.SITES_MIN + 1) * frame["frame"]["site_width"])
+
+
+@pytest.mark.parametrize("net, moved", [("RESET_B", 3), ("Q_N", 23), ("Q", 25)])
+def test_detffkr_moved_pin_fails(frame, net, moved):
+    pins = dict(frames.cell(frame, STATIC_RESET)["pins"], **{net: moved})
+    with pytest.raises(DrawError, match="pins must be"):
+        detffkr.draw(frame, static_reset_entry(frame, pins=pins))
+
+
+def test_detffkr_ports_out_of_order_fail(frame):
+    ports = ["RESET_B", "D", "CLK", "Q", "Q_N", "VDD", "VSS"]
+    with pytest.raises(DrawError, match="ports must be"):
+        detffkr.draw(frame, static_reset_entry(frame, ports=ports))
+
+
+@pytest.mark.parametrize("widths, message", [
+    ({"MN2": 0.695, "MN14": 0.695}, "MN2/MN14 wider"),
+    ({"MN2": 0.295, "MN14": 0.295, "MN8": 0.295}, "MN8 is narrower"),
+    ({"MP1": 0.655, "MP13": 0.655}, "MP1/MP13 must lie"),
+    ({"MP1": 0.785, "MP13": 0.785}, "MP1/MP13 must lie"),
+    ({"MN8": 0.605}, "cannot be wider"),
+    ({"MP7": 0.705}, "cannot be wider"),
+    ({"MP7": 0.295}, "MP7 is narrower"),
+    ({"MP26": 0.155}, "MP26 is drawn 0.15"),
+    ({"MP37": 1.085, "MP39": 1.085}, "MP37/MP39 reach"),
+    ({"MN38": 0.965, "MN40": 0.965}, "MN38/MN40 reach"),
+])
+def test_detffkr_width_just_past_a_limit_fails(frame, widths, message):
+    with pytest.raises(DrawError, match=message):
+        detffkr.draw(frame, static_reset_widths(frame, **widths))
+
+
+@pytest.mark.parametrize("widths", [
+    {"MN2": 0.69, "MN14": 0.69},
+    {"MP1": 0.66, "MP13": 0.66},
+    {"MP1": 0.78, "MP13": 0.78},
+    {"MP37": 1.08, "MP39": 1.08, "MN38": 0.96, "MN40": 0.96},
+])
+def test_detffkr_width_at_a_limit_draws(frame, widths):
+    detffkr.draw(frame, static_reset_widths(frame, **widths))
+
+
+@pytest.mark.parametrize("first, second, pair", [
+    (0.60, 0.55, ("MN2", "MN14")), (0.55, 0.60, ("MN2", "MN14")),
+    (0.70, 0.75, ("MP1", "MP13")), (0.75, 0.70, ("MP1", "MP13")),
+    (0.50, 0.55, ("MN38", "MN40")), (0.55, 0.50, ("MN38", "MN40")),
+])
+def test_detffkr_unequal_shared_diffusion_fails(frame, first, second, pair):
+    with pytest.raises(DrawError, match="equally wide"):
+        detffkr.draw(frame, static_reset_widths(frame, **{pair[0]: first, pair[1]: second}))
+
+
+@pytest.mark.parametrize("device", ["MP13", "MN14", "MN36", "MP7"])
+def test_detffkr_missing_width_fails(frame, device):
+    entry = static_reset_entry(frame)
+    del entry["width"][device]
+    with pytest.raises(DrawError, match=device):
+        detffkr.draw(frame, entry)
+
+
+def test_detffkr_without_width_table_fails(frame):
+    entry = static_reset_entry(frame)
+    del entry["width"]
+    with pytest.raises(DrawError, match="no \\[cell.lt_detffkr_1.width\\] table"):
+        detffkr.draw(frame, entry)
+
+
+# ---------------------------------------------------------------
+# lt_detffkr_1 keeps the lt_detffk_1 drawing from N1 to the outputs
+# ---------------------------------------------------------------
+
+def test_detffkr_core_holds_every_shape_of_lt_detffk_1(tmp_path, frame):
+    static, reset = (read_built(tmp_path, name) for name in (STATIC, STATIC_RESET))
+    shift = um(detffkr.SHIFT)
+    left = detff.CHAIN2[0] - 0.1
+    right = frames.cell(frame, STATIC)["sites"] * frame["frame"]["site_width"]
+    for layer in CORE_LAYERS + [(10, 2)]:
+        core = window(static, layer, left, right).moved(shift, 0)
+        placed = window(reset, layer, left + detffkr.SHIFT, right + detffkr.SHIFT)
+        assert (core - placed).is_empty(), f"layer {layer}"
+
+
+def test_detffkr_draws_lt_detffk_1_widths_only(frame):
+    static, reset = frames.cell(frame, STATIC)["width"], frames.cell(frame, STATIC_RESET)["width"]
+    for device in detffk.CORE_DEVICES:
+        assert static[device] == reset[device], device

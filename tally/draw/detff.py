@@ -148,13 +148,17 @@ def diffusion(cell, table):
     cell.rect("Activ", CHAIN1[0], p_data, CHAIN1[1], P_TOP)
 
 
-def core_diffusion(cell, table):
+# clocked branches, also drawn in the static slices
+def branch_diffusion(cell, table):
     n_pass, p_pass = round(N_BOTTOM + table["MN5"], 6), round(P_TOP - table["MP3"], 6)
-    n_stack, p_stack = round(N_BOTTOM + table["MN11"], 6), round(P_TOP - table["MP9"], 6)
-
     cell.rect("Activ", CHAIN2[0], N_BOTTOM, CHAIN2[1], n_pass)
     cell.rect("Activ", CHAIN2[0], N_BOTTOM, N1_FLARE_X, N1_FLARE_TOP)
     cell.rect("Activ", CHAIN2[0], p_pass, CHAIN2[1], P_TOP)
+
+
+def core_diffusion(cell, table):
+    n_stack, p_stack = round(N_BOTTOM + table["MN11"], 6), round(P_TOP - table["MP9"], 6)
+    branch_diffusion(cell, table)
 
     # C-element stacks, flared at their contacted ends
     left, right = N_STACK
@@ -276,12 +280,16 @@ def quiet(cell):
 # storage nodes
 # ---------------------------------------------------------------
 
-def storage(cell):
-    # N1: a wall at the left end of the clocked branches, then one track
-    # to its pad on the N1 column
+# N1 drains joined by a wall at the left end of the clocked branches
+def n1_wall(cell):
     cell.contact(X_N1, Y_N1_N)
     cell.contact(X_N1, Y_INNER_P, "y")
     cell.rect("Metal1", X_N1 - CONT_HALF, Y_N1_N, X_N1 + CONT_HALF, Y_INNER_P)
+
+
+def storage(cell):
+    # N1: the wall, then one track to its pad on the N1 column
+    n1_wall(cell)
     cell.rect("Metal1", X_N1 - CONT_HALF, N1_TRACK[0], centre(GATE_N1), N1_TRACK[1])
 
     # N2: from the upper drain over the VDD track to both N2 columns, from
