@@ -34,8 +34,10 @@ def pwl(points):
 
 
 PORTS = {
-    "lt_detff_1":  "D CLK Q VDD VSS",
-    "lt_detffr_1": "D RESET_B CLK Q Q_N VDD VSS",
+    "lt_detff_1":   "D CLK Q VDD VSS",
+    "lt_detffr_1":  "D RESET_B CLK Q Q_N VDD VSS",
+    "lt_detffk_1":  "D CLK Q Q_N VDD VSS",
+    "lt_detffkr_1": "D RESET_B CLK Q Q_N VDD VSS",
 }
 
 
@@ -349,6 +351,10 @@ def test_retention_cells_keep_their_own_droop(ngspice, tmp_path, first, second):
     ("table1.sp",    table1_cell,    ROWS + ["q_rows"]),
     ("retention.sp", both_cells(retention_cell), ["droop_pct", "droop_step_pct",
                                                   "droop_detffr_pct", "droop_step_detffr_pct"]),
+    ("keep.sp",      lambda: keep_cell("lt_detffk_1") + keep_cell("lt_detffkr_1"),
+                     ["held_detffk", "held_detffkr"]),
+    ("chain.sp",     lambda: chain_cell("lt_detffk_1") + chain_cell("lt_detffkr_1"),
+                     ["captured_detffk", "captured_detffkr"]),
 ])
 def test_truncated_bench_fails(ngspice, tmp_path, bench, cell, reported):
     text = (BENCHES / bench).read_text()
@@ -572,3 +578,377 @@ def test_clkdrv_of_a_truncated_bench_fails(ngspice, tmp_path):
     text = CLKDRV.read_text()
     result, figures = run_bench(ngspice, tmp_path, text[: text.index("let dcd_ps")], clkdrv_cell())
     assert result.returncode != 0 or "dcd_ps" not in figures
+
+
+# ---------------------------------------------------------------
+# static flip-flops: a sampling stand-in
+# ---------------------------------------------------------------
+
+STATIC = ["lt_detffk_1", "lt_detffkr_1"]
+
+
+def ns(time):
+    return f"{time:.6f}".rstrip("0").rstrip(".") + "n"
+
+
+def control(windows):
+    """PWL text of a sampling control from (start, end, level) windows in ns.
+
+    The control starts at 1, so the operating point sets every held node,
+    and drops after 10 ps. Each window ramps in 10 ps.
+    """
+    points = ["0 1", "0.01n 0"]
+    for start, end, level in sorted(windows):
+        points += [f"{ns(start)} 0", f"{ns(start + 0.01)} {{{level}}}",
+                   f"{ns(end)} {{{level}}}", f"{ns(end + 0.01)} 0"]
+    return "pwl(" + "  ".join(points) + ")"
+
+
+def sampling_cell(cell, edges, sampled=None, delays=None, transparent=(), moves=(), drop=()):
+    """An ideal DET whose Q takes D at the given clock edges (ns).
+
+    D is sampled from 20 to 120 ps after an edge and passed on from the
+    edge's delay (200 ps unless given) for 100 ps. Q crosses half VDD
+    about 12 ps after the pass opens. sampled gives an edge's control level
+    as a parameter expression, so "0" skips the edge and "stop_level" takes
+    it in one keep run only. A transparent edge passes D straight to Q for
+    1 ns. A move is (node, stored value, points, scale): while Q holds that
+    value, the node leaves its rail toward the other one by the points' %
+    of VDD (time in ns), times the scale expression.
+    """
+    sampled = sampled or {}
+    delays = delays or {}
+    take, passing = [], []
+    for edge in edges:
+        level = sampled.get(edge, "1")
+        if edge in transparent:
+            take.append((edge, edge + 1, level))
+            passing.append((edge, edge + 1, level))
+            continue
+        delay = delays.get(edge, 0.2)
+        take.append((edge + 0.02, edge + 0.12, level))
+        passing.append((edge + delay, edge + delay + 0.1, level))
+
+    # Each stage is a 1 pF node charged through 10 ohm while its control
+    # is high. A switch element in its place rang at the long steps of
+    # the benches and left the node halfway.
+    lines = [f".subckt {cell} {PORTS[cell]}",
+             f"vtake  take  0  {control(take)}",
+             f"vpass  pass  0  {control(passing)}",
+             "btake  0  held  i = 0.1*v(take)*(v(d) - v(held))",
+             "cheld  held  0  1p",
+             "bpass  0  s  i = 0.1*v(pass)*(v(held) - v(s))",
+             "cs     s     0  1p"]
+
+    # moves in volts, summed per node and stored value
+    sums = {}
+    for index, (node, stored, points, scale) in enumerate(moves):
+        text = "  ".join(f"{ns(time)} {{{move / 100:g}*vdd*{scale}}}" for time, move in points)
+        lines.append(f"vmove{index}  move{index}  0  pwl({text})")
+        sums.setdefault((node, stored), []).append(f"v(move{index})")
+    total = {key: " + ".join(sums.get(key, ["0"])) for key in
+             [(node, stored) for node in ("q", "q_n") for stored in (0, 1)]}
+
+    high = "u(v(s) - 0.5*v(vdd))"
+    if "q" not in drop:
+        lines.append(f"bq   q    0  v = v(vdd)*{high} - {high}*({total['q', 1]})"
+                     f" + (1 - {high})*({total['q', 0]})")
+    if "q_n" not in drop:
+        lines.append(f"bqn  q_n  0  v = v(vdd)*(1 - {high}) + {high}*({total['q_n', 1]})"
+                     f" - (1 - {high})*({total['q_n', 0]})")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
+# Q of the stand-in crosses half VDD this long after its pass opens
+CROSSING_PS = 12
+
+
+def spike(at, move, width=0.1):
+    """A triangle of move % of VDD, width in ns, centred at at ns."""
+    return [(at - width / 2, 0), (at, move), (at + width / 2, 0)]
+
+
+# ---------------------------------------------------------------
+# keep: Q and Q_N through a 1 ms clock stop
+# ---------------------------------------------------------------
+
+KEEP_EDGES = [2, 6]
+KEEP_TAGS = {"lt_detffk_1": "_detffk", "lt_detffkr_1": "_detffkr"}
+RUN_SCALE = {"high": "stop_level", "low": "(1-stop_level)"}
+KEEP_CASES = [(run, stored) for run in RUN_SCALE for stored in (1, 0)]
+
+# in the stop window, just inside its ends, and just outside them (ns)
+STOP_START, STOP_MIDDLE, STOP_END = 8.1, 504000, 1007999.9
+BEFORE_STOP, AFTER_STOP = 7.9, 1008000.5
+
+
+def keep_cell(cell="lt_detffk_1", moves=None, sampled=None, drop=()):
+    """Sampling stand-in with moves keyed by (run, stored value, node)."""
+    listed = [(node, stored, points, RUN_SCALE[run]) for (run, stored, node), points in (moves or {}).items()]
+    return sampling_cell(cell, KEEP_EDGES, sampled=sampled, moves=listed, drop=drop)
+
+
+def run_keep(ngspice, folder, *cells, text=None):
+    """Run the keep bench; a cell left out gets a clean stand-in."""
+    cell_text = "".join(cells)
+    for cell in STATIC:
+        if f".subckt {cell} " not in cell_text:
+            cell_text += keep_cell(cell)
+    return run_bench(ngspice, folder, text or (BENCHES / "keep.sp").read_text(), cell_text)
+
+
+def case_name(base, run, stored, cell, unit=None):
+    return f"{base}_{run}_{stored}{KEEP_TAGS[cell]}" + (f"_{unit}" if unit else "")
+
+
+@pytest.mark.parametrize("cell", STATIC)
+def test_keep_clean_run(ngspice, tmp_path, cell):
+    _, figures = run_keep(ngspice, tmp_path, keep_cell(cell))
+    assert figures.get("held_detffk") == 4
+    assert figures.get("held_detffkr") == 4
+    for run, stored in KEEP_CASES:
+        assert figures.get(case_name("held", run, stored, cell)) == 1
+        assert figures.get(case_name("excursion", run, stored, cell, "pct")) == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("run, stored", KEEP_CASES)
+@pytest.mark.parametrize("node", ["q", "q_n"])
+@pytest.mark.parametrize("at", [STOP_START, STOP_MIDDLE, STOP_END])
+def test_keep_just_past_ten_percent_drops_the_case(ngspice, tmp_path, cell, run, stored, node, at):
+    _, figures = run_keep(ngspice, tmp_path, keep_cell(cell, {(run, stored, node): spike(at, 10.5)}))
+    assert figures.get(case_name("excursion", run, stored, cell, "pct")) == pytest.approx(10.5, abs=1e-3)
+    assert figures.get(case_name("held", run, stored, cell)) == 0
+    others = [case for case in KEEP_CASES if case != (run, stored)]
+    assert all(figures.get(case_name("held", *case, cell)) == 1 for case in others)
+    assert figures.get(f"held{KEEP_TAGS[cell]}") == 3
+    other = STATIC[1 - STATIC.index(cell)]
+    assert figures.get(f"held{KEEP_TAGS[other]}") == 4
+
+
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("run, stored", KEEP_CASES)
+@pytest.mark.parametrize("node", ["q", "q_n"])
+def test_keep_just_inside_ten_percent_holds(ngspice, tmp_path, cell, run, stored, node):
+    _, figures = run_keep(ngspice, tmp_path, keep_cell(cell, {(run, stored, node): spike(STOP_MIDDLE, 9.5)}))
+    assert figures.get(case_name("excursion", run, stored, cell, "pct")) == pytest.approx(9.5, abs=1e-3)
+    assert figures.get(f"held{KEEP_TAGS[cell]}") == 4
+
+
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("at", [BEFORE_STOP, AFTER_STOP])
+def test_keep_move_outside_the_stop_window_is_not_counted(ngspice, tmp_path, cell, at):
+    moves = {case + (node,): spike(at, 20) for case in KEEP_CASES for node in ("q", "q_n")}
+    _, figures = run_keep(ngspice, tmp_path, keep_cell(cell, moves))
+    for run, stored in KEEP_CASES:
+        assert figures.get(case_name("excursion", run, stored, cell, "pct")) == pytest.approx(0, abs=1e-3)
+    assert figures.get(f"held{KEEP_TAGS[cell]}") == 4
+
+
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("run, stored", KEEP_CASES)
+@pytest.mark.parametrize("q_move, q_n_move", [(3, 7), (7, 3), (12, 4), (4, 12)])
+def test_keep_excursion_is_the_larger_of_q_and_q_n(ngspice, tmp_path, cell, run, stored, q_move, q_n_move):
+    moves = {(run, stored, "q"): spike(STOP_MIDDLE, q_move),
+             (run, stored, "q_n"): spike(STOP_MIDDLE + 1000, q_n_move)}
+    _, figures = run_keep(ngspice, tmp_path, keep_cell(cell, moves))
+    worst = max(q_move, q_n_move)
+    assert figures.get(case_name("excursion", run, stored, cell, "pct")) == pytest.approx(worst, abs=1e-3)
+    assert figures.get(f"held{KEEP_TAGS[cell]}") == (4 if worst <= 10 else 3)
+
+
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("first, second", [(4, 8), (8, 4)])
+def test_keep_excursion_is_the_largest_over_the_stop(ngspice, tmp_path, cell, first, second):
+    moves = {("high", 1, "q"): spike(STOP_START, first) + spike(STOP_END, second)}
+    _, figures = run_keep(ngspice, tmp_path, keep_cell(cell, moves))
+    assert figures.get(case_name("excursion", "high", 1, cell, "pct")) == pytest.approx(max(first, second), abs=1e-3)
+
+
+# Every node but one stays beyond its own rail through the whole stop.
+@pytest.mark.parametrize("cell", STATIC)
+def test_keep_move_beyond_the_rail_counts_as_zero(ngspice, tmp_path, cell):
+    beyond = [(7.5, 0), (7.6, -6), (1009000, -6)]
+    moves = {case + (node,): beyond for case in KEEP_CASES for node in ("q", "q_n")}
+    moves[("low", 0, "q")] = spike(STOP_MIDDLE, 3)
+    _, figures = run_keep(ngspice, tmp_path, keep_cell(cell, moves))
+    for run, stored in KEEP_CASES:
+        expected = 3 if (run, stored) == ("low", 0) else 0
+        assert figures.get(case_name("excursion", run, stored, cell, "pct")) == pytest.approx(expected, abs=1e-3)
+    assert figures.get(f"held{KEEP_TAGS[cell]}") == 4
+
+
+# A cell that never takes the stored value at the last edge gives no held
+# figure, in either run, and the other cell keeps its own.
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("sampled", ["0", "stop_level", "(1-stop_level)"])
+def test_keep_without_capture_gives_no_figure(ngspice, tmp_path, cell, sampled):
+    result, figures = run_keep(ngspice, tmp_path, keep_cell(cell, sampled={KEEP_EDGES[-1]: sampled}))
+    assert result.returncode != 0 or f"held{KEEP_TAGS[cell]}" not in figures
+    other = STATIC[1 - STATIC.index(cell)]
+    assert figures.get(f"held{KEEP_TAGS[other]}") == 4
+
+
+# In one case Q is lifted to the stored value from 2.3 ns on, so it
+# already shows that value at the last edge and holds it through the
+# stop, and only the missing crossing tells. The lift ends at 7 ns, so
+# the other instance, which holds the opposite value then, still
+# crosses before the stop.
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("run, stored", KEEP_CASES)
+def test_keep_q_at_the_stored_value_before_the_last_edge_gives_no_figure(ngspice, tmp_path, cell, run, stored):
+    early = [(2.3, 0), (2.31, 100), (7, 100), (7.01, 0)]
+    result, figures = run_keep(ngspice, tmp_path, keep_cell(cell, {(run, 1 - stored, "q"): early}))
+    assert result.returncode != 0 or f"held{KEEP_TAGS[cell]}" not in figures
+    assert case_name("held", run, 1 - stored, cell) in figures
+    other = STATIC[1 - STATIC.index(cell)]
+    assert figures.get(f"held{KEEP_TAGS[other]}") == 4
+
+
+@pytest.mark.parametrize("cell", STATIC)
+def test_keep_with_q_that_never_moves_gives_no_figure(ngspice, tmp_path, cell):
+    still = stand_in({"q": [(0, 1), (1010000, 1)]}, cell)
+    result, figures = run_keep(ngspice, tmp_path, still)
+    assert result.returncode != 0 or f"held{KEEP_TAGS[cell]}" not in figures
+
+
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("node", ["q", "q_n"])
+def test_keep_without_a_driven_output_fails(ngspice, tmp_path, cell, node):
+    result, figures = run_keep(ngspice, tmp_path, keep_cell(cell, drop=[node]))
+    assert result.returncode != 0 or figures.get(f"held{KEEP_TAGS[cell]}", 0) < 4
+
+
+def test_keep_of_a_truncated_bench_fails(ngspice, tmp_path):
+    text = (BENCHES / "keep.sp").read_text()
+    result, figures = run_keep(ngspice, tmp_path, text=text[: text.index("* cases held of each cell")])
+    assert result.returncode != 0 or not {"held_detffk", "held_detffkr"} & set(figures)
+
+
+# ---------------------------------------------------------------
+# chain: the second stage takes the old value
+# ---------------------------------------------------------------
+
+CHAIN_EDGES = [4 * index for index in range(1, 11)]
+JUDGED = list(range(3, 11))
+RISING = [edge for edge in JUDGED if edge % 2]
+FALLING = [edge for edge in JUDGED if not edge % 2]
+
+
+def chain_cell(cell="lt_detffk_1", moves=None, **options):
+    """Sampling stand-in with moves keyed by (stored value, node)."""
+    listed = [(node, stored, points, "1") for (stored, node), points in (moves or {}).items()]
+    return sampling_cell(cell, CHAIN_EDGES, moves=listed, **options)
+
+
+def run_chain(ngspice, folder, *cells, text=None):
+    """Run the chain bench; a cell left out gets a clean stand-in."""
+    cell_text = "".join(cells)
+    for cell in STATIC:
+        if f".subckt {cell} " not in cell_text:
+            cell_text += chain_cell(cell)
+    return run_bench(ngspice, folder, text or (BENCHES / "chain.sp").read_text(), cell_text)
+
+
+def edge_at(index):
+    return 4 * index
+
+
+@pytest.mark.parametrize("cell", STATIC)
+def test_chain_clean_run(ngspice, tmp_path, cell):
+    _, figures = run_chain(ngspice, tmp_path, chain_cell(cell))
+    tag = KEEP_TAGS[cell]
+    assert figures.get(f"captured{tag}") == 8
+    assert all(figures.get(f"old_{index}{tag}") == 1 for index in JUDGED)
+    # 200 ps delay, less the clock ramp's 100 ps to half VDD
+    assert figures.get(f"hold_rise{tag}_ps") == pytest.approx(100 + CROSSING_PS, abs=2)
+    assert figures.get(f"hold_fall{tag}_ps") == pytest.approx(100 + CROSSING_PS, abs=2)
+
+
+# The stand-in passes D straight to Q for 1 ns after that edge, in both
+# stages, so the first stage still takes its new value and the second
+# one takes it too.
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("index", JUDGED)
+def test_chain_new_value_at_one_edge_drops_it(ngspice, tmp_path, cell, index):
+    _, figures = run_chain(ngspice, tmp_path, chain_cell(cell, transparent=[edge_at(index)]))
+    tag = KEEP_TAGS[cell]
+    assert figures.get(f"old_{index}{tag}") == 0
+    assert all(figures.get(f"old_{other}{tag}") == 1 for other in JUDGED if other != index)
+    assert figures.get(f"captured{tag}") == 7
+    other = STATIC[1 - STATIC.index(cell)]
+    assert figures.get(f"captured{KEEP_TAGS[other]}") == 8
+
+
+# The second Q holds the value of the edge before, so a move keyed by that
+# value leaves the first Q alone.
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("index", [5, 8])
+@pytest.mark.parametrize("offset, move, counted", [
+    (2.05, 10.5, False),
+    (2.05, 9.5, True),
+    (3.85, 10.5, False),
+    (3.85, 9.5, True),
+    (1.9, 40, True),
+    (3.95, 40, True),
+])
+def test_chain_second_q_band_of_ten_percent(ngspice, tmp_path, cell, index, offset, move, counted):
+    moves = {((index - 1) % 2, "q"): spike(edge_at(index) + offset, move)}
+    _, figures = run_chain(ngspice, tmp_path, chain_cell(cell, moves))
+    tag = KEEP_TAGS[cell]
+    assert figures.get(f"old_{index}{tag}") == int(counted)
+    assert figures.get(f"captured{tag}") == (8 if counted else 7)
+
+
+# smallest at each position, ascending and descending among them
+HOLD_ORDERS = [
+    [0.3, 0.5, 0.7, 0.9],
+    [0.7, 0.3, 0.9, 0.5],
+    [0.5, 0.9, 0.3, 0.7],
+    [0.9, 0.7, 0.5, 0.3],
+]
+
+
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("order", HOLD_ORDERS)
+def test_chain_hold_is_the_least_at_each_clock_edge(ngspice, tmp_path, cell, order):
+    delays = {edge_at(index): delay for index, delay in zip(RISING, order)}
+    delays |= {edge_at(index): delay + 0.2 for index, delay in zip(FALLING, order[::-1])}
+    _, figures = run_chain(ngspice, tmp_path, chain_cell(cell, delays=delays))
+    tag = KEEP_TAGS[cell]
+    assert figures.get(f"hold_rise{tag}_ps") == pytest.approx(300 - 100 + CROSSING_PS, abs=2)
+    assert figures.get(f"hold_fall{tag}_ps") == pytest.approx(500 - 100 + CROSSING_PS, abs=2)
+    assert figures.get(f"captured{tag}") == 8
+
+
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("index", [3, 4, 10])
+def test_chain_first_stage_that_does_not_toggle_gives_no_figure(ngspice, tmp_path, cell, index):
+    result, figures = run_chain(ngspice, tmp_path, chain_cell(cell, sampled={edge_at(index): "0"}))
+    tag = KEEP_TAGS[cell]
+    assert result.returncode != 0 or f"captured{tag}" not in figures
+    other = STATIC[1 - STATIC.index(cell)]
+    assert figures.get(f"captured{KEEP_TAGS[other]}") == 8
+
+
+@pytest.mark.parametrize("cell", STATIC)
+def test_chain_without_a_driven_q_fails(ngspice, tmp_path, cell):
+    result, figures = run_chain(ngspice, tmp_path, chain_cell(cell, drop=["q"]))
+    assert result.returncode != 0 or f"captured{KEEP_TAGS[cell]}" not in figures
+
+
+@pytest.mark.parametrize("first, second", [(5, 8), (8, 5)])
+def test_chain_cells_keep_their_own_edges(ngspice, tmp_path, first, second):
+    cells = [chain_cell(cell, transparent=[edge_at(index)]) for index, cell in zip((first, second), STATIC)]
+    _, figures = run_chain(ngspice, tmp_path, *cells)
+    assert figures.get(f"old_{first}_detffk") == 0
+    assert figures.get(f"old_{second}_detffk") == 1
+    assert figures.get(f"old_{second}_detffkr") == 0
+    assert figures.get(f"old_{first}_detffkr") == 1
+
+
+def test_chain_of_a_truncated_bench_fails(ngspice, tmp_path):
+    text = (BENCHES / "chain.sp").read_text()
+    result, figures = run_chain(ngspice, tmp_path, text=text[: text.index("  * edges that took the old value")])
+    assert result.returncode != 0 or not {"captured_detffk", "captured_detffkr"} & set(figures)
