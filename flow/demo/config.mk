@@ -24,16 +24,20 @@ export SDC_FILE        = $(LT_ROOT)/flow/demo/demo.sdc
 # ADDITIONAL_LIBS, so the Liberty goes in there.
 export ADDITIONAL_LEFS     = $(LT_ROOT)/lef/lt_detff_1.lef \
                              $(LT_ROOT)/lef/lt_detffr_1.lef \
+                             $(LT_ROOT)/lef/lt_detffk_1.lef \
+                             $(LT_ROOT)/lef/lt_detffkr_1.lef \
                              $(LT_ROOT)/lef/lt_clkdrv_4.lef \
                              $(LT_ROOT)/lef/lt_tap_1.lef
 export ADDITIONAL_TYP_LIBS = $(LT_LIBERTY)
 export ADDITIONAL_GDS      = $(LT_ROOT)/build/gds/lt_detff_1.gds \
                              $(LT_ROOT)/build/gds/lt_detffr_1.gds \
+                             $(LT_ROOT)/build/gds/lt_detffk_1.gds \
+                             $(LT_ROOT)/build/gds/lt_detffkr_1.gds \
                              $(LT_ROOT)/build/gds/lt_clkdrv_4.gds \
                              $(LT_ROOT)/build/gds/lt_tap_1.gds
 
 # The slices are instantiated by hand or placed by tapcell only.
-export DONT_USE_CELLS += lt_detff_1 lt_detffr_1 lt_clkdrv_4 lt_tap_1
+export DONT_USE_CELLS += lt_detff_1 lt_detffr_1 lt_detffk_1 lt_detffkr_1 lt_clkdrv_4 lt_tap_1
 
 # lt_tap_1 every four flip-flop slices, distance worked out there
 export TAPCELL_TCL       = $(LT_ROOT)/flow/demo/tapcell.tcl

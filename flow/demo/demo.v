@@ -8,7 +8,9 @@ module lt_demo (
     input  wire       load,
     input  wire [3:0] d,
     output wire [3:0] q,
-    output wire [3:0] q_reset
+    output wire [3:0] q_reset,
+    output wire [3:0] q_shift,
+    output wire [3:0] q_count
 );
 
     wire       clk_plain;
@@ -19,6 +21,12 @@ module lt_demo (
     wire [3:0] d_rst;
     wire [3:0] q_rst;
     wire [3:0] q_rst_n;
+    wire       clk_shift;
+    wire       clk_count;
+    wire [3:0] d_shift;
+    wire [3:0] d_count;
+    wire [3:0] q_shift_n;
+    wire [3:0] q_count_n;
 
     // clock drivers of the two DET banks, kept by dont_touch (keep.tcl)
     lt_clkdrv_4 u_clkdrv_plain (
@@ -29,6 +37,17 @@ module lt_demo (
     lt_clkdrv_4 u_clkdrv_reset (
         .A (clk),
         .X (clk_reset)
+    );
+
+    // clock drivers of the two static banks
+    lt_clkdrv_4 u_clkdrv_shift (
+        .A (clk),
+        .X (clk_shift)
+    );
+
+    lt_clkdrv_4 u_clkdrv_count (
+        .A (clk),
+        .X (clk_count)
     );
 
     // each bit: load mux, DET flip-flop, inverter, kit flip-flop
@@ -87,6 +106,42 @@ module lt_demo (
                 .RESET_B (rst_n),
                 .Q       (q_reset[index]),
                 .Q_N     ()
+            );
+        end
+    endgenerate
+
+    // static shift chain, each stage driving the next without a buffer,
+    // loaded from d[0] or fed back inverted from the last stage
+    sg13g2_mux2_1 u_shift_in (
+        .A0 (q_shift_n[3]),
+        .A1 (d[0]),
+        .S  (load),
+        .X  (d_shift[0])
+    );
+
+    assign d_shift[3:1] = q_shift[2:0];
+    assign d_count      = {q_count[2:0], q_count_n[3]};
+
+    generate
+        for (index = 0; index < 4; index = index + 1) begin : g_shift
+            lt_detffk_1 u_det (
+                .D   (d_shift[index]),
+                .CLK (clk_shift),
+                .Q   (q_shift[index]),
+                .Q_N (q_shift_n[index])
+            );
+        end
+    endgenerate
+
+    // static Johnson counter, cleared by rst_n at a clock edge
+    generate
+        for (index = 0; index < 4; index = index + 1) begin : g_count
+            lt_detffkr_1 u_det (
+                .D       (d_count[index]),
+                .RESET_B (rst_n),
+                .CLK     (clk_count),
+                .Q       (q_count[index]),
+                .Q_N     (q_count_n[index])
             );
         end
     endgenerate
