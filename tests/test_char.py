@@ -6,18 +6,22 @@ import dataclasses
 import pathlib
 import re
 import shutil
+import tomllib
 
 import pytest
 
 from tally.char import decks, liberty, run
 from tally.char.search import CharError, Look, Search, judge
-from tally.spice import Corner, SpiceError, batch, measures
+from tally.spice import Corner, SpiceError, batch, measures, read_corners
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = ROOT / "cells" / "lt_detff_1.spice"
 TT = Corner("tt_1p20V_25C", "tt", 1.2, 25)
-ROLES = {"kind": "det", "data": "D", "clock": "CLK", "output": "Q", "high_node": "n1", "low_node": "n2"}
+ROLES = {"kind": "det", "data": "D", "clock": "CLK", "output": "Q", "high_node": "n1", "low_node": "n2",
+         "hold_floor": "clock_to_q", "search_load": "largest", "data_history": "steady", "data_setup": "shared",
+         "half_period_ns": 1.5, "settle_ns_per_pf": 250.0, "search_step_ps": 5.0, "setup_reach_ns": 0.4,
+         "loads": (0.001, 0.002, 0.004, 0.007, 0.012), "delay_step_ps": (5.0,) * 5}
 
 
 @pytest.fixture(scope="module")
@@ -331,6 +335,7 @@ def test_liberty_groups_of_the_det():
     for kind in ("rising_edge", "falling_edge", "setup_rising", "hold_rising", "setup_falling", "hold_falling"):
         assert f"timing_type : {kind};" in text
     assert text.count("leakage_power ()") == 8
+    assert "no floor at" not in text
 
 
 @pytest.mark.parametrize("hold, floor, expected", [(0.2, 0.45, "0.45, 0.45"), (0.6, 0.45, "0.6, 0.6")])
@@ -377,6 +382,11 @@ DETFFR = ROOT / "cells" / "lt_detffr_1.spice"
 CLKDRV = ROOT / "cells" / "lt_clkdrv_4.spice"
 RESET_ROLES = {**ROLES, "reset": "RESET_B", "inverse": "Q_N"}
 BUFFER_ROLES = {"kind": "buffer", "input": "A", "output": "X", "loads": (0.002, 0.008, 0.025, 0.05, 0.1)}
+STATIC_ROLES = {**ROLES, "inverse": "Q_N", "store_node": "s", "loads": (0.001, 0.005, 0.02, 0.05, 0.1),
+                "hold_floor": "none", "search_load": "smallest", "data_history": "toggled", "data_setup": "shared",
+                "half_period_ns": 3.0, "settle_ns_per_pf": 40.0, "search_step_ps": 10.0, "setup_reach_ns": 0.8,
+                "delay_step_ps": (5.0, 10.0, 10.0, 10.0, 10.0)}
+STATIC_RESET_ROLES = {**STATIC_ROLES, "reset": "RESET_B", "data_setup": "alone"}
 
 
 def test_roles_of_the_committed_cells():
@@ -385,13 +395,15 @@ def test_roles_of_the_committed_cells():
     assert cells["lt_clkdrv_4"] == BUFFER_ROLES
     assert cells["lt_tap_1"] == {"kind": "tap"}
     assert cells["lt_detff_1"] == ROLES
+    assert cells["lt_detffk_1"] == STATIC_ROLES
+    assert cells["lt_detffkr_1"] == STATIC_RESET_ROLES
 
 
 @pytest.mark.parametrize("case, message", [
     ("char_misspelt_role.toml", "no use for resett"),
     ("char_buffer_no_input.toml", "lt_clkdrv_4 has no input"),
     ("char_buffer_falling_loads.toml", "load_pf is not strictly rising"),
-    ("char_det_own_loads.toml", "no use for load_pf"),
+    ("char_tap_loads.toml", "no use for load_pf"),
     ("char_two_roles.toml", "one pin two roles"),
 ])
 def test_bad_cell_entry_fails(case, message):
@@ -496,9 +508,16 @@ def test_hold_floor_is_the_slower_output(q, q_n):
     last = len(grid.loads) - 1
     delays[(0, last)]["delay_rising_fall"] = q
     delays[(0, last)]["inverse_delay_rising_rise"] = q_n
-    assert run.hold_floors(delays, grid, True)[(1, 0.0186)] == 0.43
-    assert run.hold_floors(delays, grid, False)[(1, 0.0186)] == q
-    assert run.hold_floors(delays, grid, True)[(0, 0.0186)] == 0.1
+    assert run.hold_floors(delays, grid, True, grid.loads)[(1, 0.0186)] == 0.43
+    assert run.hold_floors(delays, grid, False, grid.loads)[(1, 0.0186)] == q
+    assert run.hold_floors(delays, grid, True, grid.loads)[(0, 0.0186)] == 0.1
+
+
+def test_hold_floor_is_taken_at_the_largest_of_the_cells_own_loads():
+    grid, _ = run.read_config()
+    delays = {(i, j): {f"delay_{edge}_{sense}": 0.1 + j for edge in ("rising", "falling") for sense in ("rise", "fall")}
+              for i in range(len(grid.slews)) for j in range(3)}
+    assert run.hold_floors(delays, grid, False, (0.001, 0.05, 0.1))[(1, 0.6408)] == pytest.approx(2.1)
 
 
 # ---------------------------------------------------------------
@@ -827,3 +846,519 @@ def test_single_event_that_does_not_exist_fails(kind, single):
     with pytest.raises(CharError, match="no single"):
         decks.search_deck(kind, TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES,
                           0.0186, 0.0186, 0.012, 0.43e-9, 0.9e-9, 5, pin="reset", single=single)
+
+
+# ---------------------------------------------------------------
+# static cells: properties of their entries
+# ---------------------------------------------------------------
+
+STATIC = ROOT / "cells" / "lt_detffk_1.spice"
+STATIC_RESET = ROOT / "cells" / "lt_detffkr_1.spice"
+OWN_LOADS = CASES / "char_det_own_loads.toml"
+
+
+def edited_config(tmp_path, old, new):
+    text = OWN_LOADS.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "char.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_det_with_its_own_loads():
+    _, cells = run.read_config(OWN_LOADS)
+    assert cells["lt_detffk_1"] == STATIC_ROLES
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('hold_floor       = "none"\n', "", "hold_floor = None"),
+    ('hold_floor       = "none"\n', 'hold_floor = "no"\n', "hold_floor = 'no', not one of clock_to_q, none"),
+    ('search_load      = "smallest"\n', "", "search_load = None"),
+    ('search_load      = "smallest"\n', 'search_load = "least"\n', "search_load = 'least'"),
+    ("half_period_ns   = 3.0\n", "", "half_period_ns = None"),
+    ("half_period_ns   = 3.0\n", "half_period_ns = 0\n", "half_period_ns = 0"),
+    ("settle_ns_per_pf = 40\n", "settle_ns_per_pf = -40\n", "settle_ns_per_pf = -40"),
+    ("settle_ns_per_pf = 40\n", "settle_ns_per_pf = true\n", "settle_ns_per_pf = True"),
+    ("settle_ns_per_pf = 40\n", 'settle_ns_per_pf = "40"\n', "settle_ns_per_pf = '40'"),
+    ("search_step_ps   = 10\n", "", "search_step_ps = None"),
+    ("search_step_ps   = 10\n", "search_step_ps = 0.0\n", "search_step_ps = 0.0"),
+    ("setup_reach_ns   = 0.8\n", "", "setup_reach_ns = None"),
+    ("setup_reach_ns   = 0.8\n", "setup_reach_ns = 0\n", "setup_reach_ns = 0"),
+    ("setup_reach_ns   = 0.8\n", 'setup_reach_ns = "0.8"\n', "setup_reach_ns = '0.8'"),
+    ('data_history     = "toggled"\n', "", "data_history = None"),
+    ('data_history     = "toggled"\n', 'data_history = "toggle"\n', "data_history = 'toggle'"),
+    ('data_setup       = "shared"\n', "", "data_setup = None"),
+    ('data_setup       = "shared"\n', 'data_setup = "single"\n', "data_setup = 'single', not one of shared, alone"),
+    ("delay_step_ps    = [5, 10, 10, 10, 10]\n", "", "delay_step_ps = None, not one step for each of 5 loads"),
+    ("delay_step_ps    = [5, 10, 10, 10, 10]\n", "delay_step_ps = [5, 10, 10, 10]\n", "not one step for each of 5"),
+    ("delay_step_ps    = [5, 10, 10, 10, 10]\n", "delay_step_ps = [5, 10, 10, 10, 0]\n", "delay_step_ps holding 0"),
+    ("delay_step_ps    = [5, 10, 10, 10, 10]\n", "delay_step_ps = 5\n", "delay_step_ps = 5, not one step"),
+    ('store_node       = "s"\n', 'store_node       = ""\n', "store_node = ''"),
+    ("load_pf          = [0.001, 0.005, 0.02, 0.05, 0.1]\n", "load_pf = [0.001, 0.1, 0.05]\n",
+     "load_pf is not strictly rising"),
+])
+def test_bad_static_entry_fails(tmp_path, old, new, message):
+    with pytest.raises(CharError, match=re.escape(message)):
+        run.read_config(edited_config(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, key, value", [
+    ("settle_ns_per_pf = 40\n", "settle_ns_per_pf = 0.001\n", "settle_ns_per_pf", 0.001),
+    ('hold_floor       = "none"\n', 'hold_floor = "clock_to_q"\n', "hold_floor", "clock_to_q"),
+    ('search_load      = "smallest"\n', 'search_load = "largest"\n', "search_load", "largest"),
+])
+def test_static_entry_just_inside_its_limits(tmp_path, old, new, key, value):
+    _, cells = run.read_config(edited_config(tmp_path, old, new))
+    assert cells["lt_detffk_1"][key] == value
+
+
+@pytest.mark.parametrize("where, loads, index", [
+    ("smallest", (0.001, 0.1), 0), ("largest", (0.001, 0.1), 1),
+    ("smallest", (0.002, 0.005, 0.1), 0), ("largest", (0.002, 0.005, 0.1), 2),
+])
+def test_search_load_is_the_named_end_of_the_axis(where, loads, index):
+    assert run.search_index({"search_load": where}, len(loads)) == index
+
+
+def test_search_load_of_an_empty_axis_fails():
+    with pytest.raises(CharError, match="no load to search at"):
+        run.search_index({"search_load": "smallest"}, 0)
+
+
+
+
+# ---------------------------------------------------------------
+# static cells: hold without the CLK to Q floor
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("floor_kind, expected", [("clock_to_q", True), ("none", False)])
+def test_floor_follows_the_entry(floor_kind, expected):
+    assert run.floored({"hold_floor": floor_kind}) is expected
+
+
+@pytest.mark.parametrize("hold, floored_value, free_value", [
+    (0.449, 0.45, 0.449), (0.451, 0.451, 0.451), (0.2, 0.45, 0.2),
+])
+def test_written_hold_with_and_without_the_floor(hold, floored_value, free_value):
+    grid, _ = run.read_config()
+    constraints = {("data", "hold", a, b): {"rise_rise": hold, "fall_fall": 0.1}
+                   for a in grid.constraint_slews for b in grid.constraint_slews}
+    floor = {(level, slew): 0.45 for level in (0, 1) for slew in grid.constraint_slews}
+    with_floor = run.written(constraints, floor, grid, "hold")
+    without = run.written(constraints, None, grid, "hold")
+    for pair in with_floor:
+        assert with_floor[pair] == {"rise_rise": floored_value, "fall_fall": 0.45}
+        assert without[pair] == {"rise_rise": free_value, "fall_fall": 0.1}
+
+
+def fake_static_result(hold=0.2, reset_hold=0.15, reset=False):
+    """A static cell whose CLK to Q is 0.45 ns or more at every point, with no hold floor."""
+    base = fake_reset_result(reset_hold=reset_hold)
+    loads = STATIC_ROLES["loads"]
+    delays = {(i, j): {key: value + 0.45 for key, value in base.delays[(i, 0)].items()}
+              for i in range(len(base.grid.slews)) for j in range(len(loads))}
+    constraints = {}
+    for key, values in base.constraints.items():
+        if key[:2] == ("data", "hold"):
+            constraints[key] = {name: hold for name in EVENTS}
+        elif reset or key[0] == "data":
+            constraints[key] = values
+    name, roles, states = ("lt_detffkr_1", STATIC_RESET_ROLES, liberty.RESET_STATES) if reset else \
+        ("lt_detffk_1", STATIC_ROLES, liberty.STATES)
+    return run.Characterised(name, TT, base.grid, roles, delays, constraints, {}, {state: 70.0 for state in states},
+                             150, 1.0, [], base.reset_pairs if reset else {})
+
+
+def test_liberty_of_a_static_cell_without_reset():
+    text = liberty.write([fake_static_result()], {"lt_detffk_1": 40.0}, "case")
+    block = cell_block(text, "lt_detffk_1")
+    assert 'next_state : "D";' in block and "RESET_B" not in block
+    assert block.count("leakage_power ()") == 8 and 'when : "CLK&!D&Q";' in block
+    assert "no floor at the cell's own CLK to Q delay" in block and "Reset is synchronous" not in block
+    q_n = block.split("pin (Q_N) {")[1]
+    assert 'function : "IQN";' in q_n and q_n.count("timing_type") == 2
+    assert "max_capacitance : 0.1;" in q_n
+    assert block.count("(delay_5x5_lt_detffk_1)") == 16 and block.count("(energy_5x5_lt_detffk_1)") == 4
+    assert 'index_2 ("0.001, 0.005, 0.02, 0.05, 0.1");' in text.split("lu_table_template (delay_5x5_lt_detffk_1)")[1]
+
+
+@pytest.mark.parametrize("hold", [0.2, 0.449])
+def test_liberty_hold_of_a_static_cell_is_as_searched(hold):
+    text = liberty.write([fake_static_result(hold)], {"lt_detffk_1": 40.0}, "case")
+    block = text.split("timing_type : hold_rising;")[1].split("}")[0]
+    assert f'"{hold}, {hold}"' in block
+
+
+def test_liberty_reset_hold_of_a_static_cell_is_as_searched():
+    text = liberty.write([fake_static_result(reset_hold=0.15, reset=True)], {"lt_detffkr_1": 45.0}, "case")
+    block = cell_block(text, "lt_detffkr_1")
+    assert 'next_state : "(D&RESET_B)";' in block and block.count("leakage_power ()") == 16
+    assert "no floor at the cell's own CLK to Q delay" in block
+    reset = block.split("pin (RESET_B) {")[1].split("pin (Q) {")[0]
+    hold = reset.split("timing_type : hold_falling;")[1].split("timing ()")[0]
+    assert hold.count('"0.15"') == 2
+
+
+def test_liberty_of_a_static_cell_without_a_hold_search_fails():
+    result = fake_static_result()
+    del result.constraints[("data", "hold", 0.6408, 0.6408)]
+    with pytest.raises(CharError, match="no hold"):
+        liberty.write([result], {"lt_detffk_1": 40.0}, "case")
+
+
+# ---------------------------------------------------------------
+# static cells: delay-run timing and leakage states
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("slew, load, base, settle, expected_ns", [
+    (0.0186, 0.012, 1.5, 250, 1.5 + 4 * 0.0186 / 0.6 + 3.0),
+    (0.6408, 0.1, 3.0, 40, 3.0 + 4 * 0.6408 / 0.6 + 4.0),
+])
+def test_delay_half_period(slew, load, base, settle, expected_ns):
+    assert decks.delay_half_period(slew, load, base, settle) == pytest.approx(expected_ns * 1e-9)
+    assert decks.reset_half_period(slew, load, base, settle) == pytest.approx((expected_ns + 10) * 1e-9)
+
+
+def test_dynamic_delay_deck_keeps_its_timing():
+    deck = decks.delay_deck(TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, 0.0966, 0.007, 5)
+    assert deck.half_period == pytest.approx((1.5 + 4 * 0.0966 / 0.6 + 1.75) * 1e-9)
+
+
+def test_leak_deck_sets_the_storage_node():
+    text = decks.leak_deck(TT, STATIC.read_text(), "lt_detffk_1", STATIC_ROLES, 0.001)
+    assert ".nodeset v(xdut.n1)={high_level} v(xdut.n2)={low_level} v(q)={output_level} " \
+           "v(xdut.s)={output_level}" in text
+    assert "v(xdut.s)" not in decks.leak_deck(TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, 0.001)
+
+
+@pytest.mark.parametrize("level, output, holds", [
+    (1.081, 1, True), (1.079, 1, False), (0.119, 0, True), (0.121, 0, False), (float("nan"), 1, False),
+])
+def test_static_state_must_hold_at_the_operating_point(level, output, holds):
+    if holds:
+        run.held_state(level, output, 1.2, 10, "case")
+    else:
+        with pytest.raises(CharError, match="state is lost"):
+            run.held_state(level, output, 1.2, 10, "case")
+
+
+# ---------------------------------------------------------------
+# static cells on their schematics
+# ---------------------------------------------------------------
+
+def test_static_leakage_on_the_schematic(ngspice, tmp_path):
+    """Every one of the eight states of lt_detffk_1 holds at the operating point."""
+    grid, cells = run.read_config()
+    name, leakage, runs, _ = run.leak_job((TT, STATIC.read_text(), "lt_detffk_1", cells["lt_detffk_1"], grid,
+                                           tmp_path))
+    assert (name, runs, sorted(leakage)) == ("leakage", 8, sorted(liberty.STATES))
+    assert all(1 < value < 1e4 for value in leakage.values())
+
+
+def test_static_delay_run_on_the_schematic(ngspice, tmp_path):
+    """Q and Q_N of lt_detffk_1, with no reset pin, at both clock edges."""
+    grid, cells = run.read_config()
+    roles = cells["lt_detffk_1"]
+    key, figures, runs, _ = run.delay_job((TT, STATIC.read_text(), "lt_detffk_1", roles, grid, 1, 0, tmp_path))
+    assert (key, runs) == ((1, 0), 1)
+    for prefix in ("", "inverse_"):
+        for edge in ("rising", "falling"):
+            for sense in ("rise", "fall"):
+                assert 0.1 < figures[f"{prefix}delay_{edge}_{sense}"] < 0.6
+    assert "reset_rise_cap" not in figures
+    assert 0.001 < figures["data_rise_cap"] < 0.005
+
+
+def test_setup_judge_of_a_static_cell_on_the_schematic(ngspice, tmp_path):
+    """The judge of finding S4 on lt_detffk_1: a lead of -50 ps fails every event, 300 ps passes every one."""
+    grid, cells = run.read_config()
+    roles = cells["lt_detffk_1"]
+    deck = decks.search_deck("setup", TT, STATIC.read_text(), "lt_detffk_1", roles, 0.0186, 0.0186,
+                             roles["loads"][0], 0.43e-9, 0.5e-9, grid.step_ps)
+    session = run.Session(tmp_path, deck.text)
+    verdicts = {}
+    with session:
+        for offset in (-50e-12, 300e-12):
+            commands = [f"alterparam off_{name}={offset:.6e}" for name in deck.looks]
+            values = measures(session.send(commands + ["reset", "run", *deck.measure_lines]), deck.measure_names)
+            for name, looks in deck.looks.items():
+                seen = {(look.point, look.node): values[f"j_{name}_{look.point}_{look.node}"] for look in looks}
+                verdicts[(name, offset)] = judge(seen, looks, TT.vdd, grid.band_pct)[0]
+    for name in deck.looks:
+        assert verdicts[(name, -50e-12)] is False
+        assert verdicts[(name, 300e-12)] is True
+
+
+
+# ---------------------------------------------------------------
+# transients and job order
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("largest, card", [(5.0, ".tran 5p 2e-08 0 5p"), (10.0, ".tran 5p 2e-08 0 10p")])
+def test_transient_card_bounds_the_internal_step(largest, card):
+    assert decks.transient(5, largest, 2e-8) == card
+
+
+@pytest.mark.parametrize("load, largest", [(0.001, "5p"), (0.005, "10p"), (0.1, "10p")])
+def test_static_delay_run_takes_the_step_of_its_load(load, largest):
+    deck = decks.delay_deck(TT, STATIC.read_text(), "lt_detffk_1", STATIC_ROLES, 0.0966, load, 5)
+    assert re.search(rf"^\.tran 5p \S+ 0 {largest}$", deck.text, re.MULTILINE)
+
+
+def test_delay_run_off_the_load_axis_fails():
+    with pytest.raises(CharError, match="0.003 pF is not on the load axis"):
+        decks.delay_deck(TT, STATIC.read_text(), "lt_detffk_1", STATIC_ROLES, 0.0966, 0.003, 5)
+
+
+def test_static_search_takes_its_own_step_and_the_smallest_load():
+    deck = decks.search_deck("hold", TT, STATIC.read_text(), "lt_detffk_1", STATIC_ROLES, 0.0186, 0.0186,
+                             STATIC_ROLES["loads"][run.search_index(STATIC_ROLES, 5)], 0.43e-9, 0.5e-9, 5)
+    assert re.search(r"^\.tran 5p \S+ 0 10p$", deck.text, re.MULTILINE)
+    assert "cload q 0 1e-15" in deck.text
+
+
+def test_dynamic_decks_keep_the_print_step_as_their_largest_step():
+    delay = decks.delay_deck(TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, 0.0966, 0.012, 5)
+    search = decks.search_deck("setup", TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, 0.0186, 0.0186,
+                               0.012, 0.43e-9, 0.5e-9, 5)
+    for text in (delay.text, search.text):
+        assert re.search(r"^\.tran 5p \S+ 0 5p$", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("jobs, order", [([1.0, 3.0, 2.0], [3.0, 2.0, 1.0]), ([3.0, 1.0, 2.0], [3.0, 2.0, 1.0])])
+def test_pool_runs_the_longest_job_first_and_keeps_the_order(jobs, order):
+    seen = []
+
+    def square(job):
+        seen.append(job)
+        return job * job
+
+    assert run.pool_map(square, jobs, 1, cost=lambda job: job) == [job * job for job in jobs]
+    assert seen == order
+
+
+def test_delay_cost_counts_the_reset_stretch():
+    grid, cells = run.read_config()
+    plain = run.delay_cost((TT, "", "lt_detffk_1", cells["lt_detffk_1"], grid, 4, 0, None))
+    reset = run.delay_cost((TT, "", "lt_detffkr_1", cells["lt_detffkr_1"], grid, 4, 0, None))
+    later = run.delay_cost((TT, "", "lt_detffkr_1", cells["lt_detffkr_1"], grid, 4, 1, None))
+    assert plain == pytest.approx(7.5 * (3.0 + 4 * 0.6408 / 0.6 + 0.04) * 1e-9)
+    assert reset == pytest.approx(plain + 5.5 * (3.0 + 4 * 0.6408 / 0.6 + 0.04 + 10) * 1e-9)
+    assert later < reset
+
+
+
+# ---------------------------------------------------------------
+# static cells: their internal steps against the 5 ps reference
+# ---------------------------------------------------------------
+
+REFERENCE = tomllib.loads((CASES / "char_reference_detffk.toml").read_text())
+REFERENCE_NETLIST = CASES / "char_reference_detffk.spice"
+CORNERS = {corner.name: corner for corner in read_corners()}
+
+
+def close_to_reference(name, reference, value):
+    """1 % or 1 ps for a delay or slew, 2 % or 0.05 fJ for an energy."""
+    if "energy" in name:
+        return abs(value - reference) <= max(0.02 * abs(reference), 5e-5)
+    return abs(value - reference) <= max(0.01 * abs(reference), 0.001)
+
+
+@pytest.mark.parametrize("name, reference, value, close", [
+    ("delay_rising_rise", 0.3, 0.3029, True), ("delay_rising_rise", 0.3, 0.3031, False),
+    ("slew_rising_fall", 0.021, 0.0219, True), ("slew_rising_fall", 0.021, 0.0201, True),
+    ("slew_rising_fall", 0.021, 0.0221, False), ("output_rise_energy", 0.01, 0.01019, True),
+    ("output_rise_energy", 0.01, 0.01021, False), ("inverse_fall_energy", 0.001, 0.00105, True),
+    ("inverse_fall_energy", 0.001, 0.00106, False),
+])
+def test_reference_bounds(name, reference, value, close):
+    assert close_to_reference(name, reference, value) is close
+
+
+def point_id(point):
+    if "kind" in point:
+        return f"{point['corner']}-{point['kind']}-{point['data_slew']}-{point['clock_slew']}"
+    return f"{point['corner']}-{point['slew']}-{point['load']}"
+
+
+@pytest.mark.parametrize("point", REFERENCE["delay"], ids=point_id)
+def test_static_delay_run_against_the_5_ps_reference(ngspice, tmp_path, point):
+    grid, cells = run.read_config()
+    job = (CORNERS[point["corner"]], REFERENCE_NETLIST.read_text(), "lt_detffk_1", cells["lt_detffk_1"], grid,
+           point["slew"], point["load"], tmp_path)
+    _, figures, _, _ = run.delay_job(job)
+    off = {name: (value, figures[name]) for name, value in point["figures"].items()
+           if not close_to_reference(name, value, figures[name])}
+    assert not off
+
+
+# The searches run at the fast slew pair only, to keep the unit tests
+# short. The slow pairs stay in the file as the record of the comparison.
+@pytest.mark.parametrize("point", [point for point in REFERENCE["search"] if point["data_slew"] == 0.0186
+                                   and point["clock_slew"] == 0.0186], ids=point_id)
+def test_static_search_against_the_5_ps_reference(ngspice, tmp_path, point):
+    grid, cells = run.read_config()
+    kind, data_slew, slowest = point["kind"], point["data_slew"], point["slowest_ns"]
+    low, reach = run.search_bracket(kind, data_slew, slowest)
+    job = (kind, CORNERS[point["corner"]], REFERENCE_NETLIST.read_text(), "lt_detffk_1", cells["lt_detffk_1"],
+           grid, data_slew, point["clock_slew"], low * 1e-9, reach * 1e-9, point["settle_ns"] * 1e-9, tmp_path,
+           "data", None)
+    _, results, runs, _, _ = run.search_job(job)
+    bound = run.resolution(kind, data_slew, slowest, grid.steps) + grid.guard_ps * 1e-3
+    assert runs == grid.steps
+    for event, value in point["values"].items():
+        assert abs(results[event] - value) <= bound + 1e-9, event
+
+
+
+# ---------------------------------------------------------------
+# D history of a delay run
+# ---------------------------------------------------------------
+
+def data_edges(deck_text):
+    """Start level and 50 % times of the edges of vdat."""
+    wave = re.search(r"^vdat \S+ 0 pwl\((.*)\)$", deck_text, re.MULTILINE).group(1).split()
+    points = [(float(at), level) for at, level in zip(wave[::2], wave[1::2])]
+    return points[0][1], [(first[0] + second[0]) / 2 for first, second in zip(points, points[1:])
+                          if first[1] != second[1]]
+
+
+@pytest.mark.parametrize("history, start, count", [("steady", "0", 4), ("toggled", "'vdd'", 5)])
+def test_data_history_of_the_delay_run(history, start, count):
+    roles = {**STATIC_ROLES, "data_history": history}
+    deck = decks.delay_deck(TT, STATIC.read_text(), "lt_detffk_1", roles, 0.0966, 0.001, 5)
+    level, edges = data_edges(deck.text)
+    assert (level, len(edges)) == (start, count)
+    assert edges[-4:] == pytest.approx([at * deck.half_period for at, _ in decks.DATA_EDGES])
+    if history == "toggled":
+        assert edges[0] == pytest.approx(0.5 * deck.half_period)
+    assert deck.names.count("dcharge0") == 1 and "dcharge4" not in deck.names
+
+
+
+@pytest.mark.parametrize("setup, kind, pin, singles", [
+    ("shared", "setup", "data", [None]), ("alone", "setup", "data", [name for name, *_ in decks.SETUP_EVENTS]),
+    ("shared", "setup", "reset", [name for name, *_ in decks.SETUP_EVENTS]), ("alone", "hold", "data", [None]),
+    ("alone", "hold", "reset", [None]),
+])
+def test_setup_events_that_run_alone(setup, kind, pin, singles):
+    assert run.setup_singles({"data_setup": setup}, kind, pin) == singles
+
+
+def test_single_setup_event_of_d_holds_reset_b_high():
+    deck = decks.search_deck("setup", TT, STATIC_RESET.read_text(), "lt_detffkr_1", STATIC_RESET_ROLES,
+                             0.0186, 0.0186, 0.001, 0.43e-9, 0.5e-9, 5, single="rise_fall")
+    assert list(deck.looks) == ["rise_fall"] and "vhold reset_b 0 {vdd}" in deck.text
+    data = next(line for line in deck.text.splitlines() if line.startswith("vdat"))
+    assert data.startswith("vdat d 0 pwl(0 'vdd' ")
+
+
+def test_search_cost_counts_the_edges_of_its_deck():
+    grid, cells = run.read_config()
+    roles = cells["lt_detffkr_1"]
+    hp = decks.search_half_period(0.0186, 0.0186, 0.43e-9, 0.5e-9)
+    shared = ("setup", TT, "", "lt_detffkr_1", roles, grid, 0.0186, 0.0186, -0.2e-9, 0.43e-9, 0.5e-9, None, "data", None)
+    alone = shared[:-1] + ("rise_rise",)
+    assert run.search_cost(shared) == pytest.approx(6 * 11 * hp)
+    assert run.search_cost(alone) == pytest.approx(6 * 5 * hp)
+
+
+# ---------------------------------------------------------------
+# setup reach
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("reach", [0.4, 0.9])
+def test_setup_bracket_follows_the_cells_reach(reach):
+    ramp = decks.full_ramp(0.0186)
+    assert run.search_bracket("setup", 0.0186, 0.3, reach) == (run.SEARCH_LOW_NS, pytest.approx(reach + ramp))
+    assert run.resolution("setup", 0.0186, 0.3, 6, reach) == pytest.approx((reach + ramp - run.SEARCH_LOW_NS) / 64)
+
+
+def test_setup_reach_leaves_hold_alone():
+    assert run.search_bracket("hold", 0.0186, 0.3, 0.4) == run.search_bracket("hold", 0.0186, 0.3, 0.9)
+
+
+def test_setup_just_past_the_reach_is_undecided():
+    low, reach = run.search_bracket("setup", 0.0186, 0.3, 0.4)
+    search = Search("s", low, reach, 6)
+    with pytest.raises(CharError, match="undecided"):
+        drive(search, reach + 0.001)
+
+
+# ---------------------------------------------------------------
+# a stalled transient runs again at the print step
+# ---------------------------------------------------------------
+
+STALLED = SpiceError("run: doAnalyses: TRAN:  Timestep too small; time = 5.07645e-08, timestep = 1.25e-23")
+
+
+def test_tran_card_of_a_static_deck():
+    deck = decks.delay_deck(TT, STATIC.read_text(), "lt_detffk_1", STATIC_ROLES, 0.0966, 0.005, 5)
+    step, stop, largest = decks.tran_card(deck.text)
+    assert (step, largest) == ("5p", "10p")
+    assert decks.tran_card(decks.at_print_step(deck.text)) == (step, stop, step)
+
+
+@pytest.mark.parametrize("text, count", [("* none\n.end\n", 0), (".tran 5p 1n 0 5p\n.tran 5p 2n 0 5p\n", 2),
+                                         (".tran 5p 1n\n", 0)])
+def test_deck_without_one_tran_card_fails(text, count):
+    with pytest.raises(CharError, match=f"a deck with {count} .tran cards"):
+        decks.tran_card(text)
+
+
+@pytest.mark.parametrize("error, card, expected", [
+    (STALLED, ".tran 5p 1n 0 10p", True), (STALLED, ".tran 5p 1n 0 5p", False),
+    (SpiceError("run: ngspice exited with 1"), ".tran 5p 1n 0 10p", False),
+])
+def test_only_a_stall_above_the_print_step_runs_again(error, card, expected):
+    assert run.stalled(error, card + "\n") is expected
+
+
+def test_stalled_delay_run_runs_again_at_the_print_step(ngspice, tmp_path, monkeypatch):
+    grid, cells = run.read_config()
+    seen = []
+
+    def stall_once(folder, text):
+        seen.append(decks.tran_card(text)[2])
+        if len(seen) == 1:
+            raise STALLED
+        return batch(folder, text)
+
+    monkeypatch.setattr(run, "batch", stall_once)
+    key, figures, runs, _ = run.delay_job((TT, STATIC.read_text(), "lt_detffk_1", cells["lt_detffk_1"], grid, 1, 1,
+                                           tmp_path))
+    assert (key, runs, seen) == ((1, 1), 2, ["10p", "5p"])
+    assert (tmp_path / "print_step" / "run.log").is_file() and 0.1 < figures["delay_rising_rise"] < 0.6
+
+
+def test_delay_run_that_fails_otherwise_stops(tmp_path, monkeypatch):
+    grid, cells = run.read_config()
+
+    def exits(folder, text):
+        raise SpiceError(f"{folder}: ngspice exited with 1")
+
+    monkeypatch.setattr(run, "batch", exits)
+    with pytest.raises(SpiceError, match="exited with 1"):
+        run.delay_job((TT, STATIC.read_text(), "lt_detffk_1", cells["lt_detffk_1"], grid, 1, 1, tmp_path))
+
+
+def test_stalled_search_step_runs_again_at_the_print_step(ngspice, tmp_path, monkeypatch):
+    grid, cells = run.read_config()
+    roles = cells["lt_detffk_1"]
+    sent = []
+    send = run.Session.send
+
+    def stall_once(self, commands):
+        sent.append(commands)
+        if len(sent) == 2:
+            send(self, commands)
+            raise STALLED
+        return send(self, commands)
+
+    monkeypatch.setattr(run.Session, "send", stall_once)
+    grid = dataclasses.replace(grid, steps=2)
+    job = ("setup", TT, STATIC.read_text(), "lt_detffk_1", roles, grid, 0.0186, 0.0186, -0.2e-9, 0.6e-9, 0.5e-9,
+           tmp_path, "data", None)
+    _, results, runs, _, _ = run.search_job(job)
+    assert runs == grid.steps + 1 and len(results) == 4
+    assert sent[2][0].startswith("tran 5p ") and sent[2][0].endswith(" 0 5p")

@@ -88,7 +88,7 @@ def test_tolerance_is_the_search_resolution_the_guard_and_two_ps(sheet):
 
 
 def test_plan_of_the_base_case(sheet):
-    plan = {planned.entry: planned for planned in crosscheck.constraint_plan(sheet, 6, 5)}
+    plan = {planned.entry: planned for planned in crosscheck.constraint_plan(sheet, 6, 5, ROLES)}
     assert len(plan) == 8
     at_floor = {entry for entry, planned in plan.items() if planned.at_floor}
     assert at_floor == {Entry("hold_rising", "rise_constraint"), Entry("hold_falling", "rise_constraint")}
@@ -192,7 +192,7 @@ def test_swap_just_inside_twice_the_tolerance_is_missed(first, second):
 
 
 def test_swap_lines_of_the_base_case(sheet):
-    lines = crosscheck.constraint_swaps(crosscheck.constraint_plan(sheet, 6, 5))
+    lines = crosscheck.constraint_swaps(crosscheck.constraint_plan(sheet, 6, 5, ROLES))
     assert len(lines) == 8
     verdict = {line.split(":")[0]: line.rsplit(": ", 1)[1] for line in lines}
     assert verdict["swap setup_rising rise_constraint / setup_falling rise_constraint"] == "would not be caught"
@@ -325,7 +325,7 @@ def test_wave_refuses_overlapping_edges():
 @pytest.mark.parametrize("entry", crosscheck.ENTRIES, ids=lambda entry: f"{entry.timing_type}-{entry.sense}")
 def test_constraint_deck_places_the_data_edge(sheet, entry):
     deck = crosscheck.constraint_deck(entry, 0.1, TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, sheet,
-                                      0.0186, 0.0186, 0.012, 5, "case")
+                                      0.0186, 0.0186, -1, 5, "case")
     edges = crossings(deck.text)
     clock_at, clock_level = edges["vclk"][-1]
     assert clock_level == entry.clock_level and len(edges["vclk"]) == 2
@@ -365,7 +365,7 @@ def test_constraint_decks_on_the_schematic(ngspice, sheet, tmp_path):
              (Entry("hold_falling", "rise_constraint"), 1.2, True),
              (Entry("hold_falling", "rise_constraint"), -0.1, False)]
     decks = [crosscheck.constraint_deck(entry, offset, TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, sheet,
-                                        0.0186, 0.0186, 0.012, 5, f"case{number}")
+                                        0.0186, 0.0186, -1, 5, f"case{number}")
              for number, (entry, offset, _) in enumerate(cases)]
     results, _ = crosscheck.run_all(decks, tmp_path, 3)
     for deck, (_, _, passes) in zip(decks, cases):
@@ -429,7 +429,7 @@ def test_reset_netlist_without_reset_b_fails(tmp_path):
 
 
 @pytest.mark.parametrize("cell, message", [
-    ("lt_clkdrv_4", "of kind buffer"), ("lt_tap_1", "of kind tap"), (None, "4 cells, name one with --cell"),
+    ("lt_clkdrv_4", "of kind buffer"), ("lt_tap_1", "of kind tap"), (None, "6 cells, name one with --cell"),
 ])
 def test_crosscheck_of_a_cell_that_is_no_det_fails(tmp_path, cell, message):
     with pytest.raises(CharError, match=message):
@@ -487,7 +487,8 @@ def test_floor_takes_q_n_where_it_is_slower(q, q_n, expected):
 
 
 def test_reset_plan_of_the_case(reset_sheet):
-    plan = [planned for planned in crosscheck.constraint_plan(reset_sheet, 6, 5) if planned.entry.pin == "reset"]
+    plan = [planned for planned in crosscheck.constraint_plan(reset_sheet, 6, 5, RESET_ROLES)
+            if planned.entry.pin == "reset"]
     assert len(plan) == 8
     by_entry = {planned.entry: planned for planned in plan}
     setup = by_entry[Entry("setup_falling", "rise_constraint", "reset")]
@@ -499,7 +500,7 @@ def test_reset_plan_of_the_case(reset_sheet):
 
 
 def test_swap_lines_of_the_reset_case(reset_sheet):
-    lines = crosscheck.constraint_swaps(crosscheck.constraint_plan(reset_sheet, 6, 5))
+    lines = crosscheck.constraint_swaps(crosscheck.constraint_plan(reset_sheet, 6, 5, RESET_ROLES))
     assert len(lines) == 16
     assert sum(line.startswith("swap RESET_B ") for line in lines) == 8
 
@@ -507,7 +508,7 @@ def test_swap_lines_of_the_reset_case(reset_sheet):
 def test_reset_constraint_deck_drives_reset_b_and_holds_d(reset_sheet):
     entry = Entry("setup_rising", "rise_constraint", "reset")
     deck = crosscheck.constraint_deck(entry, 0.2, TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES,
-                                      reset_sheet, 0.6408, 0.6408, 0.012, 5, "case")
+                                      reset_sheet, 0.6408, 0.6408, -1, 5, "case")
     assert "\nvd rb 0 pwl(" in deck.text and "\nvhold d 0 {vdd}" in deck.text and "\ncq q 0 0.012p" in deck.text
     assert "xdut d rb clk q qn vdd 0 lt_detffr_1" in deck.text
 
@@ -549,9 +550,101 @@ def test_reset_constraint_decks_on_the_schematic(ngspice, reset_sheet, tmp_path)
     entry = Entry("setup_falling", "rise_constraint", "reset")
     cases = [(0.6, True), (-0.1, False)]
     decks = [crosscheck.constraint_deck(entry, offset, TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES,
-                                        reset_sheet, 0.6408, 0.6408, 0.012, 5, f"case{number}")
+                                        reset_sheet, 0.6408, 0.6408, -1, 5, f"case{number}")
              for number, (offset, _) in enumerate(cases)]
     results, _ = crosscheck.run_all(decks, tmp_path, 2)
     for deck, (_, passes) in zip(decks, cases):
+        passed, _ = crosscheck.constraint_verdict(results[deck.tag], deck.data["looks"], TT.vdd, 10)
+        assert passed is passes
+
+
+# ---------------------------------------------------------------
+# static cells: no hold floor, searches at the smallest load
+# ---------------------------------------------------------------
+
+STATIC_BASE = CASES / "crosscheck_static_tt.lib"
+STATIC = ROOT / "cells" / "lt_detffk_1.spice"
+STATIC_ROLES = run.read_config()[1]["lt_detffk_1"]
+STATIC_RESET_ROLES = run.read_config()[1]["lt_detffkr_1"]
+
+
+@pytest.fixture(scope="module")
+def static_sheet():
+    return crosscheck.read_liberty(STATIC_BASE, "lt_detffk_1", STATIC_ROLES)
+
+
+def test_reads_the_static_case(static_sheet):
+    assert static_sheet.delays[(1, "cell_rise")].index_2 == (0.001, 0.005, 0.02, 0.05, 0.1)
+    assert static_sheet.inverse_delays[(0, "cell_rise")].at(1, 1) == 0.226622
+    assert static_sheet.constraints[("hold_rising", "rise_constraint")].at(0, 0) == 0.170925
+    assert not static_sheet.reset_constraints and not static_sheet.reset_energy
+
+
+def test_plan_of_the_static_case_has_no_floor(static_sheet):
+    plan = crosscheck.constraint_plan(static_sheet, 6, 5, STATIC_ROLES)
+    assert len(plan) == 8
+    assert all(planned.floor is None and set(planned.offsets) == {"at", "below"} for planned in plan)
+    hold = {planned.entry: planned for planned in plan}[Entry("hold_rising", "rise_constraint")]
+    assert hold.tolerance == pytest.approx(crosscheck.tolerance("hold", static_sheet, 0.0186, 0, 6, 5, 0))
+    assert hold.tolerance < crosscheck.tolerance("hold", static_sheet, 0.0186, 0, 6, 5, -1)
+
+
+def test_static_hold_below_its_delay_is_judged_by_the_simulation():
+    planned = Planned(HOLD, 0.17, 0.0256, None, 0.0186, 0.0186)
+    line = crosscheck.judge_constraint(planned, {"at": True, "below": False})
+    assert line.holds and "below its CLK to Q floor" not in line.text
+
+
+def two_load_sheet(small, large):
+    def one(value_small, value_large):
+        return Table((0.0186,), (0.001, 0.1), ((value_small, value_large),))
+    delays = {}
+    for level in (0, 1):
+        delays[(level, "cell_rise")] = one(small, large)
+        delays[(level, "cell_fall")] = one(0.1, 0.1)
+    return crosscheck.Sheet(1.2, {}, delays, {}, {}, {})
+
+
+@pytest.mark.parametrize("small, large", [(0.3, 0.8), (0.8, 0.3)])
+def test_tolerance_follows_the_search_load(small, large):
+    sheet = two_load_sheet(small, large)
+    smallest, _ = crosscheck.search_setting(sheet, STATIC_ROLES)
+    largest, _ = crosscheck.search_setting(sheet, ROLES)
+    ramp = 0.0186 / 0.6
+    for index, delay in ((smallest, small), (largest, large)):
+        expected = (2.5 * delay + 0.2 + ramp + 0.2) / 64 + 0.005 + crosscheck.MARGIN_NS
+        assert crosscheck.tolerance("hold", sheet, 0.0186, 0, 6, 5, index) == pytest.approx(expected)
+
+
+def test_swap_lines_of_the_static_case(static_sheet):
+    lines = crosscheck.constraint_swaps(crosscheck.constraint_plan(static_sheet, 6, 5, STATIC_ROLES))
+    assert len(lines) == 8 and not any("caught by the floor" in line for line in lines)
+
+
+def test_static_reset_case_reads_scalar_reset_b():
+    sheet = crosscheck.read_liberty(STATIC_BASE, "lt_detffkr_1", STATIC_RESET_ROLES)
+    plan = crosscheck.constraint_plan(sheet, 6, 5, STATIC_RESET_ROLES)
+    reset = [planned for planned in plan if planned.entry.pin == "reset"]
+    assert len(reset) == 8 and all(planned.floor is None for planned in reset)
+    assert crosscheck.reset_pairs(sheet) == {"setup": (0.6408, 0.6408), "hold": (0.6408, 0.6408)}
+
+
+def test_static_events_have_q_n_and_no_reset_b():
+    assert set(crosscheck.events_of(STATIC_ROLES)) == set(crosscheck.EVENTS) | set(crosscheck.INVERSE_EVENTS)
+    assert [label for label, *_ in crosscheck.figures_of(STATIC_ROLES)][-2:] == ["Q_N rise_power", "Q_N fall_power"]
+
+
+def test_static_constraint_decks_on_the_schematic(ngspice, static_sheet, tmp_path):
+    """Setup and hold of lt_detffk_1 at 1 fF, the load of the characteriser's searches."""
+    cases = [(Entry("setup_falling", "rise_constraint"), 0.3, True),
+             (Entry("setup_falling", "rise_constraint"), -0.1, False),
+             (Entry("hold_rising", "fall_constraint"), 0.5, True),
+             (Entry("hold_rising", "fall_constraint"), 0.0, False)]
+    decks = [crosscheck.constraint_deck(entry, offset, TT, STATIC.read_text(), "lt_detffk_1", STATIC_ROLES,
+                                        static_sheet, 0.0186, 0.0186, 0, 5, f"case{number}")
+             for number, (entry, offset, _) in enumerate(cases)]
+    assert all("\ncq q 0 0.001p" in deck.text for deck in decks)
+    results, _ = crosscheck.run_all(decks, tmp_path, 2)
+    for deck, (_, _, passes) in zip(decks, cases):
         passed, _ = crosscheck.constraint_verdict(results[deck.tag], deck.data["looks"], TT.vdd, 10)
         assert passed is passes

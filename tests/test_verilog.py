@@ -359,3 +359,86 @@ def test_bad_reset_liberty_fails(tmp_path, case, message):
     assert result.returncode == 1
     assert message in result.stderr
     assert not outdir.exists()
+
+
+# ---------------------------------------------------------------
+# static cells, from a Liberty written by tally.char
+# ---------------------------------------------------------------
+
+STATIC = CASES / "verilog_static.lib"
+
+
+@pytest.fixture
+def static_models(tmp_path):
+    result, outdir = generate(tmp_path, STATIC)
+    assert result.returncode == 0, result.stderr
+    return outdir
+
+
+def test_detffk_has_q_n_and_no_reset(static_models):
+    text = (static_models / "lt_detffk_1.v").read_text()
+    lines = text.splitlines()
+    assert "module lt_detffk_1 (CLK, D, Q, Q_N);" in lines
+    assert "  always @(posedge CLK or negedge CLK)" in lines and "    IQ <= D;" in lines
+    assert "  assign IQN = ~IQ;" in lines and "  assign Q = IQ;" in lines and "  assign Q_N = IQN;" in lines
+    assert "RESET_B" not in text and "act only at" not in text
+
+
+def test_detffkr_stores_d_and_reset_b(static_models):
+    lines = (static_models / "lt_detffkr_1.v").read_text().splitlines()
+    assert "module lt_detffkr_1 (CLK, D, RESET_B, Q, Q_N);" in lines
+    assert "    IQ <= D & RESET_B;" in lines and "  assign Q_N = IQN;" in lines
+    assert "  // D and RESET_B act only at the next edge of CLK, of either polarity" in lines
+
+
+def test_static_specify_numbers(static_models):
+    # read from verilog_static.lib: delays at entry 2 of each index, D's
+    # checks at the slower slew pair where they are largest, RESET_B's scalar
+    assert specify_lines(static_models / "lt_detffk_1.v") == [
+        "(posedge CLK => (Q +: D)) = (0.346749, 0.326798);",
+        "(negedge CLK => (Q +: D)) = (0.375351, 0.285826);",
+        "(posedge CLK => (Q_N -: D)) = (0.26779, 0.28425);",
+        "(negedge CLK => (Q_N -: D)) = (0.226622, 0.312804);",
+        "$setuphold (posedge CLK, D, 0.4305, 0.413639);",
+        "$setuphold (negedge CLK, D, 0.404438, 0.413639);",
+    ]
+    assert specify_lines(static_models / "lt_detffkr_1.v")[-2:] == [
+        "$setuphold (posedge CLK, RESET_B, 0.4305, 0.371687);",
+        "$setuphold (negedge CLK, RESET_B, 0.378375, 0.33121);",
+    ]
+
+
+def test_detffk_takes_d_at_both_edges(tmp_path, static_models):
+    output = simulate(tmp_path, [static_models / "lt_detffk_1.v", CASES / "verilog_detffk_tb.v"])
+    assert "FAIL" not in output
+    assert "PASS 13 checks" in output
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("assign Q_N = IQN;", "assign Q_N = IQ;", "FAIL rising edge takes 1: q=1 q_n=1"),
+    ("posedge CLK or negedge CLK", "posedge CLK", "FAIL falling edge takes 0"),
+])
+def test_detffk_testbench_catches_a_wrong_model(tmp_path, static_models, old, new, message):
+    model = static_models / "lt_detffk_1.v"
+    text = model.read_text()
+    assert text.count(old) == 1
+    model.write_text(text.replace(old, new))
+    output = simulate(tmp_path, [model, CASES / "verilog_detffk_tb.v"])
+    assert message in output
+    assert "PASS" not in output
+
+
+def test_detffkr_resets_at_both_edges(tmp_path, static_models):
+    output = simulate(tmp_path, [static_models / "lt_detffkr_1.v", CASES / "verilog_detffkr_tb.v"])
+    assert "FAIL" not in output
+    assert "PASS 14 checks" in output
+
+
+def test_detffkr_testbench_catches_an_asynchronous_reset(tmp_path, static_models):
+    model = static_models / "lt_detffkr_1.v"
+    text = model.read_text()
+    model.write_text(text.replace("posedge CLK or negedge CLK)", "posedge CLK or negedge CLK or negedge RESET_B)"))
+    output = simulate(tmp_path, [model, CASES / "verilog_detffkr_tb.v"])
+    assert "FAIL reset waits for an edge" in output
+    assert "FAIL a pulse between edges is lost" in output
+    assert "PASS" not in output

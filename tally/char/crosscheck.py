@@ -169,9 +169,9 @@ def sheet_of(library, path, cell, roles):
 # figures taken from the Liberty
 # ---------------------------------------------------------------
 
-def slowest(sheet, column):
-    """Largest CLK to Q delay of both arcs at clock slew index column and the largest load."""
-    return max(sheet.delays[(level, name)].at(column, -1) for level in (0, 1)
+def slowest(sheet, column, load=-1):
+    """Largest CLK to Q delay of both arcs at clock slew index column and load index load."""
+    return max(sheet.delays[(level, name)].at(column, load) for level in (0, 1)
                for name in ("cell_rise", "cell_fall"))
 
 
@@ -201,21 +201,27 @@ def reset_pairs(sheet):
     return pairs
 
 
-def settle(sheet, column):
-    """Time in ns for Q to settle at the largest load, as tally.char.run allows for it."""
-    slew = max(sheet.delays[(level, name)].at(column, -1) for level in (0, 1)
+def settle(sheet, column, load=-1):
+    """Time in ns for Q to settle at load index load, as tally.char.run allows for it."""
+    slew = max(sheet.delays[(level, name)].at(column, load) for level in (0, 1)
                for name in ("rise_transition", "fall_transition"))
-    return slowest(sheet, column) + 1.5 * slew
+    return slowest(sheet, column, load) + 1.5 * slew
 
 
-def bracket(kind, sheet, data_slew, column):
-    """The far end of tally.char's search bracket in ns."""
-    return run.search_bracket(kind, data_slew, slowest(sheet, column))[1]
+def bracket(kind, sheet, data_slew, column, setup_reach=run.SETUP_REACH_NS, load=-1):
+    """The far end of tally.char's search bracket in ns, for a search at load index load."""
+    return run.search_bracket(kind, data_slew, slowest(sheet, column, load), setup_reach)[1]
 
 
-def tolerance(kind, sheet, data_slew, column, steps, guard_ps):
-    """One search step, the characteriser's guard and a margin, in ns."""
-    return run.resolution(kind, data_slew, slowest(sheet, column), steps) + guard_ps * 1e-3 + MARGIN_NS
+def tolerance(kind, sheet, data_slew, column, steps, guard_ps, load=-1, setup_reach=run.SETUP_REACH_NS):
+    """One search step, the characteriser's guard and a margin, in ns, for a search at load index load."""
+    return (run.resolution(kind, data_slew, slowest(sheet, column, load), steps, setup_reach)
+            + guard_ps * 1e-3 + MARGIN_NS)
+
+
+def search_setting(sheet, roles):
+    """Load index of tally.char's searches and whether hold carries the CLK to Q floor, from the cell's entry."""
+    return run.search_index(roles, len(sheet.delays[(1, "cell_rise")].index_2)), run.floored(roles)
 
 
 def energy_point(rise, fall):
@@ -343,7 +349,7 @@ RESET_ENTRIES = tuple(Entry(timing_type, sense, "reset") for timing_type in CONS
 # of D the node is higher and the open node charges about 2 ps sooner.
 
 def constraint_deck(entry, offset, corner, netlist_text, cell, roles, sheet, data_slew, clock_slew,
-                    load, step_ps, tag):
+                    probe, step_ps, tag):
     """A clock edge that must capture entry.value, with D's event offset ns from it (before it for setup).
 
     The edge before it captures the opposite value with ample margin, and D
@@ -351,8 +357,9 @@ def constraint_deck(entry, offset, corner, netlist_text, cell, roles, sheet, dat
     """
     column = sheet.delays[(1, "cell_rise")].index_1.index(clock_slew)
     data_ramp, clock_ramp = decks.full_ramp(data_slew), decks.full_ramp(clock_slew)
-    time_out = settle(sheet, column)
-    reach = max(bracket(entry.kind, sheet, data_slew, column), abs(offset))
+    time_out = settle(sheet, column, probe)
+    reach = max(bracket(entry.kind, sheet, data_slew, column, roles["setup_reach_ns"], probe), abs(offset))
+    load = sheet.delays[(1, "cell_rise")].index_2[probe]
     gap = 2 * (time_out + reach + data_ramp + clock_ramp) + 0.5
     prep = 0.2 + clock_ramp
     edge = prep + gap
@@ -680,9 +687,10 @@ class Planned:
         return {"at": self.value, "below": self.value - self.tolerance}
 
 
-def constraint_plan(sheet, steps, guard_ps):
+def constraint_plan(sheet, steps, guard_ps, roles):
     """Every constraint entry at the smallest constraint slews, with its tolerance and floor."""
     slews = sheet.delays[(1, "cell_rise")].index_1
+    probe, floors = search_setting(sheet, roles)
     plan = []
     for entry in ENTRIES:
         found = sheet.constraints[(entry.timing_type, entry.sense)]
@@ -690,17 +698,20 @@ def constraint_plan(sheet, steps, guard_ps):
         if clock_slew not in slews:
             raise CharError(f"clock slew {clock_slew} ns is not a slew of the delay tables")
         column = slews.index(clock_slew)
-        limit = floor(sheet, entry.clock_level, column) if entry.kind == "hold" else None
-        plan.append(Planned(entry, found.at(0, 0), tolerance(entry.kind, sheet, data_slew, column, steps, guard_ps),
+        limit = floor(sheet, entry.clock_level, column) if entry.kind == "hold" and floors else None
+        plan.append(Planned(entry, found.at(0, 0),
+                            tolerance(entry.kind, sheet, data_slew, column, steps, guard_ps, probe,
+                                      roles["setup_reach_ns"]),
                             limit, data_slew, clock_slew))
     if sheet.reset_constraints:
-        plan += reset_plan(sheet, steps, guard_ps)
+        plan += reset_plan(sheet, steps, guard_ps, roles)
     return plan
 
 
-def reset_plan(sheet, steps, guard_ps):
+def reset_plan(sheet, steps, guard_ps, roles):
     """RESET_B's scalar entries at the slew pair of their search, with its tolerance and the scalar floor."""
     slews = sheet.delays[(1, "cell_rise")].index_1
+    probe, floors = search_setting(sheet, roles)
     pairs = reset_pairs(sheet)
     plan = []
     for entry in RESET_ENTRIES:
@@ -708,9 +719,10 @@ def reset_plan(sheet, steps, guard_ps):
         if clock_slew not in slews:
             raise CharError(f"clock slew {clock_slew} ns is not a slew of the delay tables")
         column = slews.index(clock_slew)
-        limit = reset_floor(sheet, entry.clock_level) if entry.kind == "hold" else None
+        limit = reset_floor(sheet, entry.clock_level) if entry.kind == "hold" and floors else None
         plan.append(Planned(entry, sheet.reset_constraints[(entry.timing_type, entry.sense)].at(0),
-                            tolerance(entry.kind, sheet, data_slew, column, steps, guard_ps),
+                            tolerance(entry.kind, sheet, data_slew, column, steps, guard_ps, probe,
+                                      roles["setup_reach_ns"]),
                             limit, data_slew, clock_slew))
     return plan
 
@@ -817,10 +829,14 @@ def crosscheck(liberty_path, corner_name, netlist_path, folder, jobs, cell=None,
     except FileNotFoundError:
         raise CharError(f"{netlist_path}: no netlist") from None
     decks.ports(netlist_text, cell)
-    largest = sheet.delays[(1, "cell_rise")].index_2[-1]
+    # Constraint decks run at the load of tally.char's searches and wait as
+    # long as its judge does. At the largest load a static cell's looks came
+    # later than the judge's and passed setups 20 ps below the Liberty's.
+    probe, _ = search_setting(sheet, roles)
+    searched = sheet.delays[(1, "cell_rise")].index_2[probe]
 
     # constraint decks
-    plan = constraint_plan(sheet, grid.steps, grid.guard_ps)
+    plan = constraint_plan(sheet, grid.steps, grid.guard_ps, roles)
     constraint_decks = {}
     for planned in plan:
         entry = planned.entry
@@ -828,7 +844,7 @@ def crosscheck(liberty_path, corner_name, netlist_path, folder, jobs, cell=None,
             tag = f"{'reset_' if entry.pin == 'reset' else ''}{entry.timing_type}_{entry.sense.split('_')[0]}_{key}"
             constraint_decks[(entry, key)] = constraint_deck(
                 entry, offset, corner, netlist_text, cell, roles, sheet, planned.data_slew,
-                planned.clock_slew, largest, grid.step_ps, tag)
+                planned.clock_slew, probe, grid.step_ps, tag)
 
     # energy decks
     rise, fall = sheet.output_energy["rise"], sheet.output_energy["fall"]
@@ -856,8 +872,12 @@ def crosscheck(liberty_path, corner_name, netlist_path, folder, jobs, cell=None,
     lines = [
         Line(f"crosscheck {cell} {corner.name}: {liberty_path} against {netlist_path}", True),
         Line(f"constraints at data slew {plan[0].data_slew:g} ns, clock slew {plan[0].clock_slew:g} ns, "
-             f"load {largest:g} pF; tol = {grid.steps}-step search resolution + {grid.guard_ps:g} ps guard + {MARGIN_NS * 1e3:g} ps", True),
+             f"load {searched:g} pF; tol = {grid.steps}-step search resolution + {grid.guard_ps:g} ps guard + {MARGIN_NS * 1e3:g} ps", True),
     ]
+    floors = search_setting(sheet, roles)[1]
+    lines.append(Line(f"tally.char searched at load {searched:g} pF; hold "
+                      + ("is never below the slower of CLK to Q and Q_N at the largest load" if floors
+                         else "has no CLK to Q floor (hold_floor = \"none\")"), True))
     if sheet.reset_constraints:
         pairs = reset_pairs(sheet)
         lines.append(Line("RESET_B scalar constraints at the slew pair of their search: "

@@ -77,6 +77,28 @@ RAILS = ("VDD", "VSS")
 TWIN = "t_"
 
 
+def transient(step_ps, largest_ps, stop):
+    """A .tran card with print step step_ps and internal steps of at most largest_ps."""
+    return f".tran {number(step_ps)}p {number(stop)} 0 {number(largest_ps)}p"
+
+
+TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)$", re.MULTILINE)
+
+
+def tran_card(text):
+    """Print step, stop time and largest step of the one .tran card of a deck, as written."""
+    found = TRAN.findall(text)
+    if len(found) != 1:
+        raise CharError(f"a deck with {len(found)} .tran cards of the form .tran STEP STOP 0 LARGEST")
+    return found[0]
+
+
+def at_print_step(text):
+    """The deck with its largest internal step cut to its print step."""
+    step, stop, _ = tran_card(text)
+    return TRAN.sub(f".tran {step} {stop} 0 {step}", text)
+
+
 def check_ports(order, cell, roles):
     """Every role names a port, and every signal port has a role."""
     named = [roles[role] for role in PIN_ROLES if role in roles]
@@ -133,6 +155,7 @@ DELAY_EDGES = (
     (7, 1, 0, None),
 )
 DATA_EDGES = ((1.5, 1), (2.5, 0), (4.5, 1), (5.5, 0))
+DATA_LEAD = (0.5, 0)
 DELAY_STOP = 7.5
 
 # RESET_B edges follow with D high, one of each sense at each clock level,
@@ -152,14 +175,25 @@ RESET_STOP = 13.0
 RESET_SETTLE_NS = 10.0
 
 
-def delay_half_period(slew, load):
-    """Half period in s for an input slew in ns and a load in pF."""
-    return (1.5 + 4 * full_ramp(slew) + 0.25 * load * 1e3) * 1e-9
+def largest_step(roles, load):
+    """Largest internal step in ps of the delay run at a load of the cell's axis."""
+    if load not in roles["loads"]:
+        raise CharError(f"load {load:g} pF is not on the load axis")
+    return roles["delay_step_ps"][roles["loads"].index(load)]
 
 
-def reset_half_period(slew, load):
-    """Half period in s of the RESET_B stretch for an input slew in ns and a load in pF."""
-    return delay_half_period(slew, load) + RESET_SETTLE_NS * 1e-9
+def delay_half_period(slew, load, base, settle):
+    """Half period in s for an input slew in ns and a load in pF.
+
+    base is the half period in ns at no slew and no load, settle the time
+    the output takes per pF of load, in ns per pF.
+    """
+    return (base + 4 * full_ramp(slew) + settle * load) * 1e-9
+
+
+def reset_half_period(slew, load, base, settle):
+    """Half period in s of the RESET_B stretch, on the terms of delay_half_period."""
+    return delay_half_period(slew, load, base, settle) + RESET_SETTLE_NS * 1e-9
 
 
 @dataclasses.dataclass
@@ -183,18 +217,24 @@ def delay_deck(corner, netlist_text, cell, roles, slew, load, step_ps, root=None
     reset, inverse = roles.get("reset"), roles.get("inverse")
     if reset_edges and not reset:
         raise CharError(f"{cell} has no reset pin for its edges")
-    hp = delay_half_period(slew, load)
+    timing = (roles["half_period_ns"], roles["settle_ns_per_pf"])
+    hp = delay_half_period(slew, load, *timing)
     ramp = full_ramp(slew) * 1e-9
     clock_edges = DELAY_EDGES + (RESET_CLOCK if reset_edges else ())
     data_edges = DATA_EDGES + (RESET_DATA if reset_edges else ())
     stop = RESET_STOP if reset_edges else DELAY_STOP
-    reset_hp = reset_half_period(slew, load) if reset_edges else None
+    reset_hp = reset_half_period(slew, load, *timing) if reset_edges else None
 
     def time_of(at):
         return at * hp if at <= DELAY_STOP else DELAY_STOP * hp + (at - DELAY_STOP) * reset_hp
 
     clock = [Edge(time_of(index), level) for index, level, _, _ in clock_edges]
     data = [Edge(time_of(at), level) for at, level in data_edges]
+
+    # With a toggled history D falls half a period before the first clock
+    # edge, so the first measured D edge does not follow the operating point.
+    if roles["data_history"] == "toggled":
+        data.insert(0, Edge(time_of(DATA_LEAD[0]), DATA_LEAD[1]))
     net_d, net_c, net_q = (roles[key].lower() for key in ("data", "clock", "output"))
     half = "'0.5*vdd'"
 
@@ -205,7 +245,7 @@ def delay_deck(corner, netlist_text, cell, roles, slew, load, step_ps, root=None
     lines = [f"{name} {net} 0 {wave}" for name, net, wave in sources]
     if inverse:
         lines += twin(netlist_text, cell, roles, load, sources)
-    lines.append(f".tran {step_ps}p {number(time_of(stop))}")
+    lines.append(transient(step_ps, largest_step(roles, load), time_of(stop)))
     names = []
 
     def meas(name, body):
@@ -372,7 +412,7 @@ def search_deck(kind, corner, netlist_text, cell, roles, data_slew, clock_slew, 
         f"vclk {net_c} 0 {pwl(clock, clock_ramp)}",
         f"vdat {net_d} 0 {pwl(data, data_ramp)}",
         *(f"vhold {net} 0 {{vdd}}" for net in steady),
-        f".tran {step_ps}p {number(edges[-1] + hp)}",
+        transient(step_ps, roles["search_step_ps"], edges[-1] + hp),
     ]
     text = frame(corner, netlist_text, cell, roles, load, lines, root) + ".end\n"
     return SearchDeck(text, hp, looks, points, measure_lines, measure_names)
@@ -389,12 +429,18 @@ def leak_deck(corner, netlist_text, cell, roles, load, root=None):
     net_d, net_c, net_q = (roles[key].lower() for key in ("data", "clock", "output"))
     high, low = roles["high_node"].lower(), roles["low_node"].lower()
     params = "clock_level=0 data_level=0 high_level=0 low_level=0 output_level=0"
+    nodeset = f".nodeset v(xdut.{high})={{high_level}} v(xdut.{low})={{low_level}} v({net_q})={{output_level}}"
+
+    # The storage node of a static cell sits in a keeper loop, so the
+    # operating point needs its side as well.
+    if "store_node" in roles:
+        nodeset += f" v(xdut.{roles['store_node'].lower()})={{output_level}}"
     lines = [
         f".param {params}" + (" reset_level=0" if "reset" in roles else ""),
         f"vclk {net_c} 0 {{clock_level}}",
         f"vdat {net_d} 0 {{data_level}}",
         *([f"vrst {roles['reset'].lower()} 0 {{reset_level}}"] if "reset" in roles else []),
-        f".nodeset v(xdut.{high})={{high_level}} v(xdut.{low})={{low_level}} v({net_q})={{output_level}}",
+        nodeset,
     ]
     return frame(corner, netlist_text, cell, roles, load, lines, root) + ".end\n"
 

@@ -2,7 +2,7 @@
 # liberty.py  Liberty text of characterised cells
 # ---------------------------------------------------------------
 
-from tally.char.run import event_level, hold_value, reset_floor, table
+from tally.char.run import floored, hold_value, reset_floor, table
 from tally.char.search import CharError
 
 ARCS = (("rising_edge", "rising"), ("falling_edge", "falling"))
@@ -68,7 +68,7 @@ def constraint_rows(result, kind, level, event):
                 found = result.constraints[("data", kind, data_slew, clock_slew)][event]
             except KeyError:
                 raise CharError(f"{result.cell}: no {kind} {event} at {data_slew}/{clock_slew} ns")
-            if kind == "hold":
+            if kind == "hold" and floored(result.roles):
                 found = hold_value(found, result.hold_floor[(level, clock_slew)])
             values.append(found)
         rows.append(values)
@@ -82,7 +82,7 @@ def reset_value(result, kind, level, event):
         found = result.constraints[("reset", kind, *pair)][event]
     except (KeyError, TypeError):
         raise CharError(f"{result.cell}: no RESET_B {kind} {event}")
-    if kind == "hold":
+    if kind == "hold" and floored(result.roles):
         found = hold_value(found, reset_floor(result.hold_floor, level, result.grid))
     return [[found]]
 
@@ -292,6 +292,8 @@ def cell(result, area):
             f"    /* Reset is synchronous: {reset} is ANDed into {data}, so it acts at the next",
             "       clock edge of either polarity, and it is timed as data against both edges. */",
         ]
+    if not floored(pins):
+        out.append(f"    /* Hold is written as searched, with no floor at the cell's own {clock} to {output} delay. */")
     out += [
         "    ff (IQ, IQN) {",
         f'      next_state : "{f"({data}&{reset})" if reset else data}";',

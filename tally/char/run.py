@@ -5,6 +5,7 @@
 import concurrent.futures
 import dataclasses
 import itertools
+import math
 import pathlib
 import re
 import shutil
@@ -13,16 +14,26 @@ import tomllib
 from tally.char import decks
 from tally.char.decks import PIN_ROLES
 from tally.char.search import CharError, Search, judge, miss_pct
-from tally.spice import Session, batch, measures
+from tally.spice import Session, SpiceError, batch, measures
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "char.toml"
 # roles of each kind: required, then optional
 KINDS = {
-    "det":    (("data", "clock", "output", "high_node", "low_node"), ("reset", "inverse")),
+    "det":    (("data", "clock", "output", "high_node", "low_node"), ("reset", "inverse", "store_node")),
     "buffer": (("input", "output"), ()),
     "tap":    ((), ()),
 }
+# properties of each kind and their allowed words; every one is required
+CHOICES = {
+    "det": {"hold_floor": ("clock_to_q", "none"), "search_load": ("largest", "smallest"),
+            "data_history": ("steady", "toggled"), "data_setup": ("shared", "alone")},
+}
+# delay-run timing: half period at no slew and no load, its growth per pF,
+# and the largest internal step of a search
+TIMING = ("half_period_ns", "settle_ns_per_pf", "search_step_ps", "setup_reach_ns")
+# largest internal step of the delay runs, one for each load
+STEPS_KEY = "delay_step_ps"
 SEARCH_LOW_NS = -0.2
 SETUP_REACH_NS = 0.4
 
@@ -98,7 +109,11 @@ def cell_entry(name, entry, grid, path):
     lost = [role for role in required if not isinstance(entry.get(role), str)]
     if lost:
         raise CharError(f"{path}: cell {name} has no {', '.join(lost)}")
-    known = {"kind", "reason", "load_pf", *required, *optional}
+    choices = CHOICES.get(kind, {})
+    properties = (*choices, *TIMING, STEPS_KEY) if kind == "det" else ()
+    known = {"kind", "reason", *required, *optional, *properties}
+    if kind != "tap":
+        known.add("load_pf")
     stray = sorted(key for key in entry if key not in known)
     if stray:
         raise CharError(f"{path}: cell {name} of kind {kind} has no use for {', '.join(stray)}")
@@ -111,12 +126,32 @@ def cell_entry(name, entry, grid, path):
     pins = [roles[role] for role in PIN_ROLES if role in roles]
     if len(set(pins)) != len(pins):
         raise CharError(f"{path}: cell {name} gives one pin two roles")
+
+    # properties
+    for key, words in choices.items():
+        if entry.get(key) not in words:
+            raise CharError(f"{path}: cell {name} has {key} = {entry.get(key)!r}, "
+                            f"not one of {', '.join(words)}")
+        roles[key] = entry[key]
+    for key in (TIMING if kind == "det" else ()):
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise CharError(f"{path}: cell {name} has {key} = {value!r}")
+        roles[key] = float(value)
+
     if "load_pf" in entry:
-        if kind != "buffer":
-            raise CharError(f"{path}: cell {name} of kind {kind} has no use for load_pf")
         roles["loads"] = positive_list(entry["load_pf"], f"cell {name} load_pf", path)
-    elif kind == "buffer":
+    elif kind != "tap":
         roles["loads"] = grid.loads
+    if kind == "det":
+        steps = entry.get(STEPS_KEY)
+        count = len(roles["loads"])
+        if not isinstance(steps, list) or len(steps) != count:
+            raise CharError(f"{path}: cell {name} has {STEPS_KEY} = {steps!r}, not one step for each of {count} loads")
+        for step in steps:
+            if isinstance(step, bool) or not isinstance(step, (int, float)) or not step > 0:
+                raise CharError(f"{path}: cell {name} has {STEPS_KEY} holding {step!r}")
+        roles[STEPS_KEY] = tuple(float(step) for step in steps)
     return roles
 
 
@@ -254,12 +289,34 @@ def delay_job(args):
     reset_edges = "reset" in roles and j == 0
     deck = decks.delay_deck(corner, netlist_text, cell, roles, slew, load, grid.step_ps,
                             reset_edges=reset_edges)
-    output, cpu = batch(folder, deck.text)
+    count = 1
+    try:
+        output, cpu = batch(folder, deck.text)
+    except SpiceError as error:
+        if not stalled(error, deck.text):
+            raise
+        print(f"tally.char: {folder}: {STALL} at the cell's own step, run again at the print step", flush=True)
+        folder = folder / "print_step"
+        output, cpu = batch(folder, decks.at_print_step(deck.text))
+        count = 2
     values = measures(output, deck.names, str(folder))
     figures = delay_figures(values, corner.vdd, load, deck.half_period, grid.band_pct, str(folder),
                             inverse="inverse" in roles, reset_edges=reset_edges,
                             reset_half_period=deck.reset_half_period)
-    return (i, j), figures, 1, cpu
+    return (i, j), figures, count, cpu
+
+
+# A time point that lands just short of a waveform corner can stall ngspice
+# at a step of about 1e-23 s. The transient is then repeated with its
+# largest step cut to the print step, the method that the cells' own steps
+# were compared against. The CPU time of the stalled run is not counted.
+STALL = "timestep too small"
+
+
+def stalled(error, deck_text):
+    """True for an ngspice stall in a deck whose largest step is above its print step."""
+    step, _, largest = decks.tran_card(deck_text)
+    return STALL in str(error).lower() and step != largest
 
 
 def cell_loads(roles, grid):
@@ -270,28 +327,43 @@ def cell_loads(roles, grid):
 # constraint searches
 # ---------------------------------------------------------------
 
-def search_bracket(kind, data_slew, slowest):
-    """Ends of a search in ns, for a data slew and the slowest CLK to Q at the largest load.
+def search_bracket(kind, data_slew, slowest, setup_reach=SETUP_REACH_NS):
+    """Ends of a search in ns, for a data slew and the slowest CLK to Q at the search load.
 
     The far end grows with the data ramp and, for hold, with the time Q
     takes to settle.
     """
     data_ramp = decks.full_ramp(data_slew)
     if kind == "setup":
-        return SEARCH_LOW_NS, SETUP_REACH_NS + data_ramp
+        return SEARCH_LOW_NS, setup_reach + data_ramp
     if kind == "hold":
         return SEARCH_LOW_NS, 2.5 * slowest + 0.2 + data_ramp
     raise CharError(f"unknown search {kind!r}")
 
 
-def resolution(kind, data_slew, slowest, steps):
-    low, reach = search_bracket(kind, data_slew, slowest)
+def resolution(kind, data_slew, slowest, steps, setup_reach=SETUP_REACH_NS):
+    low, reach = search_bracket(kind, data_slew, slowest, setup_reach)
     return (reach - low) / 2 ** steps
+
+
+def search_index(roles, count):
+    """Index of the load on Q during setup and hold searches, in a load axis of count entries."""
+    if count < 1:
+        raise CharError("no load to search at")
+    return 0 if roles["search_load"] == "smallest" else count - 1
+
+
+def floored(roles):
+    """True where hold is never below the cell's own CLK to Q delay (design review, finding S2)."""
+    return roles["hold_floor"] == "clock_to_q"
+
 
 def search_job(args):
     kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew, low, reach, settle, folder, pin, single = args
+    loads = cell_loads(roles, grid)
     deck = decks.search_deck(kind, corner, netlist_text, cell, roles, data_slew, clock_slew,
-                             grid.loads[-1], reach, settle, grid.step_ps, pin=pin, single=single)
+                             loads[search_index(roles, len(loads))], reach, settle, grid.step_ps,
+                             pin=pin, single=single)
     searches = {name: Search(f"{cell} {roles[pin]} {kind} {name} at {data_slew}/{clock_slew} ns",
                              low, reach, grid.steps)
                 for name in deck.looks}
@@ -302,7 +374,15 @@ def search_job(args):
             offsets = {name: search.next() for name, search in searches.items()}
             commands = [f"alterparam off_{name}={offset:.6e}" for name, offset in offsets.items()]
             commands += ["reset", "run", *deck.measure_lines]
-            output = session.send(commands)
+            try:
+                output = session.send(commands)
+            except SpiceError as error:
+                if not stalled(error, deck.text):
+                    raise
+                print(f"tally.char: {folder} step {step + 1}: {STALL} at the cell's own step, "
+                      f"run again at the print step", flush=True)
+                print_step, stop, _ = decks.tran_card(deck.text)
+                output = session.send([f"tran {print_step} {stop} 0 {print_step}", *deck.measure_lines])
             values = measures(output, deck.measure_names, f"{folder} step {step + 1}")
             for name, search in searches.items():
                 readings = {}
@@ -326,8 +406,9 @@ def leak_job(args):
     corner, netlist_text, cell, roles, grid, folder = args
     if roles["kind"] == "buffer":
         return buffer_leak_job(args)
-    text = decks.leak_deck(corner, netlist_text, cell, roles, grid.loads[0])
-    net_d, net_c = roles["data"].lower(), roles["clock"].lower()
+    text = decks.leak_deck(corner, netlist_text, cell, roles, cell_loads(roles, grid)[0])
+    net_d, net_c, net_q = (roles[key].lower() for key in ("data", "clock", "output"))
+    static = "store_node" in roles
     supplies = f"v(vdd)*i(vdd) + v({net_c})*i(vclk) + v({net_d})*i(vdat)"
     if "reset" in roles:
         supplies += f" + v({roles['reset'].lower()})*i(vrst)"
@@ -339,22 +420,31 @@ def leak_job(args):
             levels = decks.leak_state(clock, data, output, corner.vdd, reset)
             commands = [f"alterparam {name}={value:.6g}" for name, value in levels.items()]
             # every source counts, the inputs' gate and junction leakage too
-            commands += ["reset", "op", f"let leak_power = -({supplies})", "print leak_power"]
+            commands += ["reset", "op", f"let leak_power = -({supplies})", "print leak_power",
+                         f"let output_seen = v({net_q})", "print output_seen"]
             state = (clock, data, output) if reset is None else (clock, data, reset, output)
             label = "".join(str(level) for level in state)
-            values = measures(session.send(commands), ["leak_power"], f"{folder} state {label}")
+            values = measures(session.send(commands), ["leak_power", "output_seen"], f"{folder} state {label}")
             power = values["leak_power"] * 1e12
+            names = ("CLK", "D", "Q") if reset is None else ("CLK", "D", "RESET_B", "Q")
+            shown = " ".join(f"{name} {level}" for name, level in zip(names, state))
             if not power > 0:
-                names = ("CLK", "D", "Q") if reset is None else ("CLK", "D", "RESET_B", "Q")
-                shown = " ".join(f"{name} {level}" for name, level in zip(names, state))
                 raise CharError(f"{folder}: leakage {power:g} pW in state {shown}")
+            if static:
+                held_state(values["output_seen"], output, corner.vdd, grid.band_pct, f"{folder}: state {shown}")
             leakage[state] = power
     return "leakage", leakage, session.runs, session.cpu_s
 
 
+def held_state(level, output, supply, band_pct, source):
+    """A static cell keeps every state at DC, so an operating point with Q off its rail is a lost state."""
+    if not math.isfinite(level) or miss_pct(level, output, supply) >= band_pct:
+        raise CharError(f"{source}: Q is {level:.3f} V at the operating point, so the state is lost")
+
+
 def buffer_leak_job(args):
     corner, netlist_text, cell, roles, grid, folder = args
-    text = decks.buffer_leak_deck(corner, netlist_text, cell, roles, grid.loads[0])
+    text = decks.buffer_leak_deck(corner, netlist_text, cell, roles, cell_loads(roles, grid)[0])
     net_a = roles["input"].lower()
     leakage = {}
     session = Session(folder, text)
@@ -407,11 +497,39 @@ def worst_delay(delays, slew_index, load_index, keys):
     return max(delays[(slew_index, load_index)][key] for key in keys)
 
 
-def pool_map(function, jobs, workers):
+def pool_map(function, jobs, workers, cost=None):
+    """Results of function on every job, in the order of jobs.
+
+    With cost, the jobs are handed out longest first, so that no long job
+    starts last and leaves the other workers idle.
+    """
+    order = sorted(range(len(jobs)), key=lambda index: -cost(jobs[index])) if cost else range(len(jobs))
     if workers == 1:
-        return [function(job) for job in jobs]
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(function, jobs))
+        results = {index: function(jobs[index]) for index in order}
+    else:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+            results = dict(zip(order, pool.map(function, [jobs[index] for index in order])))
+    return [results[index] for index in range(len(jobs))]
+
+
+def delay_cost(job):
+    """Simulated time of a delay run in s."""
+    corner, netlist_text, cell, roles, grid, i, j, folder = job
+    slew, load = grid.slews[i], cell_loads(roles, grid)[j]
+    if roles["kind"] == "buffer":
+        return 3 * decks.buffer_half_period(slew, load)
+    timing = (roles["half_period_ns"], roles["settle_ns_per_pf"])
+    stop = decks.DELAY_STOP * decks.delay_half_period(slew, load, *timing)
+    if "reset" in roles and j == 0:
+        stop += (decks.RESET_STOP - decks.DELAY_STOP) * decks.reset_half_period(slew, load, *timing)
+    return stop
+
+
+def search_cost(job):
+    """Simulated time of a search in s: its steps times one transient, a single event's taken at five half periods."""
+    kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew, low, reach, settle, folder, pin, single = job
+    edges = decks.EVENT_EDGES if single is None else 4
+    return grid.steps * (edges + 1) * decks.search_half_period(data_slew, clock_slew, reach, settle)
 
 
 # device cards that a tap may hold: none but parasitic capacitors
@@ -454,7 +572,7 @@ def characterise(cell, roles, corner, netlist_path, grid, folder, workers):
     jobs = [(corner, netlist_text, cell, roles, grid, i, j, folder / f"delay_{i}_{j}")
             for i, j in itertools.product(range(len(grid.slews)), range(len(loads)))]
     delays = {}
-    for key, figures, count, seconds in pool_map(delay_job, jobs, workers):
+    for key, figures, count, seconds in pool_map(delay_job, jobs, workers, delay_cost):
         delays[key] = figures
         runs += count
         cpu += seconds
@@ -464,30 +582,34 @@ def characterise(cell, roles, corner, netlist_path, grid, folder, workers):
     if roles["kind"] == "buffer":
         return Characterised(cell, corner, grid, roles, delays, {}, {}, leakage, runs, cpu, [])
 
-    # Hold is searched at the largest load, where Q takes longest to settle.
-    last = len(grid.loads) - 1
-    floor = hold_floors(delays, grid, "inverse" in roles)
+    # A dynamic cell is searched at the largest load, where Q, its storage
+    # node, takes longest to settle. A static cell drives Q through an
+    # inverter, so the load never reaches the nodes that are judged.
+    probe = search_index(roles, len(loads))
+    floor = hold_floors(delays, grid, "inverse" in roles, loads) if floored(roles) else None
     jobs = []
     bounds = {}
     for data_slew, clock_slew in itertools.product(grid.constraint_slews, repeat=2):
         index = grid.slews.index(clock_slew)
-        slowest = worst_delay(delays, index, last, OUTPUT_ARCS)
-        slew_out = max(delays[(index, last)][key] for key in
+        slowest = worst_delay(delays, index, probe, OUTPUT_ARCS)
+        slew_out = max(delays[(index, probe)][key] for key in
                        ("slew_rising_rise", "slew_rising_fall", "slew_falling_rise", "slew_falling_fall"))
         settle = (slowest + 1.5 * slew_out) * 1e-9
         for kind in ("setup", "hold"):
-            low, reach = search_bracket(kind, data_slew, slowest)
+            low, reach = search_bracket(kind, data_slew, slowest, roles["setup_reach_ns"])
             bounds[(kind, data_slew, clock_slew)] = (low * 1e-9, reach * 1e-9, settle)
             tag = f"{kind}_{grid.slews.index(data_slew)}_{index}"
-            jobs.append((kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew,
-                         low * 1e-9, reach * 1e-9, settle, folder / tag, "data", None))
+            for single in setup_singles(roles, kind, "data"):
+                jobs.append((kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew,
+                             low * 1e-9, reach * 1e-9, settle, folder / (f"{tag}_{single}" if single else tag),
+                             "data", single))
 
     constraints = {}
     traces = []
 
     def search_all(jobs):
         nonlocal runs, cpu
-        for key, results, count, seconds, trace in pool_map(search_job, jobs, workers):
+        for key, results, count, seconds, trace in pool_map(search_job, jobs, workers, search_cost):
             constraints.setdefault(key, {}).update(results)
             runs += count
             cpu += seconds
@@ -507,25 +629,34 @@ def characterise(cell, roles, corner, netlist_path, grid, folder, workers):
             data_slew, clock_slew = pairs[kind]
             low, reach, settle = bounds[(kind, data_slew, clock_slew)]
             tag = f"reset_{kind}_{grid.slews.index(data_slew)}_{grid.slews.index(clock_slew)}"
-            singles = [name for name, *_ in decks.SETUP_EVENTS] if kind == "setup" else [None]
-            for single in singles:
+            for single in setup_singles(roles, kind, "reset"):
                 jobs.append((kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew,
                              low, reach, settle, folder / (f"{tag}_{single}" if single else tag), "reset", single))
         search_all(jobs)
-    return Characterised(cell, corner, grid, roles, delays, constraints, floor, leakage, runs, cpu, traces,
+    return Characterised(cell, corner, grid, roles, delays, constraints, floor or {}, leakage, runs, cpu, traces,
                          pairs)
 
 
 OUTPUT_ARCS = ("delay_rising_rise", "delay_rising_fall", "delay_falling_rise", "delay_falling_fall")
 
 
-def hold_floors(delays, grid, inverse):
+def setup_singles(roles, kind, pin):
+    """Setup events of a pin that run alone after the operating point, or [None] for one shared transient.
+
+    RESET_B's always run alone, and D's where the cell's entry says so.
+    """
+    if kind == "setup" and (pin == "reset" or roles["data_setup"] == "alone"):
+        return [name for name, *_ in decks.SETUP_EVENTS]
+    return [None]
+
+
+def hold_floors(delays, grid, inverse, loads):
     """CLK to Q at the largest load for each clock edge and constraint clock slew, and CLK to Q_N where it is slower.
 
     A D change that stops Q short of its rail leaves Q_N short as well, so
     the bit is safe only once both outputs have switched.
     """
-    last = len(grid.loads) - 1
+    last = len(loads) - 1
     outputs = ("", "inverse_") if inverse else ("",)
     floor = {}
     for clock_slew in grid.constraint_slews:
@@ -542,11 +673,11 @@ def event_level(event):
 
 
 def written(constraints, floor, grid, kind):
-    """D's constraints as the Liberty gives them, by slew pair."""
+    """D's constraints as the Liberty gives them, by slew pair; floor is None for a cell without a hold floor."""
     found = {}
     for data_slew, clock_slew in itertools.product(grid.constraint_slews, repeat=2):
         results = constraints[("data", kind, data_slew, clock_slew)]
-        if kind == "hold":
+        if kind == "hold" and floor is not None:
             found[(data_slew, clock_slew)] = {event: hold_value(value, floor[(event_level(event), clock_slew)])
                                               for event, value in results.items()}
         else:

@@ -7,11 +7,22 @@ band_pct           = 10
 time_step_ps       = 5
 guard_ps           = 5
 
-[cell.lt_detff_1]
-kind      = "det"
-data      = "D"
-clock     = "CLK"
-output    = "Q"
-high_node = "n1"
-low_node  = "n2"
-load_pf   = [0.002, 0.008, 0.025, 0.05, 0.1]
+[cell.lt_detffk_1]
+kind             = "det"
+data             = "D"
+clock            = "CLK"
+output           = "Q"
+inverse          = "Q_N"
+high_node        = "n1"
+low_node         = "n2"
+store_node       = "s"
+load_pf          = [0.001, 0.005, 0.02, 0.05, 0.1]
+hold_floor       = "none"
+search_load      = "smallest"
+data_history     = "toggled"
+data_setup       = "shared"
+half_period_ns   = 3.0
+settle_ns_per_pf = 40
+delay_step_ps    = [5, 10, 10, 10, 10]
+search_step_ps   = 10
+setup_reach_ns   = 0.8

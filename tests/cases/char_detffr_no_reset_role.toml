@@ -8,10 +8,19 @@ time_step_ps       = 5
 guard_ps           = 5
 
 [cell.lt_detffr_1]
-kind      = "det"
-data      = "D"
-clock     = "CLK"
-output    = "Q"
-inverse   = "Q_N"
-high_node = "n1"
-low_node  = "n2"
+kind             = "det"
+data             = "D"
+clock            = "CLK"
+output           = "Q"
+inverse          = "Q_N"
+high_node        = "n1"
+low_node         = "n2"
+hold_floor       = "clock_to_q"
+search_load      = "largest"
+data_history     = "steady"
+data_setup       = "shared"
+half_period_ns   = 1.5
+settle_ns_per_pf = 250
+delay_step_ps    = [5, 5, 5, 5, 5]
+search_step_ps   = 5
+setup_reach_ns   = 0.4
