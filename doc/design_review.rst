@@ -111,8 +111,11 @@ run, and where the rule now stands.
        1 ms at each level, and the keep bench holds both static cells for
        1 ms (locked rows johnson_states, keep_detffk and keep_detffkr). The
        changed plan had its own review (section 3).
-     - The johnson and keep benches at every corner. Not built yet (pending
-       rows for lt_detffkr_1, lt_johnson4 and the keep rows).
+     - The keep bench on the extracted lt_detffk_1 and lt_detffkr_1 at both
+       locked corners: 4 of 4 cases held by each cell, Q and Q_N within
+       2.5 % of their rails for 1 ms. The fault detffkr_no_s_keeper must
+       fail it. The johnson bench is not built yet (pending rows for
+       lt_johnson4).
    * - S2
      - In a shift chain Q is driven only until the D of the stage changes,
        which is the clock to Q delay of the stage before it (157 to 242 ps
@@ -225,9 +228,12 @@ that the analysis of row 2T agrees with the paper.
        and N2 in parallel, so the keeper lets go whenever N1 and N2 agree.
        Write margin is judged at every corner, and the study adds fs and sf
        at 0.9 times the low supply and -40 C.
-     - The keep and shift8 benches at every corner, and the write-margin
-       table of the supply study. Not built yet (pending rows for the static
-       slices, keep_detffk, keep_detffkr and the write-margin study).
+     - The keep bench and the chain bench (two static stages with 50 fF
+       between them, old value taken at all eight edges) at both locked
+       corners on the extracted cells, and the table of writes on the
+       schematic at tt, ss, ff and at ss, fs and sf 0.72 V -40 C in
+       ``frame.toml``. The shift8 bench and the write-margin table of the
+       supply study are not built yet (pending rows).
    * - T2
      - The upset judge looked 2 ns after the event. At ss 0.63 V -40 C,
        CLK to Q is 3.2 ns, and after strikes of 1 to 4 fC that lost the bit
@@ -264,7 +270,9 @@ that the analysis of row 2T agrees with the paper.
      - medium
      - Every clock stop comes after the last edge, each clock level is its
        own run, and the maximum time step is set explicitly.
-     - The keep, johnson and shift8 benches at every corner. Not built yet
+     - The keep bench, which stops the clock after its last edge and runs
+       each clock level as its own transient with a 1 us step limit, at
+       both locked corners. The johnson and shift8 benches are not built yet
        (pending rows for those benches).
    * - T5
      - The reset of lt_detffkr_1 is synchronous, so CLR_N pulsed while the

@@ -28,8 +28,8 @@ if { $flop_width == 0 } {
 # slices between taps, so no point is more than two slices from a tie.
 # The distance is set a quarter tap above half that pitch, so the
 # rounding keeps it. The first and last rows take a tap every distance.
-# With lt_detffr_1 (8.16 um) the widest, the pitch is 33.60 um and the
-# distance 17.04 um.
+# With lt_detffkr_1 (12.96 um) the widest, the pitch is 52.80 um and the
+# distance 26.64 um.
 set pitch    [expr { 4 * $flop_width + $tap_width }]
 set distance [ord::dbu_to_microns [expr { $pitch / 2 + $tap_width / 4 }]]
 

@@ -10,7 +10,7 @@ The entry points are given in the following table.
 |---|---|
 | `make` | builds every view into `build/` and refreshes the committed ones (`tech/`, `lef/`, `cdl/`, `lib/`, `verilog/`) |
 | `make test` | runs the unit tests, rebuilds into `build/`, runs the crosscheck, routes the demo block, and runs `signoff run signoff/slices.toml` whole |
-| `make crosscheck` | simulates the Liberty's setup, hold and per-edge energies of lt_detff_1 a second time, at one table point and both corners (a stage of `make test`) |
+| `make crosscheck` | simulates the Liberty's setup, hold and per-edge energies of every DET cell a second time, at one table point and both corners (a stage of `make test`) |
 | `make demo` | places and routes the demo block `flow/demo` with OpenROAD-flow-scripts into `build/demo/` |
 | `make study` | runs the studies (outside CI) and rewrites their records in `doc/` |
 
@@ -69,6 +69,10 @@ The project row clkdrv_dcd bounds dcd to 2 % of the period at both corners. `tes
 
 lt_detffr_1 is drawn in 17 sites (30.84 um2). Its drawer places the lt_detff_1 drawing from N1 to Q one site to the right, between the clock inverter with the NAND of D and RESET_B on the left and the Q_N inverter on the right, and the cell passes DRC, abutment, LVS, extraction, LEF and originality. The retention bench runs it beside lt_detff_1 with RESET_B high. The frozen node then drops by at most 7.1 % of VDD after a toggling edge, and a change of D between edges moves it by at most 4.4 %, both under project rows of 10 %. The fault detffr_cut_reset ties the NAND's RESET_B gates high in schematic and layout alike, and `signoff`'s logic check catches it.
 
+lt_detffk_1 (26 sites, 47.17 um2) and lt_detffkr_1 (27 sites, 48.99 um2) are the static cells, at 90 % and 93 % of the 52.62 um2 of sg13g2_dfrbp_1 and under the locked goal of 52.6 um2. Each keeps N1 and N2 with a keeper inverter and a clocked inverter closed in the phase opposite to the branch that writes the node, and holds S, the C-element's output, with a keeper whose paths are cut by N1 and N2 in parallel, so the C-element writes S without a fight. Q and Q_N are driven by inverters from the forward node SB and from S. The sizes and a table of writes on the schematic at tt, ss, ff and at ss, fs and sf 0.72 V -40 C are kept in `frame.toml`. Both drawers place the clock inverter, the data pair (or the NAND of lt_detffr_1) and the clocked branches as the dynamic cells do, and lt_detffkr_1 reuses the lt_detffk_1 drawing one site to the right. Five short Metal2 jumpers between the pin columns join PMOS and NMOS drains, and the LEF lists them as obstructions. Both cells pass DRC, abutment, LVS, extraction, LEF and originality in `signoff run`. The extracted netlist has 1.33 fF between N1 and N2 (28 aF in lt_detff_1), which the keepers hold against.
+
+The keep bench stops the clock after its last edge at each level, changes D and holds both cells for 1 ms, one instance per stored value. Q and Q_N stayed within 2.5 % of their rails in all four cases of each cell at both corners (`signoff sim signoff/slices.toml keep`, extracted cells, 2026-12-20), so held_detffk and held_detffkr are 4, as the locked rows ask. The chain bench drives the D of a second stage from the Q of a first one, with 50 fF between them, and the second stage took the old value at all eight judged edges of both cells at both corners. The fault detffkr_no_s_keeper removes the keeper of S from lt_detffkr_1 in schematic and layout alike, and the keep bench then holds only 2 of 4 cases.
+
 ## 5. Timing views
 
 `tally.char` characterises the extracted netlist that `signoff extract` writes, at each locked corner, into one Liberty file per corner. The grid and the cell roles are kept in `char.toml`. The views of lt_detff_1 are summarised in the following table, read from the files in `lib/` that `make build` wrote on 2026-12-20 on 8 cores.
@@ -85,7 +89,7 @@ The cell is written as an `ff` group with `clocked_on : "CLK"` and `clocked_on_a
 
 `signoff run` passes logic, liberty and arcs for lt_detff_1 at both corners. It reads no state from an `ff` group with `clocked_on_also`, so it compares the transistors with the Verilog model only, checks no timing sense and no missing arc, and simulates no setup or hold, and it finds no input sequence for the falling-edge fall arc. These are notes of a passing check, so no pending row can hold them. `tests/test_liberty.py` checks the groups, arcs and constraint tables of both committed files and the hold floor, and `make crosscheck` compares the constraints, the energies per edge and all four CLK to Q arcs at one point with simulations of their own.
 
-The views of the other three cells are summarised in the following table, read from the same files after the rebuild of 2026-12-20.
+The views of the other five cells are summarised in the following table, read from the same files after the rebuild of 2026-12-20. The static cells' ranges run over input slews of 18.6 to 640.8 ps and loads of 1 to 100 fF.
 
 | figure | tt_1p20V_25C | ss_1p08V_125C |
 |---|---|---|
@@ -95,21 +99,32 @@ The views of the other three cells are summarised in the following table, read f
 | lt_detffr_1 RESET_B setup / hold (scalar) | 170 to 457 / 614 to 1064 ps | 222 to 639 / 1010 to 1878 ps |
 | lt_detffr_1 leakage, mean of 16 states | 105 pW | 465 pW |
 | lt_detffr_1 ngspice runs, CPU time | 119, 277 CPU-s | 119, 393 CPU-s |
+| lt_detffk_1 CLK to Q / CLK to Q_N, 1 to 100 fF | 325 to 1011 / 247 to 916 ps | 537 to 1581 / 408 to 1417 ps |
+| lt_detffk_1 D setup / hold | 31 to 516 / 204 to 589 ps | 63 to 677 / 320 to 811 ps |
+| lt_detffk_1 leakage, mean of eight states | 215 pW | 1187 pW |
+| lt_detffkr_1 CLK to Q / CLK to Q_N, 1 to 100 fF | 305 to 1018 / 228 to 903 ps | 504 to 1585 / 375 to 1412 ps |
+| lt_detffkr_1 D setup / hold | 31 to 484 / 180 to 547 ps | 47 to 645 / 283 to 754 ps |
+| lt_detffkr_1 RESET_B setup / hold (scalar) | 160 to 516 / 408 to 547 ps | 257 to 677 / 576 to 754 ps |
+| lt_detffkr_1 leakage, mean of 16 states | 239 pW | 1203 pW |
 | lt_clkdrv_4 A to X, 2 to 100 fF | 56 to 360 ps | 84 to 514 ps |
 | lt_clkdrv_4 leakage, mean of two states | 163 pW | 889 pW |
 | lt_clkdrv_4 ngspice runs, CPU time | 27, 11 CPU-s | 27, 13 CPU-s |
 
 lt_detffr_1 stores D & RESET_B at both clock edges, so its reset acts only at the next edge of either polarity, and its Liberty and Verilog model say so. RESET_B is timed as data against both edges with scalar constraints, searched at the one slew pair where D's own setup (or hold) table is largest, with D held high. Q's tables are taken with Q_N open and Q_N's with Q open, each from its own instance in one transient, because `signoff` loads only the pin it measures. lt_clkdrv_4 has its own load axis up to 100 fF, and both it and lt_tap_1 carry `dont_use`, so that neither is picked up unasked. lt_tap_1 has an area and no pin, and its Verilog module is empty, as the kit writes its fill cells. `signoff run` passes logic, liberty and arcs for all four cells at both corners. The notes for lt_detff_1 above apply to lt_detffr_1 as well, and `make crosscheck` also compares RESET_B's eight scalar constraints, the four CLK to Q_N arcs and the RESET_B and Q_N energies.
 
-The demo block in `flow/demo` holds two banks of four DET slices, lt_detff_1 and lt_detffr_1, between kit cells. Each bank is clocked by its own lt_clkdrv_4, which drives the four CLK pins itself, and every DET takes D through a kit multiplexer, so no DET output drives another DET. lt_detffr_1 takes RESET_B from the block's rst_n and feeds Q_N back through its multiplexer. The block is placed and routed with OpenROAD-flow-scripts on the kit's platform and passes DRC and LVS in `signoff run`, and all 36 Metal2 signal pins of the slices carry routing, as read from the routed database by a script that is not kept. The settings that the slices need are given in the following table.
+The static cells are written in the same form as the dynamic ones, with their own load axis up to 100 fF, because their Q and Q_N are driven by inverters and a shift register puts 50 fF on every other Q pin. Their hold has no CLK to Q floor, and their setup and hold are searched at the smallest load, because the load on Q cannot reach N1, N2 or S. A setup search reaches 0.8 ns plus the data ramp before the edge, against 0.4 ns in the dynamic cells, because D's rise against the slow falling clock needed 0.48 ns at ss. lt_detffkr_1 takes reset as lt_detffr_1 does, with RESET_B timed as data with scalar constraints. The delay runs and searches of the static cells use a coarser internal step and a longer half period than the dynamic cells, and `char.toml` gives the comparisons with a 5 ps run that chose them. `signoff run` passes logic, liberty and arcs for both cells at both corners, with the notes given above for lt_detff_1. `make crosscheck` covers both and runs its constraint decks at the load of the characteriser's searches. At ss it finds two D setups of lt_detffkr_1 23 ps higher than needed, past its tolerance, so that run is a listed miss of the Makefile with a row in `signoff/pending`.
+
+At tt the hold of the static cells (0.18 to 0.59 ns) is close to their own CLK to Q at 1 fF (0.31 to 0.33 ns at the fastest clock slew), so a static stage that drives the next one directly has a hold margin of about 0.1 ns in the Liberty. The chain bench shows the second stage taking the old value with 50 fF between the stages and no skew, but in the demo block the flow put a kit delay cell between every pair of chained static stages, because the clock uncertainty of 0.1 ns used the margin up.
+
+The demo block in `flow/demo` holds four banks of four DET slices, lt_detff_1, lt_detffr_1, lt_detffk_1 and lt_detffkr_1, between kit cells. Each bank is clocked by its own lt_clkdrv_4, which drives the four CLK pins itself. Every dynamic DET takes D through a kit multiplexer, so no dynamic output drives another DET. lt_detffr_1 takes RESET_B from the block's rst_n and feeds Q_N back through its multiplexer. The static cells are chained as a shift register of lt_detffk_1, loaded through one multiplexer and fed back from the last Q_N, and as a Johnson counter of lt_detffkr_1 whose RESET_B is rst_n. The block is placed and routed with OpenROAD-flow-scripts on the kit's platform and passes DRC and LVS in `signoff run`, with all six row cells in it. The routing of the two static banks' pins was not counted. The settings that the slices need are given in the following table.
 
 | item | setting | reason |
 |---|---|---|
-| lt_tap_1 | `tapcell.tcl` places it at both ends of every row and at a pitch of four widths of the widest lt_detff* slice plus one tap (33.60 um, distance 17.04 um) | at most four flip-flop slices (32.64 um) lie between two ties, as in the tiler |
+| lt_tap_1 | `tapcell.tcl` places it at both ends of every row and at a pitch of four widths of the widest lt_detff* slice plus one tap (52.80 um, distance 26.64 um, with lt_detffkr_1) | at most four flip-flop slices (51.84 um) lie between two ties, as in the tiler |
 | lt_clkdrv_4 | dont_touch from global placement on, lifted for CTS only (`keep.tcl`, `release.tcl`) | remove_buffers takes it out otherwise, CTS stops with ODB-0370 on it, and global_connect leaves the supply pins of a dont_touch instance open |
 | clock tree | CTS builds the tree of clk only (`-clk_nets clk`) | each driver reaches its CLK pins without kit buffers in between |
 
-With the committed typical Liberty and a 5 ns clock, the routed block has a worst setup slack of 0.70 ns and a worst hold slack of 0.00 ns at tt, the only corner that the flow times. The hold path is the feedback of lt_detffr_1 from Q_N to its own D, which the flow meets with two kit delay cells and no margin.
+With the committed typical Liberty and a 5 ns clock, the routed block has a worst setup slack of 0.46 ns and a worst hold slack of 0.01 ns at tt, the only corner that the flow times (`make demo`, 2026-12-20). The hold path is the feedback of lt_detffr_1 from Q_N to its own D, which the flow meets with two kit delay cells. The flow also put one kit delay cell in front of each chained static stage.
 
 ## 6. CI time
 
