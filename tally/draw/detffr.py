@@ -85,23 +85,31 @@ SHARED        = NAND_SHARED + detff.CORE_SHARED
 # widths
 # ---------------------------------------------------------------
 
+# clock inverter and NAND, also drawn in lt_detffkr_1
+def check_front(name, table):
+    for device in ("MP7", "MN8", "MN2"):
+        if table[device] < 0.30:
+            raise DrawError(f"{name}: {device} is narrower than its end contacts need (0.30)")
+    if table["MN2"] > N_NAND_MAX:
+        raise DrawError(f"{name}: MN2/MN14 wider than the clock pads beside them allow ({N_NAND_MAX})")
+    if not P_NAND_RANGE[0] <= table["MP1"] <= P_NAND_RANGE[1]:
+        raise DrawError(f"{name}: MP1/MP13 must lie in {P_NAND_RANGE[0]} to {P_NAND_RANGE[1]}, "
+                        f"for the low VDD contact and the CLKB pad")
+    if table["MN8"] > table["MN2"] or table["MP7"] > table["MP1"]:
+        raise DrawError(f"{name}: the clock inverter shares its diffusion with the NAND and "
+                        f"cannot be wider than it")
+
+
 def check_widths(table, frame):
     for device in ("MP7", "MN8", "MP15", "MN16"):
         if device not in table:
             raise DrawError(f"{NAME}: no width for {device} in frame.toml")
     check_range(NAME, table, frame)
     detff.check_core(NAME, table)
-    for device in ("MP7", "MN8", "MN2", "MP15", "MN16"):
+    check_front(NAME, table)
+    for device in ("MP15", "MN16"):
         if table[device] < 0.30:
             raise DrawError(f"{NAME}: {device} is narrower than its end contacts need (0.30)")
-    if table["MN2"] > N_NAND_MAX:
-        raise DrawError(f"{NAME}: MN2/MN14 wider than the clock pads beside them allow ({N_NAND_MAX})")
-    if not P_NAND_RANGE[0] <= table["MP1"] <= P_NAND_RANGE[1]:
-        raise DrawError(f"{NAME}: MP1/MP13 must lie in {P_NAND_RANGE[0]} to {P_NAND_RANGE[1]}, "
-                        f"for the low VDD contact and the CLKB pad")
-    if table["MN8"] > table["MN2"] or table["MP7"] > table["MP1"]:
-        raise DrawError(f"{NAME}: the clock inverter shares its diffusion with the NAND and "
-                        f"cannot be wider than it")
     edge = frame["frame"]["nwell_y"][0]
     low = min(edge - WELL_GAP, Y_QN_PAD - PAD_HALF - POLY_GAP)
     high = max(edge + WELL_GAP, Y_QN_PAD + PAD_HALF + POLY_GAP)
@@ -113,11 +121,15 @@ def check_widths(table, frame):
 # diffusion
 # ---------------------------------------------------------------
 
-def diffusion(cell, table):
+def front_diffusion(cell, table):
     left, right = CHAIN1
     for n_width, p_width, start in ((table["MN8"], table["MP7"], left), (table["MN2"], table["MP1"], NAND_X)):
         cell.rect("Activ", start, N_BOTTOM, right, round(N_BOTTOM + n_width, 6))
         cell.rect("Activ", start, round(P_TOP - p_width, 6), right, P_TOP)
+
+
+def diffusion(cell, table):
+    front_diffusion(cell, table)
 
     left, right = INVERTER
     cell.rect("Activ", left, N_BOTTOM, right, round(N_BOTTOM + table["MN16"], 6))
