@@ -257,12 +257,12 @@ that the analysis of row 2T agrees with the paper.
        nodes. Each stage prints its time, and CI work is cut before any is
        added once the 2-core total passes 50 minutes.
      - Stage times printed by ``.ci/run`` and ``make test``, and the 2-core
-       time reported by each issue that adds a stage. With both dynamic
-       cells, the clock driver and the tap slice, a clean clone took 1121 s
-       on 2 cores (README, section 6). Characterising the two dynamic cells at
-       two corners took 619 s there, which projects to about 26 minutes at
-       five corners against the plan's 4, so the characterisation must be cut
-       before the static cells and the low-supply corners are added.
+       time reported by each issue that adds a stage. With all six row
+       cells, a clean clone took 2340 s on 2 cores (README, section 6).
+       Characterising the static cells at two corners took 703 s there and
+       the dynamic cells 524 s, which projects to about 29 and 22 minutes at
+       five corners against the plan's 10 and 5, so the characterisation
+       must be cut before the low-supply corners are added.
    * - T4
      - A bench with edges after a 1 ms clock stop ended with "Timestep too
        small" at 1.00016 ms in ngspice, and sign-off voids a run on any

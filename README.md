@@ -128,19 +128,21 @@ With the committed typical Liberty and a 5 ns clock, the routed block has a wors
 
 ## 6. CI time
 
-`.ci/run` prints each stage's wall time, and the characteriser prints its run count and CPU time per cell and corner. The following table gives the times of a clean clone at commit e879efa beside a copy of `shared/`, run with an empty HOME on 2 cores (`taskset -c 0,1`) on 2026-12-20, against the plan's budget.
+`.ci/run` prints each stage's wall time, and the characteriser prints its run count and CPU time per cell and corner. The following table gives the times of a clean clone at commit 384790f beside a copy of `shared/`, run with an empty HOME on 2 cores (`taskset -c 0,1`) on 2026-12-20, against the budget of the plan (minutes on 2 cores, for five corners).
 
 | stage | measured | runs, CPU time | plan's budget |
 |---|---|---|---|
-| install | 40 s | | 2 min |
-| unit tests | 103 s | 715 passed, 1 listed miss | 2 min |
-| build: layout, LEF, extraction of four cells | about 5 s | | 2 min |
-| build: characterisation of lt_detff_1 at 2 corners | 198 s | 162 runs, 385 CPU-s | 4 min for both dynamic cells at 5 corners |
-| build: characterisation of lt_detffr_1 at 2 corners | 421 s | 238 runs, 786 CPU-s | (in the line above) |
-| build: characterisation of lt_clkdrv_4 at 2 corners | 12 s | 54 runs, 23 CPU-s | 1 min at 5 corners |
-| crosscheck of both dynamic cells at 2 corners | 82 s | 160 runs, 157 CPU-s | none |
-| demo block to GDS | 66 s | | 6 min |
-| `signoff run`, with three faults | 189 s | | 30 min in four lines |
-| total | 1121 s | | 60 min |
+| install | 31 s | | 1 min |
+| unit tests | 218 s | 1172 passed, 1 listed miss | 3 min |
+| build: layout, LEF, extraction and Verilog of six cells | about 13 s | | 1 min |
+| build: characterisation of lt_detff_1 at 2 corners | 147 s | 162 runs, 288 CPU-s | 5 min for both dynamic cells |
+| build: characterisation of lt_detffr_1 at 2 corners | 377 s | 238 runs, 732 CPU-s | (in the line above) |
+| build: characterisation of lt_detffk_1 at 2 corners | 267 s | 162 runs, 519 CPU-s | 10 min for both static cells |
+| build: characterisation of lt_detffkr_1 at 2 corners | 436 s | 382 runs, 852 CPU-s | (in the line above) |
+| build: characterisation of lt_clkdrv_4 at 2 corners | 8 s | 54 runs, 15 CPU-s | 1 min |
+| crosscheck of the four flip-flops at 2 corners | 280 s | 336 runs, 548 CPU-s | 3 min |
+| demo block to GDS | 87 s | | 3 min |
+| `signoff run`, with four faults | 476 s | | 29 min in four lines |
+| total | 2340 s | | 60 min |
 
-Both dynamic cells at two corners now take 10.3 minutes of characterisation on 2 cores against the plan's 4 minutes for the same cells at five corners. Counted the same way, five corners would take about 26 minutes for the dynamic cells alone, and the static cells cost about twice as much per transient, so the plan's total cannot close until the characterisation is cut. A larger print step of 10 ps halved the CPU time of lt_detff_1 but moved three constraint entries by a whole search step (up to 28 ps), and 20 ps moved 13 entries and 65 slews past 1 %, so the 5 ps step stays (`char.toml`). lt_detffr_1 costs more than lt_detff_1 because each delay run holds two instances, one loaded on Q and one on Q_N, and its RESET_B setups run one per deck from the operating point.
+The build stage took 1248 s, of which the characterisation was 1235 s. The static cells took 11.7 minutes of it and the dynamic cells 8.7 minutes, both at two corners. Counted the same way, five corners would take about 29 and 22 minutes, against the plan's 10 and 5, so the characterisation must be cut before the low-supply corners are added. The total of 39 minutes is below the 50 minutes past which the plan has CI work cut before any is added. The static cells already use a 10 ps largest internal step and a 3 ns half period, and `char.toml` gives their comparisons with a 5 ps run. lt_detffkr_1 costs most because each delay run holds two instances, one loaded on Q and one on Q_N, and its D and RESET_B setups run one per deck from the operating point. The unit tests doubled against the last measurement, because the tests of the characteriser, the crosscheck and the benches now run ngspice on the static cells.
