@@ -584,7 +584,8 @@ def characterise(cell, roles, corner, netlist_path, grid, folder, workers):
 
     # A dynamic cell is searched at the largest load, where Q, its storage
     # node, takes longest to settle. A static cell drives Q through an
-    # inverter, so the load never reaches the nodes that are judged.
+    # inverter and is searched at the smallest load, where the judge looks
+    # soonest after the edge.
     probe = search_index(roles, len(loads))
     floor = hold_floors(delays, grid, "inverse" in roles, loads) if floored(roles) else None
     jobs = []

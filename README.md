@@ -112,7 +112,7 @@ The views of the other five cells are summarised in the following table, read fr
 
 lt_detffr_1 stores D & RESET_B at both clock edges, so its reset acts only at the next edge of either polarity, and its Liberty and Verilog model say so. RESET_B is timed as data against both edges with scalar constraints, searched at the one slew pair where D's own setup (or hold) table is largest, with D held high. Q's tables are taken with Q_N open and Q_N's with Q open, each from its own instance in one transient, because `signoff` loads only the pin it measures. lt_clkdrv_4 has its own load axis up to 100 fF, and both it and lt_tap_1 carry `dont_use`, so that neither is picked up unasked. lt_tap_1 has an area and no pin, and its Verilog module is empty, as the kit writes its fill cells. `signoff run` passes logic, liberty and arcs for all four cells at both corners. The notes for lt_detff_1 above apply to lt_detffr_1 as well, and `make crosscheck` also compares RESET_B's eight scalar constraints, the four CLK to Q_N arcs and the RESET_B and Q_N energies.
 
-The static cells are written in the same form as the dynamic ones, with their own load axis up to 100 fF, because their Q and Q_N are driven by inverters and a shift register puts 50 fF on every other Q pin. Their hold has no CLK to Q floor, and their setup and hold are searched at the smallest load, because the load on Q cannot reach N1, N2 or S. A setup search reaches 0.8 ns plus the data ramp before the edge, against 0.4 ns in the dynamic cells, because D's rise against the slow falling clock needed 0.48 ns at ss. lt_detffkr_1 takes reset as lt_detffr_1 does, with RESET_B timed as data with scalar constraints. The delay runs and searches of the static cells use a coarser internal step and a longer half period than the dynamic cells, and `char.toml` gives the comparisons with a 5 ps run that chose them. `signoff run` passes logic, liberty and arcs for both cells at both corners, with the notes given above for lt_detff_1. `make crosscheck` covers both and runs its constraint decks at the load of the characteriser's searches. At ss it finds two D setups of lt_detffkr_1 23 ps higher than needed, past its tolerance, so that run is a listed miss of the Makefile with a row in `signoff/pending`.
+The static cells are written in the same form as the dynamic ones, with their own load axis up to 100 fF, because their Q and Q_N are driven by inverters and a shift register puts 50 fF on every other Q pin. Their hold has no CLK to Q floor, and their setup and hold are searched at the smallest load, because Q's load reaches N1, N2 and S only through the output inverters (about 5 ps on one setup boundary between 1 and 100 fF) and the judge looks soonest after the edge there. A setup search reaches 0.8 ns plus the data ramp before the edge, against 0.4 ns in the dynamic cells, because D's rise against the slow falling clock needed 0.48 ns at ss. lt_detffkr_1 takes reset as lt_detffr_1 does, with RESET_B timed as data with scalar constraints. The delay runs and searches of the static cells use a coarser internal step and a longer half period than the dynamic cells, and `char.toml` gives the comparisons with a 5 ps run that chose them. `signoff run` passes logic, liberty and arcs for both cells at both corners, with the notes given above for lt_detff_1. `make crosscheck` covers both and runs its constraint decks at the load of the characteriser's searches. At ss it finds two D setups of lt_detffkr_1 23 ps higher than needed, past its tolerance, so that run is a listed miss of the Makefile with a row in `signoff/pending`.
 
 At tt the hold of the static cells (0.18 to 0.59 ns) is close to their own CLK to Q at 1 fF (0.31 to 0.33 ns at the fastest clock slew), so a static stage that drives the next one directly has a hold margin of about 0.1 ns in the Liberty. The chain bench shows the second stage taking the old value with 50 fF between the stages and no skew, but in the demo block the flow put a kit delay cell between every pair of chained static stages, because the clock uncertainty of 0.1 ns used the margin up.
 
