@@ -21,7 +21,8 @@ TT = Corner("tt_1p20V_25C", "tt", 1.2, 25)
 ROLES = {"kind": "det", "data": "D", "clock": "CLK", "output": "Q", "high_node": "n1", "low_node": "n2",
          "hold_floor": "clock_to_q", "search_load": "largest", "data_history": "steady", "data_setup": "shared",
          "half_period_ns": 1.5, "settle_ns_per_pf": 250.0, "search_step_ps": 5.0, "setup_reach_ns": 0.4,
-         "loads": (0.001, 0.002, 0.004, 0.007, 0.012), "delay_step_ps": (5.0,) * 5}
+         "quiet_settle_ns": 3.0, "loads": (0.001, 0.002, 0.004, 0.007, 0.012), "delay_step_ps": (5.0,) * 5,
+         "setup_histories": ("steady",)}
 
 
 @pytest.fixture(scope="module")
@@ -383,10 +384,10 @@ CLKDRV = ROOT / "cells" / "lt_clkdrv_4.spice"
 RESET_ROLES = {**ROLES, "reset": "RESET_B", "inverse": "Q_N"}
 BUFFER_ROLES = {"kind": "buffer", "input": "A", "output": "X", "loads": (0.002, 0.008, 0.025, 0.05, 0.1)}
 STATIC_ROLES = {**ROLES, "inverse": "Q_N", "store_node": "s", "loads": (0.001, 0.005, 0.02, 0.05, 0.1),
-                "hold_floor": "none", "search_load": "smallest", "data_history": "toggled", "data_setup": "shared",
+                "hold_floor": "none", "search_load": "smallest", "data_history": "toggled", "data_setup": "alone",
                 "half_period_ns": 3.0, "settle_ns_per_pf": 40.0, "search_step_ps": 10.0, "setup_reach_ns": 0.8,
-                "delay_step_ps": (5.0, 10.0, 10.0, 10.0, 10.0)}
-STATIC_RESET_ROLES = {**STATIC_ROLES, "reset": "RESET_B", "data_setup": "alone"}
+                "quiet_settle_ns": 0.0, "delay_step_ps": (5.0, 10.0, 10.0, 10.0, 10.0), "setup_histories": ("idle", "steady")}
+STATIC_RESET_ROLES = {**STATIC_ROLES, "reset": "RESET_B"}
 
 
 def test_roles_of_the_committed_cells():
@@ -885,10 +886,22 @@ def test_det_with_its_own_loads():
     ("setup_reach_ns   = 0.8\n", "", "setup_reach_ns = None"),
     ("setup_reach_ns   = 0.8\n", "setup_reach_ns = 0\n", "setup_reach_ns = 0"),
     ("setup_reach_ns   = 0.8\n", 'setup_reach_ns = "0.8"\n', "setup_reach_ns = '0.8'"),
+    ("quiet_settle_ns  = 0.0\n", "", "quiet_settle_ns = None"),
+    ("quiet_settle_ns  = 0.0\n", "quiet_settle_ns = -0.001\n", "quiet_settle_ns = -0.001"),
+    ("quiet_settle_ns  = 0.0\n", "quiet_settle_ns = nan\n", "quiet_settle_ns = nan"),
+    ("quiet_settle_ns  = 0.0\n", "quiet_settle_ns = inf\n", "quiet_settle_ns = inf"),
+    ("quiet_settle_ns  = 0.0\n", 'quiet_settle_ns = "3"\n', "quiet_settle_ns = '3'"),
     ('data_history     = "toggled"\n', "", "data_history = None"),
     ('data_history     = "toggled"\n', 'data_history = "toggle"\n', "data_history = 'toggle'"),
-    ('data_setup       = "shared"\n', "", "data_setup = None"),
-    ('data_setup       = "shared"\n', 'data_setup = "single"\n', "data_setup = 'single', not one of shared, alone"),
+    ('data_setup       = "alone"\n', "", "data_setup = None"),
+    ('data_setup       = "alone"\n', 'data_setup = "single"\n', "data_setup = 'single', not one of shared, alone"),
+    ('setup_histories  = ["idle", "steady"]\n', "", "setup_histories = None"),
+    ('setup_histories  = ["idle", "steady"]\n', "setup_histories = []\n", "setup_histories = []"),
+    ('setup_histories  = ["idle", "steady"]\n', 'setup_histories = "steady"\n', "setup_histories = 'steady'"),
+    ('setup_histories  = ["idle", "steady"]\n', 'setup_histories = ["idle", "sleepy"]\n', "'sleepy'"),
+    ('setup_histories  = ["idle", "steady"]\n', 'setup_histories = ["steady", 1]\n', "setup_histories = ['steady', 1]"),
+    ('setup_histories  = ["idle", "steady"]\n', 'setup_histories = ["steady", "steady"]\n', "with none twice"),
+    ('store_node       = "s"\n', "", "has no store_node, so it has no idle history"),
     ("delay_step_ps    = [5, 10, 10, 10, 10]\n", "", "delay_step_ps = None, not one step for each of 5 loads"),
     ("delay_step_ps    = [5, 10, 10, 10, 10]\n", "delay_step_ps = [5, 10, 10, 10]\n", "not one step for each of 5"),
     ("delay_step_ps    = [5, 10, 10, 10, 10]\n", "delay_step_ps = [5, 10, 10, 10, 0]\n", "delay_step_ps holding 0"),
@@ -906,6 +919,9 @@ def test_bad_static_entry_fails(tmp_path, old, new, message):
     ("settle_ns_per_pf = 40\n", "settle_ns_per_pf = 0.001\n", "settle_ns_per_pf", 0.001),
     ('hold_floor       = "none"\n', 'hold_floor = "clock_to_q"\n', "hold_floor", "clock_to_q"),
     ('search_load      = "smallest"\n', 'search_load = "largest"\n', "search_load", "largest"),
+    ('setup_histories  = ["idle", "steady"]\n', 'setup_histories = ["steady"]\n', "setup_histories", ("steady",)),
+    ('setup_histories  = ["idle", "steady"]\n', 'setup_histories = ["pulse", "toggled", "steady", "idle"]\n',
+     "setup_histories", ("pulse", "toggled", "steady", "idle")),
 ])
 def test_static_entry_just_inside_its_limits(tmp_path, old, new, key, value):
     _, cells = run.read_config(edited_config(tmp_path, old, new))
@@ -1202,7 +1218,7 @@ def test_static_search_against_the_5_ps_reference(ngspice, tmp_path, point):
     low, reach = run.search_bracket(kind, data_slew, slowest)
     job = (kind, CORNERS[point["corner"]], REFERENCE_NETLIST.read_text(), "lt_detffk_1", cells["lt_detffk_1"],
            grid, data_slew, point["clock_slew"], low * 1e-9, reach * 1e-9, point["settle_ns"] * 1e-9, tmp_path,
-           "data", None)
+           "data", None, None)
     _, results, runs, _, _ = run.search_job(job)
     bound = run.resolution(kind, data_slew, slowest, grid.steps) + grid.guard_ps * 1e-3
     assert runs == grid.steps
@@ -1253,14 +1269,92 @@ def test_single_setup_event_of_d_holds_reset_b_high():
     assert data.startswith("vdat d 0 pwl(0 'vdd' ")
 
 
+# ---------------------------------------------------------------
+# histories of a lone setup event
+# ---------------------------------------------------------------
+
+HP = 2e-9
+
+
+@pytest.mark.parametrize("level, value", [(1, 1), (1, 0), (0, 1), (0, 0)])
+def test_history_edges(level, value):
+    idle, none = decks.history_edges("idle", level, value, HP)
+    assert idle == [decks.Edge(HP, level)] and none == []
+    count = 3 if level else 4
+    for history, lead in (("steady", []), ("toggled", [decks.Edge((count - 1.5) * HP, 1 - value)]),
+                          ("pulse", [decks.Edge((count - 2 / 3) * HP, 1 - value)])):
+        clock, found = decks.history_edges(history, level, value, HP)
+        assert [edge.time for edge in clock] == pytest.approx([(index + 1) * HP for index in range(count)])
+        assert clock[-1].level == level and clock[0].level == 1
+        assert [edge.level for edge in found] == [edge.level for edge in lead]
+        assert [edge.time for edge in found] == pytest.approx([edge.time for edge in lead])
+
+
+def test_history_that_does_not_exist_fails():
+    with pytest.raises(CharError, match="no setup history 'sleepy'"):
+        decks.history_edges("sleepy", 1, 1, HP)
+
+
+def test_nodeset_of_each_kind_of_cell():
+    assert decks.state_nodeset(STATIC_ROLES, 1, "q") == ".nodeset v(xdut.n1)=0 v(xdut.n2)=0 v(xdut.s)={vdd} v(q)={vdd}"
+    assert decks.state_nodeset(ROLES, 0, "q") == ".nodeset v(xdut.n1)={vdd} v(xdut.n2)={vdd} v(q)=0"
+
+
+@pytest.mark.parametrize("history, first, edges", [("idle", 1, 1), ("steady", 1, 4), ("toggled", 0, 4),
+                                                   ("pulse", 0, 4)])
+def test_lone_setup_deck_after_its_history(history, first, edges):
+    deck = decks.search_deck("setup", TT, STATIC_RESET.read_text(), "lt_detffkr_1", STATIC_RESET_ROLES,
+                             0.0186, 0.0186, 0.001, 0.43e-9, 0.5e-9, 5, single="fall_fall", history=history)
+    lines = deck.text.splitlines()
+    clock = next(line for line in lines if line.startswith("vclk"))
+    assert clock.startswith("vclk clk 0 pwl(0 'vdd' " if history == "idle" else "vclk clk 0 pwl(0 0 ")
+    points = clock.split("pwl(")[1].rstrip(")").split()
+    assert len(points) == 2 * (1 + 2 * edges)
+    data = next(line for line in lines if line.startswith("vdat"))
+    assert data.startswith(f"vdat d 0 pwl(0 {chr(39) + 'vdd' + chr(39) if first else 0} ")
+    level = "{vdd}" if first else "0"
+    inverse = "0" if first else "{vdd}"
+    assert (f".nodeset v(xdut.n1)={inverse} v(xdut.n2)={inverse} v(xdut.s)={level} v(q)={level}") in lines
+    stop = float(next(line for line in lines if line.startswith(".tran")).split()[2])
+    assert stop == pytest.approx((edges + 1) * deck.half_period, rel=1e-5)
+
+
+def test_shared_deck_has_no_nodeset():
+    deck = decks.search_deck("setup", TT, STATIC.read_text(), "lt_detffk_1", STATIC_ROLES,
+                             0.0186, 0.0186, 0.001, 0.43e-9, 0.5e-9, 5)
+    assert ".nodeset" not in deck.text
+
+
+@pytest.mark.parametrize("roles, kind, pin, runs", [
+    (STATIC_RESET_ROLES, "setup", "data", [(name, history) for name, *_ in decks.SETUP_EVENTS
+                                           for history in ("idle", "steady")]),
+    ({**STATIC_RESET_ROLES, "data_setup": "shared"}, "setup", "data", [(None, None)]),
+    (STATIC_RESET_ROLES, "hold", "reset", [(None, None)]),
+    (RESET_ROLES, "setup", "reset", [(name, "steady") for name, *_ in decks.SETUP_EVENTS]),
+])
+def test_setup_runs_of_each_pin(roles, kind, pin, runs):
+    assert run.setup_runs(roles, kind, pin) == runs
+
+
+@pytest.mark.parametrize("first, second", [(0.21, 0.19), (0.19, 0.21)])
+def test_largest_boundary_over_the_histories_is_kept(first, second):
+    found = {}
+    run.keep_largest(found, {"rise_rise": first})
+    run.keep_largest(found, {"rise_rise": second, "rise_fall": 0.3})
+    assert found == {"rise_rise": 0.21, "rise_fall": 0.3}
+
+
 def test_search_cost_counts_the_edges_of_its_deck():
     grid, cells = run.read_config()
     roles = cells["lt_detffkr_1"]
     hp = decks.search_half_period(0.0186, 0.0186, 0.43e-9, 0.5e-9)
-    shared = ("setup", TT, "", "lt_detffkr_1", roles, grid, 0.0186, 0.0186, -0.2e-9, 0.43e-9, 0.5e-9, None, "data", None)
-    alone = shared[:-1] + ("rise_rise",)
+    shared = ("setup", TT, "", "lt_detffkr_1", roles, grid, 0.0186, 0.0186, -0.2e-9, 0.43e-9, 0.5e-9, None, "data",
+              None, None)
+    alone = shared[:-2] + ("rise_rise", "steady")
+    idle = shared[:-2] + ("rise_rise", "idle")
     assert run.search_cost(shared) == pytest.approx(6 * 11 * hp)
     assert run.search_cost(alone) == pytest.approx(6 * 5 * hp)
+    assert run.search_cost(idle) == pytest.approx(6 * 2 * hp)
 
 
 # ---------------------------------------------------------------
@@ -1358,7 +1452,100 @@ def test_stalled_search_step_runs_again_at_the_print_step(ngspice, tmp_path, mon
     monkeypatch.setattr(run.Session, "send", stall_once)
     grid = dataclasses.replace(grid, steps=2)
     job = ("setup", TT, STATIC.read_text(), "lt_detffk_1", roles, grid, 0.0186, 0.0186, -0.2e-9, 0.6e-9, 0.5e-9,
-           tmp_path, "data", None)
+           tmp_path, "data", None, None)
     _, results, runs, _, _ = run.search_job(job)
     assert runs == grid.steps + 1 and len(results) == 4
     assert sent[2][0].startswith("tran 5p ") and sent[2][0].endswith(" 0 5p")
+
+
+# ---------------------------------------------------------------
+# rest before each event of a delay run
+# ---------------------------------------------------------------
+
+SS = Corner("ss_1p08V_125C", "ss", 1.08, 125)
+
+
+def event_times(roles, reset_edges=False, hp=2e-9, reset_hp=12e-9):
+    positions = decks.delay_positions(roles, reset_edges)
+    time_of = decks.delay_clock(positions, hp, reset_hp, roles["quiet_settle_ns"] * 1e-9)
+    return positions, [time_of(position) for position in positions]
+
+
+@pytest.mark.parametrize("settle", [0.0, 3.0])
+def test_every_event_follows_its_rest(settle):
+    roles = {**RESET_ROLES, "quiet_settle_ns": settle}
+    positions, times = event_times(roles, reset_edges=True)
+    assert positions[0] == 1 and positions[-1] == 12.5
+    for (before, after), (start, end) in zip(zip(positions, positions[1:]), zip(times, times[1:])):
+        stretch = 2e-9 if after <= decks.DELAY_STOP else 12e-9
+        assert end - start == pytest.approx((after - before) * stretch + settle * 1e-9)
+
+
+def test_toggled_history_rests_before_its_lead_edge():
+    positions, times = event_times({**STATIC_ROLES, "quiet_settle_ns": 1.0})
+    assert positions[:2] == [decks.DATA_LEAD[0], 1]
+    assert times[0] == pytest.approx(0.5 * 2e-9 + 1e-9)
+
+
+def quiet_windows(text):
+    return [(float(start), float(end)) for start, end in
+            re.findall(r"^\.meas tran d?quiet\d+ avg i\(vdd\) from=(\S+) to=(\S+)$", text, re.MULTILINE)]
+
+
+@pytest.mark.parametrize("settle", [0.0, 3.0])
+def test_quiet_windows_open_after_the_rest(settle):
+    """Each quiet window opens at least the rest and 0.35 half periods after the event before it."""
+    roles = {**ROLES, "quiet_settle_ns": settle}
+    deck = decks.delay_deck(TT, SCHEMATIC.read_text(), "lt_detff_1", roles, 0.0966, 0.007, 5)
+    hp = deck.half_period
+    _, times = event_times(roles, hp=hp)
+    quiet = quiet_windows(deck.text)
+    assert len(quiet) == 10
+    for start, _ in quiet:
+        before = max(time for time in times if time < start)
+        assert start - before >= settle * 1e-9 + 0.35 * hp - 1e-15
+
+
+def test_delay_cost_is_the_stop_time_of_the_deck():
+    grid, cells = run.read_config()
+    for name in ("lt_detff_1", "lt_detffr_1"):
+        roles = cells[name]
+        netlist = (SCHEMATIC if name == "lt_detff_1" else DETFFR).read_text()
+        for j in (0, 1):
+            deck = decks.delay_deck(TT, netlist, name, roles, grid.slews[2], roles["loads"][j], 5,
+                                    reset_edges="reset" in roles and j == 0)
+            _, stop, _ = decks.tran_card(deck.text)
+            cost = run.delay_cost((TT, netlist, name, roles, grid, 2, j, None))
+            assert float(stop) == pytest.approx(cost)
+
+
+# The D fall energy of lt_detffr_1 at ss, against a run in which every event
+# follows 20 ns of rest. With the old window (no rest) the quiet current
+# before D's fall was read 0.66 ns after the clock edge that raised Q, and
+# the figure came out 4 % low on the schematic (11 % on the extracted cell).
+LONG_REST_NS = 20.0
+ENERGY_BOUND = 0.02
+
+
+def detffr_fall_energy(settle, folder):
+    grid, cells = run.read_config()
+    roles = {**cells["lt_detffr_1"], "quiet_settle_ns": settle}
+    _, figures, _, _ = run.delay_job((SS, DETFFR.read_text(), "lt_detffr_1", roles, grid, 0, 1, folder))
+    return figures["data_fall_energy"]
+
+
+@pytest.fixture(scope="module")
+def long_rest_energy(ngspice, tmp_path_factory):
+    return detffr_fall_energy(LONG_REST_NS, tmp_path_factory.mktemp("long_rest"))
+
+
+@pytest.mark.parametrize("settle", [
+    None,
+    pytest.param(0.0, marks=pytest.mark.xfail(strict=True, reason="the old window reads the quiet current in "
+                                                                   "the tail of the clock edge that raised Q")),
+])
+def test_data_fall_energy_against_a_long_rest(long_rest_energy, tmp_path, settle):
+    grid, cells = run.read_config()
+    rest = cells["lt_detffr_1"]["quiet_settle_ns"] if settle is None else settle
+    energy = detffr_fall_energy(rest, tmp_path)
+    assert energy == pytest.approx(long_rest_energy, rel=ENERGY_BOUND)

@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------
-# test_crosscheck.py  second simulation of DET constraints and energy
+# test_crosscheck.py  second simulation of every characterised cell
 # ---------------------------------------------------------------
 
+import itertools
 import pathlib
 import re
 import shutil
@@ -45,6 +46,9 @@ def test_reads_the_base_case(sheet):
     assert sheet.data_energy["fall"].at(1) == 0.00540703
     assert sheet.output_energy["rise"].at(1, 3) == 0.00282721
     assert sheet.output_energy["fall"].at(1, 3) == 0.00250305
+    assert sheet.leakage.pins == ("CLK", "D", "Q")
+    assert sheet.leakage.states[(0, 1, 1)] == 64.9365 and len(sheet.leakage.states) == 8
+    assert sheet.leakage.cell == 63.2258
 
 
 @pytest.mark.parametrize("path, cell, message", [
@@ -87,15 +91,33 @@ def test_tolerance_is_the_search_resolution_the_guard_and_two_ps(sheet):
     assert crosscheck.tolerance("hold", sheet, 0.0186, 0, 6, 5) == pytest.approx(hold)
 
 
+def pairs_of(sheet, roles):
+    return crosscheck.constraint_pairs(sheet, 6, 5, roles)
+
+
 def test_plan_of_the_base_case(sheet):
-    plan = {planned.entry: planned for planned in crosscheck.constraint_plan(sheet, 6, 5, ROLES)}
-    assert len(plan) == 8
-    at_floor = {entry for entry, planned in plan.items() if planned.at_floor}
-    assert at_floor == {Entry("hold_rising", "rise_constraint"), Entry("hold_falling", "rise_constraint")}
-    assert plan[Entry("hold_rising", "rise_constraint")].floor == 0.432393
-    assert plan[Entry("hold_falling", "rise_constraint")].floor == 0.4157
-    assert set(plan[Entry("hold_rising", "rise_constraint")].offsets) == {"at"}
-    assert set(plan[Entry("hold_rising", "fall_constraint")].offsets) == {"at", "below"}
+    pairs = pairs_of(sheet, ROLES)
+    assert len(pairs) == 8
+    points = {(first.entry, second.entry): (first.data_slew, first.clock_slew) for first, second in pairs}
+    assert all((first.data_slew, first.clock_slew) == (second.data_slew, second.clock_slew)
+               for first, second in pairs)
+    assert points[(Entry("setup_rising", "rise_constraint"), Entry("setup_falling", "rise_constraint"))] \
+        == (0.0186, 0.6408)
+    assert points[(Entry("hold_rising", "rise_constraint"), Entry("hold_falling", "rise_constraint"))] \
+        == (0.6408, 0.6408)
+    assert points[(Entry("hold_rising", "rise_constraint"), Entry("hold_rising", "fall_constraint"))] \
+        == (0.0186, 0.0186)
+    plan = crosscheck.constraint_plan(pairs)
+    assert len(plan) == 12 and len(set(plan)) == 12
+    at_floor = {(planned.entry, planned.data_slew, planned.clock_slew) for planned in plan if planned.at_floor}
+    assert at_floor == {(Entry("hold_rising", "rise_constraint"), 0.0186, 0.0186),
+                        (Entry("hold_falling", "rise_constraint"), 0.0186, 0.0186),
+                        (Entry("hold_falling", "rise_constraint"), 0.6408, 0.6408)}
+    by_key = {(planned.entry, planned.data_slew, planned.clock_slew): planned for planned in plan}
+    assert by_key[(Entry("hold_rising", "rise_constraint"), 0.0186, 0.0186)].floor == 0.432393
+    assert by_key[(Entry("hold_falling", "rise_constraint"), 0.0186, 0.0186)].floor == 0.4157
+    assert set(by_key[(Entry("hold_rising", "rise_constraint"), 0.0186, 0.0186)].offsets) == {"at"}
+    assert set(by_key[(Entry("hold_rising", "fall_constraint"), 0.0186, 0.0186)].offsets) == {"at", "below"}
 
 
 def delay_sheet(rise, fall):
@@ -175,6 +197,26 @@ def test_hold_at_the_floor_needs_only_a_pass(passes, holds):
     assert "at the floor 0.4324 ns" in line.text
 
 
+@pytest.mark.parametrize("at, below, holds, shown", [
+    ({"idle": True, "steady": True}, {"idle": True, "steady": False}, True, "fails (steady) at L - tol"),
+    ({"idle": True, "steady": True}, {"idle": False, "steady": True}, True, "fails (idle) at L - tol"),
+    ({"idle": True, "steady": False}, {"idle": False, "steady": False}, False, "FAILS (steady) at L"),
+    ({"idle": False, "steady": True}, {"idle": False, "steady": False}, False, "FAILS (idle) at L"),
+    ({"idle": True, "steady": True}, {"idle": True, "steady": True}, False, "PASSES at L - tol"),
+])
+def test_setup_holds_after_every_history(at, below, holds, shown):
+    planned = Planned(SETUP, 0.1, TOL, None, 0.0186, 0.0186)
+    line = crosscheck.judge_constraint(planned, {"at": at, "below": below})
+    assert line.holds is holds
+    assert shown in line.text
+
+
+def test_setup_without_a_history_fails():
+    planned = Planned(SETUP, 0.1, TOL, None, 0.0186, 0.0186)
+    with pytest.raises(CharError, match="without a history"):
+        crosscheck.judge_constraint(planned, {"at": {}, "below": {"steady": False}})
+
+
 def test_hold_below_its_floor_fails():
     planned = Planned(HOLD, 0.4294, 0.0256, 0.43, 0.0186, 0.0186)
     line = crosscheck.judge_constraint(planned, oracle(planned, 0.3))
@@ -191,13 +233,51 @@ def test_swap_just_inside_twice_the_tolerance_is_missed(first, second):
     assert not crosscheck.swap_caught(first, second, TOL)
 
 
-def test_swap_lines_of_the_base_case(sheet):
-    lines = crosscheck.constraint_swaps(crosscheck.constraint_plan(sheet, 6, 5, ROLES))
-    assert len(lines) == 8
-    verdict = {line.split(":")[0]: line.rsplit(": ", 1)[1] for line in lines}
-    assert verdict["swap setup_rising rise_constraint / setup_falling rise_constraint"] == "would not be caught"
-    assert verdict["swap hold_rising rise_constraint / hold_falling rise_constraint"] == "caught by the floor"
-    assert verdict["swap hold_rising fall_constraint / hold_falling fall_constraint"] == "caught by the simulation"
+def test_swaps_of_the_base_case(sheet):
+    swaps = crosscheck.constraint_swaps(pairs_of(sheet, ROLES))
+    assert len(swaps) == 8
+    verdict = {swap.label: swap.caught for swap in swaps}
+    # at the smallest slews these two setups differ by 0 and 10 ps, less than 2 x tol
+    assert verdict["D setup_rising / setup_falling rise_constraint"] == "caught by the simulation"
+    assert verdict["D setup_rising / setup_falling fall_constraint"] == "caught by the simulation"
+    assert verdict["D hold_rising / hold_falling rise_constraint"] == "caught by the floor"
+    assert verdict["D hold_rising / hold_falling fall_constraint"] == "caught by the simulation"
+
+
+def pair_sheet_2x2(first, second):
+    """Two setup tables of one sense whose difference is largest at different slew pairs."""
+    slews = (0.0186, 0.6408)
+    delays = {(level, name): Table(slews, (0.012,), ((0.2,), (0.3,)))
+              for level in (0, 1) for name in crosscheck.DELAY_TABLES}
+    constraints = {(timing_type, sense): Table(slews, slews, ((0.1, 0.1), (0.1, 0.1)))
+                   for timing_type in crosscheck.CONSTRAINT_TYPES for sense in crosscheck.SENSES}
+    constraints[("setup_rising", "rise_constraint")] = Table(slews, slews, tuple(map(tuple, first)))
+    constraints[("setup_falling", "rise_constraint")] = Table(slews, slews, tuple(map(tuple, second)))
+    return crosscheck.Sheet(1.2, constraints, delays, {}, {}, {})
+
+
+@pytest.mark.parametrize("first, second, point", [
+    ([[0.10, 0.10], [0.10, 0.10]], [[0.11, 0.10], [0.10, 0.15]], (0.6408, 0.6408)),
+    ([[0.10, 0.10], [0.10, 0.10]], [[0.15, 0.10], [0.10, 0.11]], (0.0186, 0.0186)),
+    ([[0.10, 0.10], [0.10, 0.10]], [[0.10, 0.14], [0.10, 0.10]], (0.0186, 0.6408)),
+])
+def test_constraint_pair_takes_the_slew_pair_where_the_two_differ_most(first, second, point):
+    for one, two in ((first, second), (second, first)):
+        pair = pairs_of(pair_sheet_2x2(one, two), ROLES)[0]
+        assert {planned.entry.timing_type for planned in pair} == {"setup_rising", "setup_falling"}
+        assert all((planned.data_slew, planned.clock_slew) == point for planned in pair)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_constraint_pair_weighs_the_difference_against_its_tolerance(order):
+    """Setup's tolerance grows with the data ramp, so 25 ps apart at the fast data slew beats 30 ps at the slow one."""
+    tables = [[[0.1, 0.1], [0.1, 0.1]], [[0.125, 0.1], [0.13, 0.1]]]
+    sheet = pair_sheet_2x2(*tables[order:], *tables[:order])
+    small = crosscheck.tolerance("setup", sheet, 0.0186, 0, 6, 5, -1, ROLES["setup_reach_ns"])
+    large = crosscheck.tolerance("setup", sheet, 0.6408, 0, 6, 5, -1, ROLES["setup_reach_ns"])
+    assert 0.025 / small > 0.030 / large
+    pair = pairs_of(sheet, ROLES)[0]
+    assert all((planned.data_slew, planned.clock_slew) == (0.0186, 0.0186) for planned in pair)
 
 
 # ---------------------------------------------------------------
@@ -238,11 +318,19 @@ def test_state_spread_is_shown_but_not_counted():
     (2.5e-3, 5.0e-3, True),
 ])
 def test_energy_swap(rise, fall, caught):
-    line, = crosscheck.energy_swaps({"Q": (rise, fall)})
-    assert line.endswith("would not be caught") is not caught
+    tol = max(crosscheck.energy_tolerance(rise), crosscheck.energy_tolerance(fall))
+    swap = crosscheck.Swap("Q rise_power / fall_power", "slew 0.0966 ns", rise, fall, tol, "energy")
+    assert (swap.caught is not None) is caught
 
 
-def test_combine_follows_the_definitions():
+def combine(sheet, roles, energies, load, supply):
+    """Every energy figure of the cell whose events are at hand."""
+    return {figure.label: figure.quantity.value(energies, load, supply)
+            for figure in crosscheck.det_figures(sheet, roles).values()
+            if figure.kind == "energy" and all(tag in energies for tag in figure.needs)}
+
+
+def test_combine_follows_the_definitions(sheet):
     energies = {tag: 0.0 for tag in crosscheck.EVENTS}
     energies.update({
         "clock_rise_quiet": -1e-4, "clock_fall_quiet": 5e-3,
@@ -251,7 +339,7 @@ def test_combine_follows_the_definitions():
         "data_rise_clock_high": 1e-3, "data_rise_clock_low": 3e-3,
         "data_fall_clock_high": 6e-3, "data_fall_clock_low": 4e-3,
     })
-    figures = crosscheck.combine(energies, 0.007, 1.2)
+    figures = combine(sheet, ROLES, energies, 0.007, 1.2)
     assert figures["CLK rise_power, D and Q low"] == -1e-4
     assert figures["CLK fall_power, D and Q low"] == 5e-3
     assert figures["D rise_power"] == pytest.approx(2e-3)
@@ -280,18 +368,36 @@ def square(rows):
     ([[10.0, 1.5], [2.0, 2.0]], [[9.0, 1.0], [2.0, 2.0]], (0, 1)),
     ([[2.0, 2.0], [2.2, 2.2]], [[2.0, 2.0], [2.0, 2.0]], (1, 0)),
 ])
-def test_point_of_largest_relative_difference(rise, fall, point):
-    assert crosscheck.energy_point(square(rise), square(fall)) == point
-    assert crosscheck.energy_point(square(fall), square(rise)) == point
+def test_point_of_largest_difference_against_the_tolerance(rise, fall, point):
+    assert crosscheck.table_point(square(rise), square(fall), crosscheck.energy_tolerance) == point
+    assert crosscheck.table_point(square(fall), square(rise), crosscheck.energy_tolerance) == point
+
+
+@pytest.mark.parametrize("first, second, point", [
+    # 4 ps apart at 10 ps, where the 2 ps floor holds, beats 15 ps apart at 200 ps
+    ([[0.010, 0.2], [0.2, 0.2]], [[0.014, 0.215], [0.2, 0.2]], (0, 0)),
+    ([[0.010, 0.2], [0.2, 0.2]], [[0.011, 0.250], [0.2, 0.2]], (0, 1)),
+])
+def test_delay_point_follows_the_floor_of_the_tolerance(first, second, point):
+    assert crosscheck.table_point(square(first), square(second), crosscheck.delay_tolerance) == point
+    assert crosscheck.table_point(square(second), square(first), crosscheck.delay_tolerance) == point
 
 
 def test_point_of_the_base_case(sheet):
-    assert crosscheck.energy_point(sheet.output_energy["rise"], sheet.output_energy["fall"]) == (1, 3)
+    rise, fall = sheet.output_energy["rise"], sheet.output_energy["fall"]
+    assert crosscheck.table_point(rise, fall, crosscheck.energy_tolerance) == (1, 3)
 
 
-def test_point_with_zero_mean_fails():
-    with pytest.raises(CharError, match="both zero"):
-        crosscheck.energy_point(square([[1.0, 0.0], [1.0, 1.0]]), square([[1.0, 0.0], [1.0, 1.0]]))
+def test_point_with_zero_tolerance_fails():
+    with pytest.raises(CharError, match="tolerance 0"):
+        crosscheck.table_point(square([[1.0, 0.0], [1.0, 1.0]]), square([[0.0, 0.0], [1.0, 1.0]]),
+                               lambda value: 0.0)
+
+
+def test_point_of_tables_on_other_indices_fails():
+    other = Table((0.1, 0.3), (0.001, 0.002), ((1.0, 1.0), (1.0, 1.0)))
+    with pytest.raises(CharError, match="different indices"):
+        crosscheck.table_point(square([[1.0, 1.0], [1.0, 1.0]]), other, crosscheck.energy_tolerance)
 
 
 # ---------------------------------------------------------------
@@ -322,20 +428,110 @@ def test_wave_refuses_overlapping_edges():
         crosscheck.wave(0, [(1.0, 1), (1.01, 0)], 0.0186)
 
 
-@pytest.mark.parametrize("entry", crosscheck.ENTRIES, ids=lambda entry: f"{entry.timing_type}-{entry.sense}")
-def test_constraint_deck_places_the_data_edge(sheet, entry):
+HOLDS = [entry for entry in crosscheck.ENTRIES if entry.kind == "hold"]
+SETUPS = [entry for entry in crosscheck.ENTRIES if entry.kind == "setup"]
+
+
+@pytest.mark.parametrize("entry", HOLDS, ids=lambda entry: f"{entry.timing_type}-{entry.sense}")
+def test_hold_deck_places_the_data_edge(sheet, entry):
     deck = crosscheck.constraint_deck(entry, 0.1, TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, sheet,
                                       0.0186, 0.0186, -1, 5, "case")
     edges = crossings(deck.text)
     clock_at, clock_level = edges["vclk"][-1]
     assert clock_level == entry.clock_level and len(edges["vclk"]) == 2
-    rises = entry.sense == "rise_constraint"
-    if entry.kind == "setup":
-        event = [edge for edge in edges["vd"] if edge[0] < clock_at][-1]
-        assert event == (pytest.approx(clock_at - 0.1), int(rises))
+    event = [edge for edge in edges["vd"] if edge[0] > clock_at][0]
+    assert event == (pytest.approx(clock_at + 0.1), int(entry.sense == "rise_constraint"))
+
+
+@pytest.mark.parametrize("history", decks.SETUP_HISTORIES)
+@pytest.mark.parametrize("entry", SETUPS, ids=lambda entry: f"{entry.timing_type}-{entry.sense}")
+def test_setup_deck_runs_its_history(static_sheet, entry, history):
+    deck = crosscheck.constraint_deck(entry, 0.1, TT, STATIC.read_text(), "lt_detffk_1", STATIC_ROLES,
+                                      static_sheet, 0.0186, 0.0186, 0, 5, "case", history)
+    edges = crossings(deck.text)
+    clock_at, clock_level = edges["vclk"][-1]
+    assert clock_level == entry.clock_level and len(edges["vclk"]) == (1 if history == "idle" else 3)
+    value = entry.value
+    before = [edge for edge in edges["vd"] if edge[0] < clock_at]
+    assert before[-1] == (pytest.approx(clock_at - 0.1), value)
+    hp = clock_at / (1 if history == "idle" else 3)
+    lead = {"toggled": [(pytest.approx(clock_at - 1.5 * hp), 1 - value)],
+            "pulse": [(pytest.approx(clock_at - 2 * hp / 3), 1 - value)]}
+    assert before[:-1] == lead.get(history, [])
+    first = value if history in ("toggled", "pulse") else 1 - value
+    assert f" v(q)={'{vdd}' if first else 0}\n" in deck.text
+    assert deck.data["before"] == (value if history == "pulse" else 1 - value)
+
+    # the judge looks when tally.char's does
+    column = static_sheet.delays[(1, "cell_rise")].index_1.index(0.0186)
+    reach = crosscheck.bracket("setup", static_sheet, 0.0186, column, STATIC_ROLES["setup_reach_ns"], 0)
+    settle = crosscheck.settle(static_sheet, column, 0)
+    assert hp == pytest.approx(decks.search_half_period(0.0186, 0.0186, reach * 1e-9, settle * 1e-9) * 1e9)
+    written = re.search(r"j_written_q find v\(q\) at=(\S+)n", deck.text).group(1)
+    assert float(written) == pytest.approx(clock_at + hp / 3 - decks.full_ramp(0.0186) / 2 - 0.01, abs=1e-6)
+
+
+@pytest.mark.parametrize("history", ["sleepy", None])
+def test_setup_deck_without_a_known_history_fails(sheet, history):
+    with pytest.raises(CharError, match="no setup history"):
+        crosscheck.constraint_deck(SETUPS[0], 0.1, TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, sheet,
+                                   0.0186, 0.0186, -1, 5, "case", history)
+
+
+@pytest.mark.parametrize("past, fails", [(-0.001, False), (0.001, True)])
+def test_setup_offset_just_inside_and_past_the_reading_before_it(static_sheet, past, fails):
+    column = static_sheet.delays[(1, "cell_rise")].index_1.index(0.0186)
+    reach = crosscheck.bracket("setup", static_sheet, 0.0186, column, STATIC_ROLES["setup_reach_ns"], 0)
+    settle = crosscheck.settle(static_sheet, column, 0)
+    hp = decks.search_half_period(0.0186, 0.0186, reach * 1e-9, settle * 1e-9) * 1e9
+    offset = hp / 2 - decks.full_ramp(0.0186) + past
+
+    def build():
+        return crosscheck.constraint_deck(SETUPS[0], offset, TT, STATIC.read_text(), "lt_detffk_1", STATIC_ROLES,
+                                          static_sheet, 0.0186, 0.0186, 0, 5, "case", "steady")
+    if fails:
+        with pytest.raises(CharError, match="past Q's reading"):
+            build()
     else:
-        event = [edge for edge in edges["vd"] if edge[0] > clock_at][0]
-        assert event == (pytest.approx(clock_at + 0.1), int(rises))
+        build()
+
+
+def test_hold_deck_with_a_history_fails(sheet):
+    with pytest.raises(CharError, match="no history"):
+        crosscheck.constraint_deck(HOLDS[0], 0.1, TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, sheet,
+                                   0.0186, 0.0186, -1, 5, "case", "steady")
+
+
+def test_histories_of_each_kind_of_cell():
+    assert crosscheck.setup_histories(STATIC_ROLES) == decks.SETUP_HISTORIES
+    assert crosscheck.setup_histories(ROLES) == ("steady", "toggled", "pulse")
+
+
+@pytest.mark.parametrize("cell, entry, key, histories", [
+    ("lt_detffk_1", SETUPS[0], "at", decks.SETUP_HISTORIES),
+    ("lt_detffk_1", SETUPS[0], "below", ("idle", "steady")),
+    ("lt_detff_1", SETUPS[0], "at", ("steady", "toggled", "pulse")),
+    ("lt_detff_1", SETUPS[0], "below", ("steady",)),
+    ("lt_detffk_1", HOLDS[0], "below", (None,)),
+])
+def test_histories_of_the_decks_of_an_entry(cell, entry, key, histories):
+    assert crosscheck.deck_histories(entry, key, run.read_config()[1][cell]) == histories
+
+
+@pytest.mark.parametrize("level, reached", [(1.2 * 0.101, False), (1.2 * 0.099, True), (1.2 * 0.901, True)])
+def test_history_reached_within_the_band(level, reached):
+    deck = crosscheck.Deck("case", "", [], {"before": 0 if level < 0.6 else 1})
+    if reached:
+        crosscheck.history_reached({"before": level}, deck, 1.2, 10)
+    else:
+        with pytest.raises(CharError, match="before the edge"):
+            crosscheck.history_reached({"before": level}, deck, 1.2, 10)
+
+
+def test_history_without_a_reading_fails():
+    deck = crosscheck.Deck("case", "", [], {"before": 0})
+    with pytest.raises(CharError, match="no reading of Q before the edge"):
+        crosscheck.history_reached({}, deck, 1.2, 10)
 
 
 @pytest.mark.parametrize("tag", sorted(crosscheck.EVENTS))
@@ -365,7 +561,8 @@ def test_constraint_decks_on_the_schematic(ngspice, sheet, tmp_path):
              (Entry("hold_falling", "rise_constraint"), 1.2, True),
              (Entry("hold_falling", "rise_constraint"), -0.1, False)]
     decks = [crosscheck.constraint_deck(entry, offset, TT, SCHEMATIC.read_text(), "lt_detff_1", ROLES, sheet,
-                                        0.0186, 0.0186, -1, 5, f"case{number}")
+                                        0.0186, 0.0186, -1, 5, f"case{number}",
+                                        "steady" if entry.kind == "setup" else None)
              for number, (entry, offset, _) in enumerate(cases)]
     results, _ = crosscheck.run_all(decks, tmp_path, 3)
     for deck, (_, _, passes) in zip(decks, cases):
@@ -386,9 +583,14 @@ def test_delay_within_ten_percent_or_two_ps(liberty_value, second, holds):
     assert crosscheck.judge_delay("arc", liberty_value, second).holds is holds
 
 
-def test_every_arc_has_its_event():
-    assert {tag for _, _, tag in crosscheck.DELAYS} <= set(crosscheck.EVENTS)
-    assert len({(timing_type, name) for timing_type, name, _ in crosscheck.DELAYS}) == 4
+def test_every_arc_has_its_event(sheet):
+    figures = crosscheck.det_figures(sheet, ROLES)
+    delays = [figure for figure in figures.values() if figure.kind == "delay"]
+    assert len(delays) == 8
+    assert {figure.event for figure in delays} == {"clock_rise_q_rise", "clock_rise_q_fall",
+                                                    "clock_fall_q_rise", "clock_fall_q_fall"}
+    assert figures[("Q", "falling_edge", "fall_transition")].event == "clock_fall_q_fall"
+    assert figures[("Q", "falling_edge", "fall_transition")].quantity == "slew"
 
 
 # ---------------------------------------------------------------
@@ -429,9 +631,9 @@ def test_reset_netlist_without_reset_b_fails(tmp_path):
 
 
 @pytest.mark.parametrize("cell, message", [
-    ("lt_clkdrv_4", "of kind buffer"), ("lt_tap_1", "of kind tap"), (None, "6 cells, name one with --cell"),
+    ("lt_tap_1", "of kind tap"), (None, "6 cells, name one with --cell"), ("lt_none_1", "no entry for lt_none_1"),
 ])
-def test_crosscheck_of_a_cell_that_is_no_det_fails(tmp_path, cell, message):
+def test_crosscheck_of_a_cell_without_timing_fails(tmp_path, cell, message):
     with pytest.raises(CharError, match=message):
         crosscheck.crosscheck(BASE, "tt_1p20V_25C", SCHEMATIC, tmp_path, 1, cell=cell)
 
@@ -487,7 +689,7 @@ def test_floor_takes_q_n_where_it_is_slower(q, q_n, expected):
 
 
 def test_reset_plan_of_the_case(reset_sheet):
-    plan = [planned for planned in crosscheck.constraint_plan(reset_sheet, 6, 5, RESET_ROLES)
+    plan = [planned for planned in crosscheck.constraint_plan(pairs_of(reset_sheet, RESET_ROLES))
             if planned.entry.pin == "reset"]
     assert len(plan) == 8
     by_entry = {planned.entry: planned for planned in plan}
@@ -499,17 +701,20 @@ def test_reset_plan_of_the_case(reset_sheet):
     assert set(hold.offsets) == {"at"}
 
 
-def test_swap_lines_of_the_reset_case(reset_sheet):
-    lines = crosscheck.constraint_swaps(crosscheck.constraint_plan(reset_sheet, 6, 5, RESET_ROLES))
-    assert len(lines) == 16
-    assert sum(line.startswith("swap RESET_B ") for line in lines) == 8
+def test_swaps_of_the_reset_case(reset_sheet):
+    swaps = crosscheck.constraint_swaps(pairs_of(reset_sheet, RESET_ROLES))
+    assert len(swaps) == 16
+    reset = [swap for swap in swaps if swap.label.startswith("RESET_B ")]
+    assert len(reset) == 8
+    assert all(swap.where == "RESET_B slew 0.6408 ns, CLK slew 0.6408 ns" for swap in reset if "setup" in swap.label)
 
 
 def test_reset_constraint_deck_drives_reset_b_and_holds_d(reset_sheet):
     entry = Entry("setup_rising", "rise_constraint", "reset")
     deck = crosscheck.constraint_deck(entry, 0.2, TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES,
-                                      reset_sheet, 0.6408, 0.6408, -1, 5, "case")
+                                      reset_sheet, 0.6408, 0.6408, -1, 5, "case", "steady")
     assert "\nvd rb 0 pwl(" in deck.text and "\nvhold d 0 {vdd}" in deck.text and "\ncq q 0 0.012p" in deck.text
+    assert "\n.nodeset v(xdut.n1)={vdd} v(xdut.n2)={vdd} v(q)=0\n" in deck.text
     assert "xdut d rb clk q qn vdd 0 lt_detffr_1" in deck.text
 
 
@@ -522,7 +727,7 @@ def test_inverse_energy_deck_loads_q_n(reset_sheet):
     assert "\nvhold rb 0 {vdd}" in deck.text
 
 
-def test_combine_adds_q_n_and_reset_b():
+def test_combine_adds_q_n_and_reset_b(reset_sheet):
     energies = {tag: 0.0 for tag in {**crosscheck.EVENTS, **crosscheck.INVERSE_EVENTS, **crosscheck.RESET_EVENTS}}
     energies.update({
         "clock_rise_quiet": -1e-4, "clock_fall_quiet": 5e-3,
@@ -531,26 +736,42 @@ def test_combine_adds_q_n_and_reset_b():
         "reset_rise_clock_high": 1e-3, "reset_rise_clock_low": 2e-3,
         "reset_fall_clock_high": 7e-3, "reset_fall_clock_low": 6e-3,
     })
-    figures = crosscheck.combine(energies, 0.007, 1.2)
+    figures = combine(reset_sheet, RESET_ROLES, energies, 0.007, 1.2)
     assert figures["Q_N rise_power"] == pytest.approx(((14e-3 + 1e-4) + (20e-3 - 5e-3)) / 2 - 0.007 * 1.44)
     assert figures["Q_N fall_power"] == pytest.approx(((3e-3 + 1e-4) + (9e-3 - 5e-3)) / 2)
     assert figures["RESET_B rise_power"] == pytest.approx(1.5e-3)
     assert figures["RESET_B fall_power"] == pytest.approx(6.5e-3)
 
 
-def test_events_and_figures_of_each_cell():
+def test_events_and_figures_of_each_cell(sheet, reset_sheet):
     detff, detffr = ROLES, RESET_ROLES
     assert set(crosscheck.events_of(detff)) == set(crosscheck.EVENTS)
     assert len(crosscheck.events_of(detffr)) == len(crosscheck.EVENTS) + 8
-    assert [label for label, *_ in crosscheck.figures_of(detffr)][-4:] == [
-        "Q_N rise_power", "Q_N fall_power", "RESET_B rise_power", "RESET_B fall_power"]
+    figures = crosscheck.det_figures(reset_sheet, detffr)
+    assert {"Q_N rise_power", "Q_N fall_power", "RESET_B rise_power", "RESET_B fall_power"} <= {
+        figure.label for figure in figures.values()}
+    for one_sheet, roles in ((sheet, detff), (reset_sheet, detffr)):
+        needs = {tag for figure in crosscheck.det_figures(one_sheet, roles).values() for tag in figure.needs}
+        assert needs == set(crosscheck.events_of(roles))
+
+
+def test_pairs_of_each_cell():
+    # rise/fall of both edges and both tables, rising/falling of four tables, then the energies
+    assert len(crosscheck.det_pairs(ROLES)) == 8 + 3
+    # the same for Q_N, Q against Q_N for eight tables, and Q against Q_N for two energies
+    assert len(crosscheck.det_pairs(RESET_ROLES)) == 16 + 8 + 5 + 2
+    keys = [(first, second) for first, second, _ in crosscheck.det_pairs(RESET_ROLES)]
+    assert (("Q", "rising_edge", "cell_fall"), ("Q_N", "rising_edge", "cell_fall")) in keys
+    assert (("Q", "fall_power"), ("Q_N", "fall_power")) in keys
+    riders = {first: ride for first, _, ride in crosscheck.det_pairs(ROLES) if ride}
+    assert list(riders) == [("CLK", "rise_power")] and len(riders[("CLK", "rise_power")]) == 4
 
 
 def test_reset_constraint_decks_on_the_schematic(ngspice, reset_sheet, tmp_path):
     entry = Entry("setup_falling", "rise_constraint", "reset")
     cases = [(0.6, True), (-0.1, False)]
     decks = [crosscheck.constraint_deck(entry, offset, TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES,
-                                        reset_sheet, 0.6408, 0.6408, -1, 5, f"case{number}")
+                                        reset_sheet, 0.6408, 0.6408, -1, 5, f"case{number}", "steady")
              for number, (offset, _) in enumerate(cases)]
     results, _ = crosscheck.run_all(decks, tmp_path, 2)
     for deck, (_, passes) in zip(decks, cases):
@@ -581,12 +802,16 @@ def test_reads_the_static_case(static_sheet):
 
 
 def test_plan_of_the_static_case_has_no_floor(static_sheet):
-    plan = crosscheck.constraint_plan(static_sheet, 6, 5, STATIC_ROLES)
-    assert len(plan) == 8
+    plan = crosscheck.constraint_plan(pairs_of(static_sheet, STATIC_ROLES))
+    assert 8 <= len(plan) <= 16
     assert all(planned.floor is None and set(planned.offsets) == {"at", "below"} for planned in plan)
-    hold = {planned.entry: planned for planned in plan}[Entry("hold_rising", "rise_constraint")]
-    assert hold.tolerance == pytest.approx(crosscheck.tolerance("hold", static_sheet, 0.0186, 0, 6, 5, 0))
-    assert hold.tolerance < crosscheck.tolerance("hold", static_sheet, 0.0186, 0, 6, 5, -1)
+    slews = static_sheet.delays[(1, "cell_rise")].index_1
+    for planned in plan:
+        if planned.entry.kind == "hold":
+            column = slews.index(planned.clock_slew)
+            assert planned.tolerance == pytest.approx(
+                crosscheck.tolerance("hold", static_sheet, planned.data_slew, column, 6, 5, 0))
+            assert planned.tolerance < crosscheck.tolerance("hold", static_sheet, planned.data_slew, column, 6, 5, -1)
 
 
 def test_static_hold_below_its_delay_is_judged_by_the_simulation():
@@ -616,35 +841,318 @@ def test_tolerance_follows_the_search_load(small, large):
         assert crosscheck.tolerance("hold", sheet, 0.0186, 0, 6, 5, index) == pytest.approx(expected)
 
 
-def test_swap_lines_of_the_static_case(static_sheet):
-    lines = crosscheck.constraint_swaps(crosscheck.constraint_plan(static_sheet, 6, 5, STATIC_ROLES))
-    assert len(lines) == 8 and not any("caught by the floor" in line for line in lines)
+def test_swaps_of_the_static_case(static_sheet):
+    swaps = crosscheck.constraint_swaps(pairs_of(static_sheet, STATIC_ROLES))
+    assert len(swaps) == 8 and not any(swap.caught == "caught by the floor" for swap in swaps)
 
 
 def test_static_reset_case_reads_scalar_reset_b():
     sheet = crosscheck.read_liberty(STATIC_BASE, "lt_detffkr_1", STATIC_RESET_ROLES)
-    plan = crosscheck.constraint_plan(sheet, 6, 5, STATIC_RESET_ROLES)
+    plan = crosscheck.constraint_plan(pairs_of(sheet, STATIC_RESET_ROLES))
     reset = [planned for planned in plan if planned.entry.pin == "reset"]
     assert len(reset) == 8 and all(planned.floor is None for planned in reset)
     assert crosscheck.reset_pairs(sheet) == {"setup": (0.6408, 0.6408), "hold": (0.6408, 0.6408)}
 
 
-def test_static_events_have_q_n_and_no_reset_b():
+def test_static_events_have_q_n_and_no_reset_b(static_sheet):
     assert set(crosscheck.events_of(STATIC_ROLES)) == set(crosscheck.EVENTS) | set(crosscheck.INVERSE_EVENTS)
-    assert [label for label, *_ in crosscheck.figures_of(STATIC_ROLES)][-2:] == ["Q_N rise_power", "Q_N fall_power"]
+    labels = {figure.label for figure in crosscheck.det_figures(static_sheet, STATIC_ROLES).values()}
+    assert {"Q_N rise_power", "Q_N fall_power"} <= labels and not any("RESET_B" in label for label in labels)
 
 
 def test_static_constraint_decks_on_the_schematic(ngspice, static_sheet, tmp_path):
     """Setup and hold of lt_detffk_1 at 1 fF, the load of the characteriser's searches."""
-    cases = [(Entry("setup_falling", "rise_constraint"), 0.3, True),
-             (Entry("setup_falling", "rise_constraint"), -0.1, False),
-             (Entry("hold_rising", "fall_constraint"), 0.5, True),
-             (Entry("hold_rising", "fall_constraint"), 0.0, False)]
-    decks = [crosscheck.constraint_deck(entry, offset, TT, STATIC.read_text(), "lt_detffk_1", STATIC_ROLES,
-                                        static_sheet, 0.0186, 0.0186, 0, 5, f"case{number}")
-             for number, (entry, offset, _) in enumerate(cases)]
-    assert all("\ncq q 0 0.001p" in deck.text for deck in decks)
-    results, _ = crosscheck.run_all(decks, tmp_path, 2)
-    for deck, (_, _, passes) in zip(decks, cases):
+    setup = Entry("setup_falling", "rise_constraint")
+    cases = [(setup, 0.3, True, history) for history in decks.SETUP_HISTORIES]
+    cases += [(setup, -0.1, False, history) for history in decks.SETUP_HISTORIES]
+    cases += [(Entry("hold_rising", "fall_constraint"), 0.5, True, None),
+              (Entry("hold_rising", "fall_constraint"), 0.0, False, None)]
+    runs = [crosscheck.constraint_deck(entry, offset, TT, STATIC.read_text(), "lt_detffk_1", STATIC_ROLES,
+                                       static_sheet, 0.0186, 0.0186, 0, 5, f"case{number}", history)
+            for number, (entry, offset, _, history) in enumerate(cases)]
+    assert all("\ncq q 0 0.001p" in deck.text for deck in runs)
+    results, _ = crosscheck.run_all(runs, tmp_path, 2)
+    for deck, (_, _, passes, history) in zip(runs, cases):
+        if history:
+            crosscheck.history_reached(results[deck.tag], deck, TT.vdd, 10)
         passed, _ = crosscheck.constraint_verdict(results[deck.tag], deck.data["looks"], TT.vdd, 10)
-        assert passed is passes
+        assert passed is passes, deck.tag
+
+
+# ---------------------------------------------------------------
+# pairs at their own points and the list of pairs below tolerance
+# ---------------------------------------------------------------
+
+PAST = 2 * TOL + 1e-4
+INSIDE = 2 * TOL - 1e-4
+
+
+def setup_swap(first, second):
+    return crosscheck.Swap("D setup_rising / setup_falling rise_constraint",
+                           "D slew 0.0186 ns, CLK slew 0.6408 ns", first, second, TOL, "time")
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.1 + PAST), (0.1 + PAST, 0.1)])
+def test_pair_just_past_twice_its_tolerance_prints_one_caught_line(first, second):
+    lines = crosscheck.swap_lines([setup_swap(first, second)])
+    assert [line.text for line in lines] == [
+        f"pair D setup_rising / setup_falling rise_constraint at D slew 0.0186 ns, CLK slew 0.6408 ns: "
+        f"{first:.4f} vs {second:.4f} ns, tol 11.9 ps: caught by the simulation",
+        "pairs a swap would not change past tolerance: none",
+    ]
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.1 + INSIDE), (0.1 + INSIDE, 0.1)])
+def test_pair_just_inside_is_listed_with_both_values(first, second):
+    lines = crosscheck.swap_lines([setup_swap(0.1, 0.1 + PAST), setup_swap(first, second)])
+    assert lines[1].text == "pairs a swap would not change past tolerance: 1"
+    assert lines[2].text == (f"  D setup_rising / setup_falling rise_constraint at D slew 0.0186 ns, "
+                             f"CLK slew 0.6408 ns: {first:.4f} vs {second:.4f} ns, tol 11.9 ps")
+    assert len(lines) == 3 and all(line.holds for line in lines)
+
+
+def test_swap_units_of_energy_and_leakage():
+    energy = crosscheck.Swap("Q rise_power / fall_power", "slew 0.0966 ns, load 0.007 pF", 2.8e-3, 2.5e-3,
+                             2.24e-4, "energy")
+    leak = crosscheck.Swap("leakage !A / A", "", 187.5, 138.0, 9.375, "leakage")
+    assert energy.text.endswith(": 2.8000 vs 2.5000 fJ, tol 0.2240 fJ") and energy.caught is None
+    assert leak.text == "leakage !A / A: 187.5 vs 138 pW, tol 9.375 pW" and leak.caught
+
+
+def test_energy_point_of_an_input_pin_has_the_smallest_load(sheet):
+    figures = crosscheck.det_figures(sheet, ROLES)
+    chosen = {(first, second): point for first, second, point, _ in
+              crosscheck.figure_pairs(figures, crosscheck.det_pairs(ROLES))}
+    assert chosen[(("D", "rise_power"), ("D", "fall_power"))][1] == 0
+    assert chosen[(("CLK", "rise_power"), ("CLK", "fall_power"))][1] == 0
+    assert chosen[(("Q", "rise_power"), ("Q", "fall_power"))] == (1, 3)
+
+
+def test_events_are_run_once_at_a_point_and_energy_wins(sheet):
+    figures = crosscheck.det_figures(sheet, ROLES)
+    delay = (("Q", "rising_edge", "cell_rise"), ("Q", "rising_edge", "cell_fall"), (1, 3), ())
+    energy = (("Q", "rise_power"), ("Q", "fall_power"), (1, 3), ())
+    for chosen in ([delay, energy], [energy, delay]):
+        wanted = crosscheck.event_plan(figures, chosen)
+        assert list(wanted) == [(1, 3)]
+        assert wanted[(1, 3)] == {tag: "energy" for tag in ("clock_rise_q_rise", "clock_fall_q_rise",
+                                                             "clock_rise_q_fall", "clock_fall_q_fall",
+                                                             "clock_rise_quiet", "clock_fall_quiet")}
+    wanted = crosscheck.event_plan(figures, [delay, (*energy[:2], (1, 4), ())])
+    assert wanted[(1, 3)] == {"clock_rise_q_rise": "delay", "clock_rise_q_fall": "delay"}
+
+
+@pytest.mark.parametrize("slew, time_out", [(0.0186, 0.15), (0.6408, 1.2)])
+def test_delay_window_is_shorter_and_leads_past_the_setup_reach(slew, time_out):
+    assert crosscheck.delay_window(slew, time_out) < crosscheck.energy_window(slew, time_out)
+    assert crosscheck.delay_window(slew, time_out) > 0.8 + decks.full_ramp(slew)
+
+
+def test_delay_event_measures_the_transition_of_its_output(reset_sheet):
+    event = crosscheck.INVERSE_EVENTS["clock_fall_qn_fall"]
+    deck = crosscheck.energy_deck(event, TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES, 0.0966, 0.007,
+                                  3.0, 5, "case")
+    assert "slew" in deck.names
+    assert re.search(r"meas tran slew trig v\(qn\) val='0.8\*vdd' \S+ fall=1 targ v\(qn\) val='0.2\*vdd'",
+                     deck.text)
+
+
+# ---------------------------------------------------------------
+# leakage
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("when, state", [
+    ("!CLK&D&Q", (0, 1, 1)), ("Q&!CLK&D", (0, 1, 1)), ("CLK & !D & !Q", (1, 0, 0)),
+])
+def test_state_of_a_when_string(when, state):
+    assert crosscheck.state_of(when, ("CLK", "D", "Q"), "case") == state
+
+
+@pytest.mark.parametrize("when, message", [
+    ("CLK|D&Q", "is not one level"), ("!!CLK&D&Q", "is not one level"), ("CLK&D&Q&Q", "is not one level"),
+    ("CLK&D&X", "is not one level"), ("CLK&D", "leaves out Q"), ("", "is not one level"),
+])
+def test_garbled_when_string_fails(when, message):
+    with pytest.raises(CharError, match=message):
+        crosscheck.state_of(when, ("CLK", "D", "Q"), "case")
+
+
+@pytest.mark.parametrize("liberty_value, second, holds", [
+    (162.754, 162.754 * 1.049, True), (162.754, 162.754 * 1.051, False),
+    (162.754, 162.754 * 0.951, True), (162.754, 162.754 * 0.949, False),
+    (162.754 * 2, 162.754, False), (162.754 / 2, 162.754, False),
+    (1.6e-10, 162.754, False), (162.754e12, 162.754, False),
+])
+def test_leakage_within_its_percent(liberty_value, second, holds):
+    assert crosscheck.judge_leakage("cell_leakage_power", liberty_value, second).holds is holds
+
+
+def test_state_lost_at_the_operating_point_fails():
+    line = crosscheck.judge_leakage("CLK&D&Q", 100.0, 100.0, lost="Q at 0.300 V, so the state is lost")
+    assert not line.holds and "state is lost" in line.text
+
+
+@pytest.mark.parametrize("pins, count", [(("A",), 1), (("CLK", "D", "Q"), 12), (("CLK", "D", "RESET_B", "Q"), 32)])
+def test_leakage_pairs_differ_in_one_pin(pins, count):
+    states = {state: 100.0 + 10 * number for number, state in enumerate(itertools.product((0, 1), repeat=len(pins)))}
+    swaps = crosscheck.leakage_pairs(crosscheck.Leakage(pins, states, 100.0))
+    assert len(swaps) == count
+    for swap in swaps:
+        first, second = swap.label.removeprefix("leakage ").split(" / ")
+        assert sum(one != two for one, two in zip(first.split("&"), second.split("&"))) == 1
+
+
+@pytest.mark.parametrize("low, high, caught", [(100.0, 110.0, False), (110.0, 100.0, False),
+                                               (100.0, 112.0, True), (112.0, 100.0, True)])
+def test_leakage_pair_tolerance_is_the_larger_one(low, high, caught):
+    swap, = crosscheck.leakage_pairs(crosscheck.Leakage(("A",), {(0,): low, (1,): high}, 105.0))
+    assert swap.tolerance == pytest.approx(max(low, high) * crosscheck.LEAK_PCT / 100)
+    assert (swap.caught is not None) is caught
+
+
+@pytest.mark.parametrize("state, levels", [
+    ((1, 1, 0, 1), {"level_clk": 1, "level_d": 1, "level_rb": 0, "level_high_node": 1, "level_low_node": 0,
+                    "level_output": 1, "level_inverse": 0}),
+    ((0, 1, 1, 0), {"level_clk": 0, "level_d": 1, "level_rb": 1, "level_low_node": 0, "level_high_node": 1,
+                    "level_output": 0, "level_inverse": 1}),
+])
+def test_state_levels_of_the_reset_cell(state, levels):
+    assert crosscheck.state_levels(state, RESET_ROLES) == levels
+
+
+def test_state_levels_of_a_static_cell_set_its_store_node():
+    levels = crosscheck.state_levels((1, 0, 1), STATIC_ROLES)
+    assert levels["level_store_node"] == 1 and levels["level_inverse"] == 0 and levels["level_high_node"] == 1
+
+
+def test_leak_deck_sets_every_storage_node():
+    text, power = crosscheck.leak_deck(TT, STATIC.read_text(), "lt_detffk_1", STATIC_ROLES)
+    nodeset = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert nodeset == [".nodeset v(xdut.n1)={level_high_node} v(xdut.n2)={level_low_node} "
+                       "v(xdut.s)={level_store_node} v(q)={level_output} v(qn)={level_inverse}"]
+    assert power == "v(vdd)*i(vdd) + v(clk)*i(vclk) + v(d)*i(vd)"
+
+
+def test_missing_leakage_group_fails():
+    with pytest.raises(CharError, match="no leakage_power groups"):
+        crosscheck.read_liberty(CASES / "crosscheck_clkdrv_no_leakage.lib", "lt_clkdrv_4", BUFFER_ROLES)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("crosscheck_clkdrv_one_state.lib", "no leakage_power of state A"),
+    ("crosscheck_clkdrv_no_cell_leakage.lib", "no cell_leakage_power"),
+])
+def test_incomplete_leakage_fails(name, message):
+    with pytest.raises(CharError, match=message):
+        crosscheck.read_liberty(CASES / name, "lt_clkdrv_4", BUFFER_ROLES)
+
+
+def test_static_state_lost_at_the_operating_point_fails():
+    leakage = crosscheck.Leakage(("CLK", "D", "Q"), {state: 100.0 for state in itertools.product((0, 1), repeat=3)},
+                                 100.0)
+    found = {state: (100.0, 1.2 * state[-1]) for state in leakage.states}
+    found[(1, 0, 1)] = (100.0, 0.6)
+    lines = crosscheck.leakage_lines(leakage, found, STATIC_ROLES, 1.2, 10)
+    assert [line.text.split()[0] for line in lines if not line.holds] == ["CLK&!D&Q"]
+    # a dynamic cell's floating node may drift at DC, and its Liberty gives what it drifts to
+    assert all(line.holds for line in crosscheck.leakage_lines(leakage, found, ROLES, 1.2, 10))
+
+
+def test_garbled_state_of_the_buffer_fails():
+    with pytest.raises(CharError, match='when "A\\|!A" is not one level of each of A'):
+        crosscheck.read_liberty(CASES / "crosscheck_clkdrv_garbled_when.lib", "lt_clkdrv_4", BUFFER_ROLES)
+
+
+@pytest.mark.xfail(strict=True, reason="crosscheck_detffr_tt.lib was characterised before the schematic of "
+                   "lt_detffr_1 changed, and its leakage is up to 12.5 % off the schematic's today")
+def test_reset_cell_leakage_on_the_schematic(ngspice, reset_sheet, tmp_path):
+    found, runs, _ = crosscheck.leak_run(TT, DETFFR.read_text(), "lt_detffr_1", RESET_ROLES,
+                                         reset_sheet.leakage, tmp_path)
+    assert runs == 16
+    lines = crosscheck.leakage_lines(reset_sheet.leakage, found, RESET_ROLES, TT.vdd, 10)
+    assert len(lines) == 17 and all(line.holds for line in lines)
+
+
+def test_static_reset_cell_leakage_on_the_schematic(ngspice, tmp_path):
+    """Every state of lt_detffr_1's static twin; the case came within 1.2 % of the schematic today."""
+    sheet = crosscheck.read_liberty(STATIC_BASE, "lt_detffkr_1", STATIC_RESET_ROLES)
+    found, runs, _ = crosscheck.leak_run(TT, (ROOT / "cells" / "lt_detffkr_1.spice").read_text(), "lt_detffkr_1",
+                                         STATIC_RESET_ROLES, sheet.leakage, tmp_path)
+    assert runs == 16
+    lines = crosscheck.leakage_lines(sheet.leakage, found, STATIC_RESET_ROLES, TT.vdd, 10)
+    assert len(lines) == 17 and all(line.holds for line in lines)
+
+
+# ---------------------------------------------------------------
+# buffer: lt_clkdrv_4
+# ---------------------------------------------------------------
+
+BUFFER_BASE = CASES / "crosscheck_clkdrv_tt.lib"
+CLKDRV = ROOT / "cells" / "lt_clkdrv_4.spice"
+BUFFER_ROLES = run.read_config()[1]["lt_clkdrv_4"]
+
+
+@pytest.fixture(scope="module")
+def buffer_sheet():
+    return crosscheck.read_liberty(BUFFER_BASE, "lt_clkdrv_4", BUFFER_ROLES)
+
+
+def test_reads_the_buffer_case(buffer_sheet):
+    assert buffer_sheet.delays["cell_rise"].index_2 == (0.002, 0.008, 0.025, 0.05, 0.1)
+    assert buffer_sheet.delays["cell_fall"].at(4, 0) == 0.192164
+    assert buffer_sheet.delays["rise_transition"].at(1, 4) == 0.18964
+    assert buffer_sheet.energy["fall"].at(1, 0) == 0.0101479
+    assert buffer_sheet.caps == {"capacitance": 0.00296881, "rise_capacitance": 0.00296881,
+                                 "fall_capacitance": 0.00296317}
+    assert buffer_sheet.leakage.pins == ("A",) and buffer_sheet.leakage.states == {(0,): 192.938, (1,): 145.127}
+    assert buffer_sheet.leakage.cell == 169.032
+
+
+def test_buffer_liberty_without_its_arc_fails():
+    with pytest.raises(CharError, match="0 timing groups of type combinational"):
+        crosscheck.read_liberty(CASES / "crosscheck_tt.lib", "lt_detff_1",
+                                {**BUFFER_ROLES, "input": "D", "output": "Q"})
+
+
+def test_buffer_deck_toggles_a_before_its_edge():
+    deck = crosscheck.buffer_deck(1, TT, CLKDRV.read_text(), "lt_clkdrv_4", BUFFER_ROLES, 0.0966, 0.002, 3.0, 5,
+                                  "case")
+    assert "\nxdut a x vdd 0 lt_clkdrv_4\n" in deck.text and "\ncx x 0 0.002p\n" in deck.text
+    source = re.search(r"^vin a 0 pwl\((.*)\)$", deck.text, re.MULTILINE).group(1).split()
+    levels = [0 if word == "0" else 1 for word in source[1::2]]
+    assert levels == [1, 1, 0, 0, 1]
+
+
+def test_buffer_points_of_the_case(buffer_sheet):
+    tables = crosscheck.buffer_tables(buffer_sheet)
+    points = [crosscheck.table_point(tables[first], tables[second],
+                                     crosscheck.energy_tolerance if quantity == "energy" else crosscheck.delay_tolerance)
+              for first, second, quantity in crosscheck.BUFFER_PAIRS]
+    assert points == [(4, 0), (4, 1), (1, 0)]
+
+
+def test_buffer_on_the_schematic(ngspice, tmp_path):
+    """Both edges at each of the three points of the case, and both leakage states."""
+    report = crosscheck.crosscheck(BUFFER_BASE, "tt_1p20V_25C", CLKDRV, tmp_path, 2, cell="lt_clkdrv_4")
+    assert [line.text for line in report.lines if not line.holds] == []
+    assert report.runs == 3 * 2 + 2
+    assert sum(line.text.startswith("cell_rise ") for line in report.lines) == 3
+    assert sum(line.text.startswith("A capacitance ") for line in report.lines) == 3
+    texts = [line.text for line in report.lines]
+    assert "pair X rise_power / fall_power at slew 0.0966 ns, load 0.002 pF: " \
+           "6.5174 vs 10.1479 fJ, tol 0.8118 fJ: caught by the simulation" in texts
+    assert "pair leakage !A / A: 192.9 vs 145.1 pW, tol 9.647 pW: caught by the simulation" in texts
+    heading = texts.index("pairs a swap would not change past tolerance: 2")
+    assert texts[heading + 1].startswith("  X cell_rise / cell_fall at slew 0.6408 ns, load 0.002 pF: ")
+
+
+@pytest.mark.parametrize("path, failing", [
+    (CASES / "crosscheck_clkdrv_leak_1e12.lib", "cell_leakage_power"),
+    (CASES / "crosscheck_clkdrv_leak_half.lib", "!A"),
+])
+def test_buffer_leakage_off_by_a_factor_fails(ngspice, tmp_path, path, failing):
+    sheet = crosscheck.read_liberty(path, "lt_clkdrv_4", BUFFER_ROLES)
+    found, runs, _ = crosscheck.leak_run(TT, CLKDRV.read_text(), "lt_clkdrv_4", BUFFER_ROLES, sheet.leakage, tmp_path)
+    assert runs == 2
+    lines = crosscheck.leakage_lines(sheet.leakage, found, BUFFER_ROLES, TT.vdd, 10)
+    assert [line.text.split()[0] for line in lines if not line.holds] == [failing]

@@ -32,8 +32,12 @@ CHOICES = {
 # delay-run timing: half period at no slew and no load, its growth per pF,
 # and the largest internal step of a search
 TIMING = ("half_period_ns", "settle_ns_per_pf", "search_step_ps", "setup_reach_ns")
+# rest before every event of a delay run, which may be none
+REST_KEY = "quiet_settle_ns"
 # largest internal step of the delay runs, one for each load
 STEPS_KEY = "delay_step_ps"
+# histories that each lone setup event runs after
+HISTORIES_KEY = "setup_histories"
 SEARCH_LOW_NS = -0.2
 SETUP_REACH_NS = 0.4
 
@@ -110,7 +114,7 @@ def cell_entry(name, entry, grid, path):
     if lost:
         raise CharError(f"{path}: cell {name} has no {', '.join(lost)}")
     choices = CHOICES.get(kind, {})
-    properties = (*choices, *TIMING, STEPS_KEY) if kind == "det" else ()
+    properties = (*choices, *TIMING, REST_KEY, STEPS_KEY, HISTORIES_KEY) if kind == "det" else ()
     known = {"kind", "reason", *required, *optional, *properties}
     if kind != "tap":
         known.add("load_pf")
@@ -138,6 +142,11 @@ def cell_entry(name, entry, grid, path):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise CharError(f"{path}: cell {name} has {key} = {value!r}")
         roles[key] = float(value)
+    if kind == "det":
+        value = entry.get(REST_KEY)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise CharError(f"{path}: cell {name} has {REST_KEY} = {value!r}")
+        roles[REST_KEY] = float(value)
 
     if "load_pf" in entry:
         roles["loads"] = positive_list(entry["load_pf"], f"cell {name} load_pf", path)
@@ -152,7 +161,22 @@ def cell_entry(name, entry, grid, path):
             if isinstance(step, bool) or not isinstance(step, (int, float)) or not step > 0:
                 raise CharError(f"{path}: cell {name} has {STEPS_KEY} holding {step!r}")
         roles[STEPS_KEY] = tuple(float(step) for step in steps)
+        roles[HISTORIES_KEY] = histories_entry(entry.get(HISTORIES_KEY), "store_node" in roles, name, path)
     return roles
+
+
+def histories_entry(histories, static, name, path):
+    """The setup histories of a DET entry: known names, none twice, and idle only for a static cell."""
+    known = decks.SETUP_HISTORIES
+    if (not isinstance(histories, list) or not histories
+            or any(not isinstance(history, str) or history not in known for history in histories)
+            or len(set(histories)) != len(histories)):
+        raise CharError(f"{path}: cell {name} has {HISTORIES_KEY} = {histories!r}, "
+                        f"not a list of {', '.join(known)} with none twice")
+    # A dynamic cell loses its state at rest, so it has no idle history.
+    if "idle" in histories and not static:
+        raise CharError(f"{path}: cell {name} has no store_node, so it has no idle history")
+    return tuple(histories)
 
 
 # ---------------------------------------------------------------
@@ -251,6 +275,48 @@ def delay_figures(values, supply, load, half_period, band_pct, source, inverse=F
     return figures
 
 
+# A quiet window may draw at most QUIET_RATIO times the supply current at
+# rest. Over the 7 x 7 grid of tests/cases/char_wide_grid.toml at both
+# corners, on the schematic and on the extracted cell, no quiet window drew
+# more than 1.09 times its current at rest. A window 1 ns after X's rise
+# into 1.2 pF drew 1e5 times as much at ss_1p08V_125C.
+QUIET_RATIO = 2.0
+SETTLE_TRIES = 3
+
+# quiet windows after an edge: where, the current, X at the opening, X's
+# rail and the current at rest
+SETTLE_CHECKS = (("before the fall", "quiet_fall", "level_fall", 1, "rest_fall"),
+                 ("after the fall", "quiet_end", "level_end", 0, "quiet_rise"))
+
+
+class Unsettled(CharError):
+    pass
+
+
+def buffer_settled(values, supply, band_pct, source):
+    """Raise Unsettled unless X is on its rail before each quiet window and the window draws near its rest current."""
+    keys = ["settled_rise", "settled_fall"]
+    for _, current, opening, _, reference in SETTLE_CHECKS:
+        keys += [current, opening, reference]
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise CharError(f"{source}: no measure {', '.join(missing)}")
+    for edge, level in (("rise", 1), ("fall", 0)):
+        seen = values[f"settled_{edge}"]
+        if miss_pct(seen, level, supply) >= band_pct:
+            raise Unsettled(f"{source}: output is {seen:.3f} V at the end of the {edge} window")
+    for where, current, opening, level, reference in SETTLE_CHECKS:
+        seen = values[opening]
+        if miss_pct(seen, level, supply) >= band_pct:
+            raise Unsettled(f"{source}: output is {seen:.3f} V where the quiet window {where} opens")
+        rest, quiet = -values[reference], -values[current]
+        if not rest > 0:
+            raise CharError(f"{source}: the supply current at rest {where} is {rest * 1e9:.3g} nA")
+        if abs(quiet) > QUIET_RATIO * rest:
+            raise Unsettled(f"{source}: the quiet window {where} draws {quiet * 1e9:.3g} nA, "
+                            f"{abs(quiet) / rest:.1f} times the {rest * 1e9:.3g} nA at rest")
+
+
 def buffer_figures(values, supply, load, half_period, band_pct, source):
     """Delays, slews, energies and input charges of one buffer run, in ns, pJ and pF."""
     figures = {}
@@ -278,11 +344,7 @@ def delay_job(args):
     corner, netlist_text, cell, roles, grid, i, j, folder = args
     slew, load = grid.slews[i], cell_loads(roles, grid)[j]
     if roles["kind"] == "buffer":
-        deck = decks.buffer_deck(corner, netlist_text, cell, roles, slew, load, grid.step_ps)
-        output, cpu = batch(folder, deck.text)
-        values = measures(output, deck.names, str(folder))
-        figures = buffer_figures(values, corner.vdd, load, deck.half_period, grid.band_pct, str(folder))
-        return (i, j), figures, 1, cpu
+        return buffer_job(corner, netlist_text, cell, roles, grid, i, j, folder)
 
     # RESET_B's energies and charge are read on the first load only, as the
     # input pins' tables are
@@ -306,10 +368,37 @@ def delay_job(args):
     return (i, j), figures, count, cpu
 
 
-# A time point that lands just short of a waveform corner can stall ngspice
-# at a step of about 1e-23 s. The transient is then repeated with its
-# largest step cut to the print step, the method that the cells' own steps
-# were compared against. The CPU time of the stalled run is not counted.
+# A run whose output has not settled runs again with a half period at least
+# twice as long and long enough for the delays and slews it measured.
+def buffer_job(corner, netlist_text, cell, roles, grid, i, j, folder):
+    slew, load = grid.slews[i], cell_loads(roles, grid)[j]
+    half_period, cpu = None, 0.0
+    for attempt in range(SETTLE_TRIES):
+        place = folder if attempt == 0 else folder / f"half_period_{attempt + 1}"
+        deck = decks.buffer_deck(corner, netlist_text, cell, roles, slew, load, grid.step_ps,
+                                 half_period=half_period)
+        output, seconds = batch(place, deck.text)
+        cpu += seconds
+        values = measures(output, deck.names, str(place))
+        try:
+            buffer_settled(values, corner.vdd, grid.band_pct, str(place))
+        except Unsettled as error:
+            if attempt == SETTLE_TRIES - 1:
+                raise CharError(f"{error}, with a half period of {deck.half_period * 1e9:.3f} ns "
+                                f"in the last of {SETTLE_TRIES} runs") from None
+            half_period = max(2 * deck.half_period, decks.buffer_need(slew, values))
+            print(f"tally.char: {error}, run again with a half period of {half_period * 1e9:.3f} ns", flush=True)
+            continue
+        figures = buffer_figures(values, corner.vdd, load, deck.half_period, grid.band_pct, str(place))
+        return (i, j), figures, attempt + 1, cpu
+
+
+# The decks keep every breakpoint clear of the time points at which ngspice
+# stalls (decks.mark_times). A transient that stalls all the same at a
+# largest step above its print step is repeated with its largest step cut to
+# the print step, the method that the cells' own steps were compared
+# against, and tally.char says so. The CPU time of the stalled run is not
+# counted.
 STALL = "timestep too small"
 
 
@@ -359,11 +448,12 @@ def floored(roles):
 
 
 def search_job(args):
-    kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew, low, reach, settle, folder, pin, single = args
+    (kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew, low, reach, settle, folder, pin, single,
+     history) = args
     loads = cell_loads(roles, grid)
     deck = decks.search_deck(kind, corner, netlist_text, cell, roles, data_slew, clock_slew,
                              loads[search_index(roles, len(loads))], reach, settle, grid.step_ps,
-                             pin=pin, single=single)
+                             pin=pin, single=single, history=history)
     searches = {name: Search(f"{cell} {roles[pin]} {kind} {name} at {data_slew}/{clock_slew} ns",
                              low, reach, grid.steps)
                 for name in deck.looks}
@@ -373,6 +463,7 @@ def search_job(args):
         for step in range(grid.steps):
             offsets = {name: search.next() for name, search in searches.items()}
             commands = [f"alterparam off_{name}={offset:.6e}" for name, offset in offsets.items()]
+            commands += decks.search_marks(deck, offsets)
             commands += ["reset", "run", *deck.measure_lines]
             try:
                 output = session.send(commands)
@@ -519,16 +610,21 @@ def delay_cost(job):
     if roles["kind"] == "buffer":
         return 3 * decks.buffer_half_period(slew, load)
     timing = (roles["half_period_ns"], roles["settle_ns_per_pf"])
-    stop = decks.DELAY_STOP * decks.delay_half_period(slew, load, *timing)
-    if "reset" in roles and j == 0:
-        stop += (decks.RESET_STOP - decks.DELAY_STOP) * decks.reset_half_period(slew, load, *timing)
-    return stop
+    reset_edges = "reset" in roles and j == 0
+    stop = decks.RESET_STOP if reset_edges else decks.DELAY_STOP
+    time_of = decks.delay_clock(decks.delay_positions(roles, reset_edges), decks.delay_half_period(slew, load, *timing),
+                                decks.reset_half_period(slew, load, *timing), roles[REST_KEY] * 1e-9)
+    return time_of(stop)
 
 
 def search_cost(job):
-    """Simulated time of a search in s: its steps times one transient, a single event's taken at five half periods."""
-    kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew, low, reach, settle, folder, pin, single = job
-    edges = decks.EVENT_EDGES if single is None else 4
+    """Simulated time of a search in s: its steps times one transient.
+
+    A single event's transient is taken at five half periods, or two when idle.
+    """
+    (kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew, low, reach, settle, folder, pin, single,
+     history) = job
+    edges = decks.EVENT_EDGES if single is None else 1 if history == "idle" else 4
     return grid.steps * (edges + 1) * decks.search_half_period(data_slew, clock_slew, reach, settle)
 
 
@@ -600,10 +696,10 @@ def characterise(cell, roles, corner, netlist_path, grid, folder, workers):
             low, reach = search_bracket(kind, data_slew, slowest, roles["setup_reach_ns"])
             bounds[(kind, data_slew, clock_slew)] = (low * 1e-9, reach * 1e-9, settle)
             tag = f"{kind}_{grid.slews.index(data_slew)}_{index}"
-            for single in setup_singles(roles, kind, "data"):
+            for single, history in setup_runs(roles, kind, "data"):
                 jobs.append((kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew,
-                             low * 1e-9, reach * 1e-9, settle, folder / (f"{tag}_{single}" if single else tag),
-                             "data", single))
+                             low * 1e-9, reach * 1e-9, settle, folder / run_name(tag, single, history),
+                             "data", single, history))
 
     constraints = {}
     traces = []
@@ -611,7 +707,7 @@ def characterise(cell, roles, corner, netlist_path, grid, folder, workers):
     def search_all(jobs):
         nonlocal runs, cpu
         for key, results, count, seconds, trace in pool_map(search_job, jobs, workers, search_cost):
-            constraints.setdefault(key, {}).update(results)
+            keep_largest(constraints.setdefault(key, {}), results)
             runs += count
             cpu += seconds
             traces.append((key, trace))
@@ -630,9 +726,9 @@ def characterise(cell, roles, corner, netlist_path, grid, folder, workers):
             data_slew, clock_slew = pairs[kind]
             low, reach, settle = bounds[(kind, data_slew, clock_slew)]
             tag = f"reset_{kind}_{grid.slews.index(data_slew)}_{grid.slews.index(clock_slew)}"
-            for single in setup_singles(roles, kind, "reset"):
+            for single, history in setup_runs(roles, kind, "reset"):
                 jobs.append((kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew,
-                             low, reach, settle, folder / (f"{tag}_{single}" if single else tag), "reset", single))
+                             low, reach, settle, folder / run_name(tag, single, history), "reset", single, history))
         search_all(jobs)
     return Characterised(cell, corner, grid, roles, delays, constraints, floor or {}, leakage, runs, cpu, traces,
                          pairs)
@@ -649,6 +745,22 @@ def setup_singles(roles, kind, pin):
     if kind == "setup" and (pin == "reset" or roles["data_setup"] == "alone"):
         return [name for name, *_ in decks.SETUP_EVENTS]
     return [None]
+
+
+def setup_runs(roles, kind, pin):
+    """Event and history of every search of a pin: each lone setup event after each of the cell's histories."""
+    return [(single, history) for single in setup_singles(roles, kind, pin)
+            for history in (roles[HISTORIES_KEY] if single else (None,))]
+
+
+def run_name(tag, single, history):
+    return f"{tag}_{single}_{history}" if single else tag
+
+
+def keep_largest(found, results):
+    """Add results to found by event; a lone event runs once for each history, and its largest boundary is kept."""
+    for name, value in results.items():
+        found[name] = max(value, found.get(name, value))
 
 
 def hold_floors(delays, grid, inverse, loads):

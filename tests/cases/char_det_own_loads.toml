@@ -20,9 +20,11 @@ load_pf          = [0.001, 0.005, 0.02, 0.05, 0.1]
 hold_floor       = "none"
 search_load      = "smallest"
 data_history     = "toggled"
-data_setup       = "shared"
+data_setup       = "alone"
+setup_histories  = ["idle", "steady"]
 half_period_ns   = 3.0
 settle_ns_per_pf = 40
+quiet_settle_ns  = 0.0
 delay_step_ps    = [5, 10, 10, 10, 10]
 search_step_ps   = 10
 setup_reach_ns   = 0.8

@@ -19,8 +19,10 @@ hold_floor       = "clock_to_q"
 search_load      = "largest"
 data_history     = "steady"
 data_setup       = "shared"
+setup_histories  = ["steady"]
 half_period_ns   = 1.5
 settle_ns_per_pf = 250
+quiet_settle_ns  = 3.0
 delay_step_ps    = [5, 5, 5, 5, 5]
 search_step_ps   = 5
 setup_reach_ns   = 0.4
