@@ -285,3 +285,66 @@ that the analysis of row 2T agrees with the paper.
      - The johnson bench's CLR_N pulse during a clock stop, which must leave
        the count. Not built yet (pending rows for johnson_states and the
        datasheets).
+
+4. Findings of a fourth review
+------------------------------
+
+The plan was reviewed a fourth time, with the characteriser run beyond its
+own grid and the crosscheck's tolerances compared with the gaps between the
+figures that a swap could exchange. Seven faults were shown. Those that the
+characteriser and the crosscheck answer for are kept here. The findings on
+the macros and their benches (U2, U3, U4 and U6) come with the tiler, and U1
+with the Qcrit bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U5
+     - The characteriser files its four setup pairs from one shared deck,
+       so a mislabelled offset passes the reference points that share the
+       deck, and ``signoff`` simulates no constraint of a
+       ``clocked_on_also`` group. The two setups of such a pair differ by
+       about one inverter delay, less than one search step and the guard.
+     - medium
+     - The crosscheck keeps decks of its own with one data edge against one
+       clock edge per run. Each pair that a swap could exchange (rise and
+       fall, the two clock edges, Q and Q_N, the setup and hold pairs of D
+       and RESET_B, leakage states one pin apart) is run at the table point
+       where its two figures differ most, its tolerance is printed in ps, fJ
+       or pW, and every pair that a swap would not move past twice its
+       tolerance is listed with both values. The crosscheck also covers
+       lt_clkdrv_4 and compares every leakage state.
+     - ``make crosscheck`` at both locked corners for every characterised
+       cell, with its list of pairs below tolerance (README, section 5.1),
+       and the tests of the point choice, the pair listing and the leakage
+       comparison in ``tests/test_crosscheck.py``. Every setup pair of D is
+       caught. Q's and Q_N's rise and fall energies and RESET_B's scalar
+       hold pairs are still listed.
+   * - U7
+     - On a two-inverter buffer with a 7 x 7 grid (slews to 2.5 ns, loads
+       to 1.2 pF) ngspice stopped with "Timestep too small", and the
+       characteriser dropped the cell. At the heaviest loads the quiet
+       current before a falling edge was read while the output was still
+       rising.
+     - high
+     - The stall came from a waveform corner that fell exactly on one of
+       ngspice's own time points, which after a breakpoint lie at fixed
+       offsets while nothing moves. Each deck gets a mark on a flat source
+       before such a corner, and no corner or measure ends within 10 ps of
+       the stop time. The buffer's half period follows its delay and
+       settling, a run whose quiet window draws more than twice the current
+       at rest runs again with a longer half period, three times at most,
+       and then fails. Every event of a DET delay run follows a rest before
+       its quiet window is read.
+     - ``tests/test_char_grid.py``: lt_clkdrv_4 on the 7 x 7 grid at both
+       corners with every point kept, decks that stall without their marks
+       and run with them in ngspice, the half period over every slew and
+       load of both grids, and the settle checks just past their limits.
+       ``tests/test_char.py`` compares D's fall energy of lt_detffr_1 at
+       ss with a run that rests 20 ns before every edge.

@@ -19,10 +19,10 @@ module lt_detff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.163469, 0.154727);  // slew 0.0966 ns, load 0.002 pF
-    (negedge CLK => (Q +: D)) = (0.194855, 0.12325);   // slew 0.0966 ns, load 0.002 pF
-    $setuphold (posedge CLK, D, 0.456563, 0.749095);   // D slew 0.6408 ns, CLK slew 0.6408 ns
-    $setuphold (negedge CLK, D, 0.4305, 0.839008);     // D slew 0.6408 ns, CLK slew 0.6408 ns
+    (posedge CLK => (Q +: D)) = (0.163433, 0.153606);  // slew 0.0966 ns, load 0.002 pF
+    (negedge CLK => (Q +: D)) = (0.193977, 0.123291);  // slew 0.0966 ns, load 0.002 pF
+    $setuphold (posedge CLK, D, 0.456563, 0.748968);   // D slew 0.6408 ns, CLK slew 0.6408 ns
+    $setuphold (negedge CLK, D, 0.4305, 0.83887);      // D slew 0.6408 ns, CLK slew 0.6408 ns
   endspecify
 endmodule
 `endcelldefine

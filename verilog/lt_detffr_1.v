@@ -27,14 +27,14 @@ module lt_detffr_1 (CLK, D, RESET_B, Q, Q_N);
   assign Q_N = IQN;
 
   specify
-    (posedge CLK => (Q +: (D & RESET_B))) = (0.206272, 0.173056);    // slew 0.0966 ns, load 0.002 pF
-    (negedge CLK => (Q +: (D & RESET_B))) = (0.235659, 0.138471);    // slew 0.0966 ns, load 0.002 pF
-    (posedge CLK => (Q_N -: (D & RESET_B))) = (0.19665, 0.221363);   // slew 0.0966 ns, load 0.002 pF
-    (negedge CLK => (Q_N -: (D & RESET_B))) = (0.162324, 0.251583);  // slew 0.0966 ns, load 0.002 pF
-    $setuphold (posedge CLK, D, 0.4305, 0.883811);                   // D slew 0.6408 ns, CLK slew 0.6408 ns
-    $setuphold (negedge CLK, D, 0.378375, 0.977621);                 // D slew 0.6408 ns, CLK slew 0.6408 ns
-    $setuphold (posedge CLK, RESET_B, 0.456563, 0.971664);           // RESET_B scalar
-    $setuphold (negedge CLK, RESET_B, 0.404438, 1.06377);            // RESET_B scalar
+    (posedge CLK => (Q +: (D & RESET_B))) = (0.206278, 0.17209);     // slew 0.0966 ns, load 0.002 pF
+    (negedge CLK => (Q +: (D & RESET_B))) = (0.234659, 0.138528);    // slew 0.0966 ns, load 0.002 pF
+    (posedge CLK => (Q_N -: (D & RESET_B))) = (0.195695, 0.221343);  // slew 0.0966 ns, load 0.002 pF
+    (negedge CLK => (Q_N -: (D & RESET_B))) = (0.162386, 0.250582);  // slew 0.0966 ns, load 0.002 pF
+    $setuphold (posedge CLK, D, 0.4305, 0.883643);                   // D slew 0.6408 ns, CLK slew 0.6408 ns
+    $setuphold (negedge CLK, D, 0.378375, 0.977438);                 // D slew 0.6408 ns, CLK slew 0.6408 ns
+    $setuphold (posedge CLK, RESET_B, 0.456563, 0.971387);           // RESET_B scalar
+    $setuphold (negedge CLK, RESET_B, 0.404438, 1.06347);            // RESET_B scalar
   endspecify
 endmodule
 `endcelldefine

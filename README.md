@@ -10,11 +10,17 @@ The entry points are given in the following table.
 |---|---|
 | `make` | builds every view into `build/` and refreshes the committed ones (`tech/`, `lef/`, `cdl/`, `lib/`, `verilog/`) |
 | `make test` | runs the unit tests, rebuilds into `build/`, runs the crosscheck, routes the demo block, and runs `signoff run signoff/slices.toml` whole |
-| `make crosscheck` | simulates the Liberty's setup, hold and per-edge energies of every DET cell a second time, at one table point and both corners (a stage of `make test`) |
+| `make crosscheck` | simulates the Liberty of every characterised cell a second time with decks of its own, at both corners, each pair of figures that a swap could exchange at the table point where the two differ most (a stage of `make test`) |
 | `make demo` | places and routes the demo block `flow/demo` with OpenROAD-flow-scripts into `build/demo/` |
 | `make study` | runs the studies (outside CI) and rewrites their records in `doc/` |
+| `make venv` | makes `.venv` and installs `requirements.txt` into it |
+| `make preflight` | checks that every Python module and tool of the build can be found |
 
-`.ci/run` makes a fresh virtual environment in `.venv` from `requirements.txt` and then calls `make test`. Outside CI, `make PYTHON=$PYTHON_EXE` uses an interpreter that already has the `klayout` module. The demo block reads the Liberty file `lib/lt_tt_1p20V_25C.lib`, and another one can be given with `make demo DEMO_LIBERTY=path`.
+`make` and `make test` set themselves up. When `.venv` is missing, or `requirements.txt` is newer than its last install, they run `python3 -m venv .venv` and install `requirements.txt` into it, and every later step runs `.venv/bin/python`. An interpreter given on the command line (`make PYTHON=path`) is used as it is, and no `.venv` is made then. `.ci/run` removes `.venv`, makes it again with `make venv` and then calls `make test`.
+
+The preflight (`python -m tally.preflight`) runs before any drawing, extraction, characterisation, simulation, test or flow run. It scans `tally/` and `tests/*.py` for the third-party modules they import and checks that the interpreter imports each one, that every tool of section 2 is on the path, and that `$FLOW_HOME/Makefile` exists. It prints every missing item and stops the build before the first simulation. It runs again when `requirements.txt`, a Python source, `PYTHON`, `FLOW_HOME` or `PATH` changes. Each module is imported, so a package that is installed without one of its own dependencies stops the build as well.
+
+The demo block reads the Liberty file `lib/lt_tt_1p20V_25C.lib`, and another one can be given with `make demo DEMO_LIBERTY=path`.
 
 ## 2. Tools
 
@@ -25,10 +31,10 @@ The project needs the tools in the following table. All but the Python packages 
 | `signoff` | sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, benches, goals, faults |
 | KLayout and its Python module `klayout` | layout drawing (`tally.draw`), LEF abstracts (`tally.lef`), the kit's DRC deck |
 | Magic and Netgen | extraction and LVS inside `signoff` |
-| OpenROAD-flow-scripts (`$FLOW_HOME`) | synthesis, placement and routing of the demo block on the kit's platform `ihp-sg13g2` |
+| OpenROAD (`openroad`) and OpenROAD-flow-scripts (`$FLOW_HOME`) | synthesis, placement and routing of the demo block on the kit's platform `ihp-sg13g2` |
 | ngspice with the kit's OSDI models | benches and characterisation (`tally.char`) |
-| Yosys and Icarus Verilog | the synthesis test of the Liberty views and the test of the Verilog models |
-| Python 3.11, pytest, numpy, liberty-parser | the `tally` package and its tests |
+| Yosys and Icarus Verilog (`iverilog`, `vvp`) | the synthesis test of the Liberty views and the test of the Verilog models |
+| `python3` 3.11 with its `venv` module, and the packages of `requirements.txt` | the `tally` package and its tests, installed into `.venv` by `make` |
 | lclayout | the layout generator that the plan names, tried on each slice (see `frame.toml`) |
 
 Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
@@ -75,28 +81,32 @@ The keep bench stops the clock after its last edge at each level, changes D and 
 
 ## 5. Timing views
 
-`tally.char` characterises the extracted netlist that `signoff extract` writes, at each locked corner, into one Liberty file per corner. The grid and the cell roles are kept in `char.toml`. The views of lt_detff_1 are summarised in the following table, read from the files in `lib/` that `make build` wrote on 2026-12-20 on 8 cores.
+`tally.char` characterises the extracted netlist that `signoff extract` writes, at each locked corner, into one Liberty file per corner. The grid and the cell roles are kept in `char.toml`. The views of lt_detff_1 are summarised in the following table, read from the files in `lib/` that `tally.char` wrote on 2026-12-20 on 8 cores, after the rest before each event and the histories of the setup searches were added.
 
 | figure | tt_1p20V_25C | ss_1p08V_125C |
 |---|---|---|
-| CLK to Q, 18.6 to 640.8 ps input slew, 1 to 12 fF | 80 to 564 ps | 133 to 978 ps |
+| CLK to Q, 18.6 to 640.8 ps input slew, 1 to 12 fF | 80 to 564 ps | 133 to 977 ps |
 | setup, four edge pairs, 18.6 and 640.8 ps slews | 32 to 457 ps | 51 to 639 ps |
-| hold, four edge pairs, at 12 fF | 415 to 926 ps | 751 to 1647 ps |
+| hold, four edge pairs, at 12 fF | 415 to 926 ps | 749 to 1647 ps |
 | leakage, mean of eight states | 63 pW | 377 pW |
 | ngspice runs, CPU time | 81, 131 CPU-s | 81, 199 CPU-s |
 
 The cell is written as an `ff` group with `clocked_on : "CLK"` and `clocked_on_also : "!CLK"`, with `rising_edge` and `falling_edge` arcs and `dont_use : true`, so that synthesis never maps a register onto it and the cell is placed by instance only. The loads stop at 12 fF because Q is driven only until D changes after the edge. Hold is searched at that load and is never below the cell's own CLK to Q delay, so that a chain of the cell without a buffer fails timing rather than losing bits (design review, finding S2). A setup or hold point passes only if Q takes its value, N1 and N2 lie within 10 % of VDD of their rails, and Q is still right after a later change of D. Each search has six bisection steps and reports the smallest offset that passed plus a guard of 5 ps, so a constraint is high by at most one step and the guard (15 to 50 ps). The guard covers the charge that the node between the data pair and the clocked branches keeps from the last change of D, which moved a setup boundary by about 2 ps in the second simulations.
 
-`signoff run` passes logic, liberty and arcs for lt_detff_1 at both corners. It reads no state from an `ff` group with `clocked_on_also`, so it compares the transistors with the Verilog model only, checks no timing sense and no missing arc, and simulates no setup or hold, and it finds no input sequence for the falling-edge fall arc. These are notes of a passing check, so no pending row can hold them. `tests/test_liberty.py` checks the groups, arcs and constraint tables of both committed files and the hold floor, and `make crosscheck` compares the constraints, the energies per edge and all four CLK to Q arcs at one point with simulations of their own.
+The internal energy of an edge is the supply charge over half a half period after it, less the quiet current read just before it and, on a rise, the energy left in the load. Every event of a dynamic cell's delay run follows 3 ns of rest, so that its quiet current is read after the event before it has settled. Without the rest the quiet window before D's fall opened 0.66 ns after the clock edge that raised Q, and D's fall energy of the extracted lt_detffr_1 at ss came out 10.9 % below a run with 20 ns of rest before every edge. With it the two agree within 1.2 % (`char.toml`), and `tests/test_char.py` repeats the comparison on the schematic within 2 %. The static cells' 3 ns half period already leaves that rest.
+
+ngspice stops with "Timestep too small" when a waveform corner falls exactly on one of its own time points, which lie at fixed offsets from the last breakpoint while nothing moves. Before a deck runs, `tally.char` finds such corners and puts a mark on a flat source just before each one, and it refuses a deck with a corner or measure within 10 ps of its stop time. lt_clkdrv_4 keeps every point of a 7 x 7 grid with slews up to 2.5 ns and loads up to 1.2 pF at both corners (`tests/test_char_grid.py`). Its half period follows its delay and settling, and a run whose quiet window draws more than twice the current at rest runs again with a longer half period, three times at most, before the build stops.
+
+`signoff run` passes logic, liberty and arcs for lt_detff_1 at both corners. It reads no state from an `ff` group with `clocked_on_also`, so it compares the transistors with the Verilog model only, checks no timing sense and no missing arc, and simulates no setup or hold, and it finds no input sequence for the falling-edge fall arc. These are notes of a passing check, so no pending row can hold them. `tests/test_liberty.py` checks the groups, arcs and constraint tables of both committed files and the hold floor, and `make crosscheck` compares the constraints, the energies per edge, the CLK to Q arcs and every leakage state with simulations of its own (section 5.1).
 
 The views of the other five cells are summarised in the following table, read from the same files after the rebuild of 2026-12-20. The static cells' ranges run over input slews of 18.6 to 640.8 ps and loads of 1 to 100 fF.
 
 | figure | tt_1p20V_25C | ss_1p08V_125C |
 |---|---|---|
-| lt_detffr_1 CLK to Q, 1 to 12 fF | 96 to 614 ps | 157 to 1062 ps |
-| lt_detffr_1 CLK to Q_N, 1 to 12 fF | 125 to 430 ps | 208 to 705 ps |
-| lt_detffr_1 D setup / hold | 22 to 430 / 454 to 1064 ps | 32 to 587 / 819 to 1878 ps |
-| lt_detffr_1 RESET_B setup / hold (scalar) | 170 to 457 / 614 to 1064 ps | 222 to 639 / 1010 to 1878 ps |
+| lt_detffr_1 CLK to Q, 1 to 12 fF | 96 to 613 ps | 158 to 1062 ps |
+| lt_detffr_1 CLK to Q_N, 1 to 12 fF | 125 to 430 ps | 209 to 705 ps |
+| lt_detffr_1 D setup / hold | 22 to 430 / 454 to 1063 ps | 32 to 587 / 817 to 1878 ps |
+| lt_detffr_1 RESET_B setup / hold (scalar) | 170 to 457 / 613 to 1063 ps | 222 to 639 / 1010 to 1878 ps |
 | lt_detffr_1 leakage, mean of 16 states | 105 pW | 465 pW |
 | lt_detffr_1 ngspice runs, CPU time | 119, 277 CPU-s | 119, 393 CPU-s |
 | lt_detffk_1 CLK to Q / CLK to Q_N, 1 to 100 fF | 325 to 1011 / 247 to 916 ps | 537 to 1581 / 408 to 1417 ps |
@@ -110,9 +120,9 @@ The views of the other five cells are summarised in the following table, read fr
 | lt_clkdrv_4 leakage, mean of two states | 163 pW | 889 pW |
 | lt_clkdrv_4 ngspice runs, CPU time | 27, 11 CPU-s | 27, 13 CPU-s |
 
-lt_detffr_1 stores D & RESET_B at both clock edges, so its reset acts only at the next edge of either polarity, and its Liberty and Verilog model say so. RESET_B is timed as data against both edges with scalar constraints, searched at the one slew pair where D's own setup (or hold) table is largest, with D held high. Q's tables are taken with Q_N open and Q_N's with Q open, each from its own instance in one transient, because `signoff` loads only the pin it measures. lt_clkdrv_4 has its own load axis up to 100 fF, and both it and lt_tap_1 carry `dont_use`, so that neither is picked up unasked. lt_tap_1 has an area and no pin, and its Verilog module is empty, as the kit writes its fill cells. `signoff run` passes logic, liberty and arcs for all four cells at both corners. The notes for lt_detff_1 above apply to lt_detffr_1 as well, and `make crosscheck` also compares RESET_B's eight scalar constraints, the four CLK to Q_N arcs and the RESET_B and Q_N energies.
+lt_detffr_1 stores D & RESET_B at both clock edges, so its reset acts only at the next edge of either polarity, and its Liberty and Verilog model say so. RESET_B is timed as data against both edges with scalar constraints, searched at the one slew pair where D's own setup (or hold) table is largest, with D held high. Q's tables are taken with Q_N open and Q_N's with Q open, each from its own instance in one transient, because `signoff` loads only the pin it measures. lt_clkdrv_4 has its own load axis up to 100 fF, and both it and lt_tap_1 carry `dont_use`, so that neither is picked up unasked. lt_tap_1 has an area and no pin, and its Verilog module is empty, as the kit writes its fill cells. `signoff run` passes logic, liberty and arcs for all four cells at both corners. The notes for lt_detff_1 above apply to lt_detffr_1 as well, and `make crosscheck` also compares RESET_B's eight scalar constraints, the CLK to Q_N arcs and the RESET_B and Q_N energies.
 
-The static cells are written in the same form as the dynamic ones, with their own load axis up to 100 fF, because their Q and Q_N are driven by inverters and a shift register puts 50 fF on every other Q pin. Their hold has no CLK to Q floor, and their setup and hold are searched at the smallest load, because Q's load reaches N1, N2 and S only through the output inverters (about 5 ps on one setup boundary between 1 and 100 fF) and the judge looks soonest after the edge there. A setup search reaches 0.8 ns plus the data ramp before the edge, against 0.4 ns in the dynamic cells, because D's rise against the slow falling clock needed 0.48 ns at ss. lt_detffkr_1 takes reset as lt_detffr_1 does, with RESET_B timed as data with scalar constraints. The delay runs and searches of the static cells use a coarser internal step and a longer half period than the dynamic cells, and `char.toml` gives the comparisons with a 5 ps run that chose them. `signoff run` passes logic, liberty and arcs for both cells at both corners, with the notes given above for lt_detff_1. `make crosscheck` covers both and runs its constraint decks at the load of the characteriser's searches. At ss it finds two D setups of lt_detffkr_1 23 ps higher than needed, past its tolerance, so that run is a listed miss of the Makefile with a row in `signoff/pending`.
+The static cells are written in the same form as the dynamic ones, with their own load axis up to 100 fF, because their Q and Q_N are driven by inverters and a shift register puts 50 fF on every other Q pin. Their hold has no CLK to Q floor, and their setup and hold are searched at the smallest load, because Q's load reaches N1, N2 and S only through the output inverters (about 5 ps on one setup boundary between 1 and 100 fF) and the judge looks soonest after the edge there. A setup search reaches 0.8 ns plus the data ramp before the edge, against 0.4 ns in the dynamic cells, because D's rise against the slow falling clock needed 0.48 ns at ss. lt_detffkr_1 takes reset as lt_detffr_1 does, with RESET_B timed as data with scalar constraints. The delay runs and searches of the static cells use a coarser internal step and a longer half period than the dynamic cells, and `char.toml` gives the comparisons with a 5 ps run that chose them. `signoff run` passes logic, liberty and arcs for both cells at both corners, with the notes given above for lt_detff_1. Each of their setup events runs alone, from the operating point and after a running clock with D steady, and the larger boundary is kept. Each history starts from an operating point held by a nodeset, because without one ngspice could solve the frozen node against the open one, a state that no edge leaves behind, and two setups of lt_detffkr_1 at ss came out 6 to 14 ps low. lt_detffk_1's setups run alone as well, because its four events in one transient came out up to 8 ps below the larger of the two histories. `make crosscheck` covers both, runs its constraint decks at the load of the characteriser's searches and looks when the characteriser's judge does, and a setup must pass at the Liberty's value after each of four histories of D (the two of the characteriser, a D that the edge before last captured, and a D pulse after the last edge) and fail one search step and the guard below it after at least one of the characteriser's two.
 
 At tt the hold of the static cells (0.18 to 0.59 ns) is close to their own CLK to Q at 1 fF (0.31 to 0.33 ns at the fastest clock slew), so a static stage that drives the next one directly has a hold margin of about 0.1 ns in the Liberty. The chain bench shows the second stage taking the old value with 50 fF between the stages and no skew, but in the demo block the flow put a kit delay cell between every pair of chained static stages, because the clock uncertainty of 0.1 ns used the margin up.
 
@@ -125,6 +135,20 @@ The demo block in `flow/demo` holds four banks of four DET slices, lt_detff_1, l
 | clock tree | CTS builds the tree of clk only (`-clk_nets clk`) | each driver reaches its CLK pins without kit buffers in between |
 
 With the committed typical Liberty and a 5 ns clock, the routed block has a worst setup slack of 0.46 ns and a worst hold slack of 0.01 ns at tt, the only corner that the flow times (`make demo`, 2026-12-20). The hold path is the feedback of lt_detffr_1 from Q_N to its own D, which the flow meets with two kit delay cells. The flow also put one kit delay cell in front of each chained static stage.
+
+### 5.1 Crosscheck
+
+`make crosscheck` (`tally.char.crosscheck`) simulates the committed figures of every characterised cell a second time, at both corners, with decks of its own that hold one data edge against one clock edge each. For every pair of figures that a swapped label could exchange, it takes the table point where the two differ most against their tolerance and runs both there. The pairs are rise and fall (delay, transition and energy of each pin), the rising and falling clock edge, Q and Q_N, the setup and hold pairs of D and RESET_B, and leakage states that differ in one pin. D's constraints also run at the smallest slews. Leakage is compared with a DC operating point of each state of the Liberty. The tolerances are given in the following table.
+
+| figure | tolerance |
+|---|---|
+| setup, hold | one search step of the characteriser, its 5 ps guard and 2 ps, printed in ps for each entry; the figure must pass at its value and fail at the value less the tolerance |
+| delay, transition | 10 % or 2 ps |
+| energy per edge | 8 % or 0.05 fJ |
+| pin capacitance of lt_clkdrv_4 | 10 % |
+| leakage per state | 5 % |
+
+A pair whose two values differ by less than twice its tolerance would not be caught if the labels were swapped, and the crosscheck lists every such pair with both values. In the run of 2026-12-20 on the Liberty in `lib/` every comparison held at both corners for all five cells (1147 ngspice runs, 2327 CPU-s on 8 cores). The pairs listed were Q's and Q_N's rise and fall energies of every flip-flop, some rising against falling clock edge transitions, the rise and fall delay of lt_clkdrv_4, which is sized for equal edges, the hold pairs of RESET_B, which are scalar and have one slew pair, one D hold pair of each static cell at tt, and leakage states that differ only in Q (dynamic cells) or in one input (static cells). The setup pairs of D are all caught. The leakage comparison uses an operating point as the characteriser does, so it finds a figure written wrongly (a lost factor of 1e12 or 2, swapped states) and not a fault of the method.
 
 ## 6. CI time
 
