@@ -131,7 +131,8 @@ run, and where the rule now stands.
      - The Liberty hold of lt_detff_1 is searched at 12 fF, the largest
        load, and raised to the cell's own CLK to Q delay where the search
        gives less. ``tests/test_liberty.py`` checks that floor on both
-       committed files, and ``make crosscheck`` finds it again at one point.
+       committed files, and ``make crosscheck`` finds it again at the points
+       of its pairs.
        The shift8 bench is not built yet (pending row for lt_shift8).
    * - S3
      - A strike that flips a floating Q is repaired by the later change of D.
@@ -156,7 +157,8 @@ run, and where the rule now stands.
        the judge and sees them fail, and on the schematic a lead of 90 ps
        before a rising edge takes Q low but leaves N2 at 0.91 V, which the
        judge fails while 200 ps passes. ``make crosscheck`` repeats each
-       setup and hold entry at one point in decks of its own.
+       setup and hold entry in decks of its own, at the points of its
+       pairs.
    * - S5
      - Row 2T of the locked Table 1 rows can never be met by this circuit. At
        tt the circuit gives N1 = 0.000 V and N2 = 1.199 V in row 2T, and

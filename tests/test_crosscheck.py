@@ -109,6 +109,7 @@ def test_plan_of_the_base_case(sheet):
         == (0.0186, 0.0186)
     plan = crosscheck.constraint_plan(pairs)
     assert len(plan) == 12 and len(set(plan)) == 12
+    assert {planned.entry for planned in plan} == set(crosscheck.ENTRIES)
     at_floor = {(planned.entry, planned.data_slew, planned.clock_slew) for planned in plan if planned.at_floor}
     assert at_floor == {(Entry("hold_rising", "rise_constraint"), 0.0186, 0.0186),
                         (Entry("hold_falling", "rise_constraint"), 0.0186, 0.0186),

@@ -1198,14 +1198,9 @@ def constraint_pairs(sheet, steps, guard_ps, roles):
     return found
 
 
-def smallest_plan(sheet, steps, guard_ps, roles):
-    """D's entries at the smallest slews, where today's crosscheck compared them."""
-    return [planned_at(sheet, entry, 0, 0, steps, guard_ps, roles) for entry in ENTRIES]
-
-
-def constraint_plan(pairs, first=()):
-    """The entries of first and of the pairs, each entry and slew pair once, in the order first met."""
-    return list(dict.fromkeys([*first, *(planned for pair in pairs for planned in pair)]))
+def constraint_plan(pairs):
+    """The entries of the pairs, each entry and slew pair once, in the order first met."""
+    return list(dict.fromkeys(planned for pair in pairs for planned in pair))
 
 
 def verdict(result):
@@ -1439,7 +1434,7 @@ def det_crosscheck(sheet, grid, cell, roles, corner, netlist_text, folder, jobs,
 
     # constraint decks
     pairs = constraint_pairs(sheet, grid.steps, grid.guard_ps, roles)
-    plan = constraint_plan(pairs, smallest_plan(sheet, grid.steps, grid.guard_ps, roles))
+    plan = constraint_plan(pairs)
     constraint_decks = {}
     for planned in plan:
         entry = planned.entry

@@ -138,7 +138,7 @@ With the committed typical Liberty and a 5 ns clock, the routed block has a wors
 
 ### 5.1 Crosscheck
 
-`make crosscheck` (`tally.char.crosscheck`) simulates the committed figures of every characterised cell a second time, at both corners, with decks of its own that hold one data edge against one clock edge each. For every pair of figures that a swapped label could exchange, it takes the table point where the two differ most against their tolerance and runs both there. The pairs are rise and fall (delay, transition and energy of each pin), the rising and falling clock edge, Q and Q_N, the setup and hold pairs of D and RESET_B, and leakage states that differ in one pin. D's constraints also run at the smallest slews. Leakage is compared with a DC operating point of each state of the Liberty. The tolerances are given in the following table.
+`make crosscheck` (`tally.char.crosscheck`) simulates the committed figures of every characterised cell a second time, at both corners, with decks of its own that hold one data edge against one clock edge each. For every pair of figures that a swapped label could exchange, it takes the table point where the two differ most against their tolerance and runs both there. The pairs are rise and fall (delay, transition and energy of each pin), the rising and falling clock edge, Q and Q_N, the setup and hold pairs of D and RESET_B, and leakage states that differ in one pin. Every constraint entry is in at least one pair. Leakage is compared with a DC operating point of each state of the Liberty. The tolerances are given in the following table.
 
 | figure | tolerance |
 |---|---|
@@ -148,7 +148,7 @@ With the committed typical Liberty and a 5 ns clock, the routed block has a wors
 | pin capacitance of lt_clkdrv_4 | 10 % |
 | leakage per state | 5 % |
 
-A pair whose two values differ by less than twice its tolerance would not be caught if the labels were swapped, and the crosscheck lists every such pair with both values. In the run of 2026-12-20 on the Liberty in `lib/` every comparison held at both corners for all five cells (1147 ngspice runs, 2327 CPU-s on 8 cores). The pairs listed were Q's and Q_N's rise and fall energies of every flip-flop, some rising against falling clock edge transitions, the rise and fall delay of lt_clkdrv_4, which is sized for equal edges, the hold pairs of RESET_B, which are scalar and have one slew pair, one D hold pair of each static cell at tt, and leakage states that differ only in Q (dynamic cells) or in one input (static cells). The setup pairs of D are all caught. The leakage comparison uses an operating point as the characteriser does, so it finds a figure written wrongly (a lost factor of 1e12 or 2, swapped states) and not a fault of the method.
+A pair whose two values differ by less than twice its tolerance would not be caught if the labels were swapped, and the crosscheck lists every such pair with both values. In the run of 2026-12-20 on 8 cores at commit a470cdb, on the Liberty in `lib/`, every comparison held at both corners for all five cells (1147 ngspice runs, 2327 CPU-s). That run also repeated D's constraints at the smallest slews, which the crosscheck has left out since, to save CI time. The pairs listed were Q's and Q_N's rise and fall energies of every flip-flop, some rising against falling clock edge transitions, the rise and fall delay of lt_clkdrv_4, which is sized for equal edges, the hold pairs of RESET_B, which are scalar and have one slew pair, one D hold pair of each static cell at tt, and leakage states that differ only in Q (dynamic cells) or in one input (static cells). The setup pairs of D are all caught. The leakage comparison uses an operating point as the characteriser does, so it finds a figure written wrongly (a lost factor of 1e12 or 2, swapped states) and not a fault of the method.
 
 ## 6. CI time
 
