@@ -141,8 +141,18 @@ $(PREFLIGHT): build/preflight.settings requirements.txt $(PREFLIGHT_SOURCES) $(V
 # checks
 # ---------------------------------------------------------------
 
+# Two pytest processes, one of them for the characteriser's tests alone, so
+# that both cores of a CI machine run ngspice.
+UNIT_FIRST := tests/test_char.py
+UNIT_REST  := $(filter-out $(UNIT_FIRST),$(wildcard tests/test_*.py))
+
 unit: | $(PREFLIGHT)
-	$(PYTHON) -m pytest -q tests
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q $(UNIT_FIRST) > build/unit_first.log 2>&1 & first=$$!; \
+	$(PYTHON) -m pytest -q $(UNIT_REST); rest=$$?; \
+	wait $$first; status=$$?; \
+	cat build/unit_first.log; \
+	[ $$status -eq 0 ] && [ $$rest -eq 0 ]
 
 # second simulation of the figures that signoff does not simulate again
 crosscheck: $(LIBS) $(EXTRACTED) | $(PREFLIGHT)

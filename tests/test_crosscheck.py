@@ -1157,3 +1157,28 @@ def test_buffer_leakage_off_by_a_factor_fails(ngspice, tmp_path, path, failing):
     assert runs == 2
     lines = crosscheck.leakage_lines(sheet.leakage, found, BUFFER_ROLES, TT.vdd, 10)
     assert [line.text.split()[0] for line in lines if not line.holds] == [failing]
+
+
+# ---------------------------------------------------------------
+# order of the runs
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("stops", [(3.0, 9.0, 1.5), (9.0, 1.5, 3.0)])
+def test_longest_deck_runs_first(tmp_path, monkeypatch, stops):
+    seen = []
+
+    def simulate(item):
+        _, one_deck = item
+        seen.append(one_deck.tag)
+        return one_deck.tag, {"value": 1.0}, 0.5
+
+    monkeypatch.setattr(crosscheck, "simulate", simulate)
+    runs = [crosscheck.Deck(f"deck{number}", f".tran 5p {stop:.6f}n\n", [], {}) for number, stop in enumerate(stops)]
+    results, cpu = crosscheck.run_all(runs, tmp_path, 1)
+    order = sorted(range(3), key=lambda number: -stops[number])
+    assert seen == [f"deck{number}" for number in order]
+    assert set(results) == {"deck0", "deck1", "deck2"} and cpu == 1.5
+
+
+def test_deck_without_a_transient_runs_last():
+    assert crosscheck.deck_length(crosscheck.Deck("case", "* no analysis\n", [], {})) == 0.0

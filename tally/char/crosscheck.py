@@ -9,6 +9,7 @@ import itertools
 import math
 import os
 import pathlib
+import re
 import shutil
 import sys
 import time
@@ -1094,12 +1095,24 @@ def simulate(item):
     return one_deck.tag, measures(output, one_deck.names, str(folder / one_deck.tag)), cpu
 
 
+TRAN_STOP = re.compile(r"^\.tran \S+ (\S+)n$", re.MULTILINE)
+
+
+def deck_length(one_deck):
+    """Simulated time of a deck in ns, or 0 for a deck without a transient."""
+    found = TRAN_STOP.search(one_deck.text)
+    return float(found.group(1)) if found else 0.0
+
+
+# The longest decks are handed out first, so that no long deck starts last
+# and leaves the other workers idle.
 def run_all(decks_, folder, jobs):
     if jobs < 1:
         raise CharError(f"--jobs {jobs}")
     results, cpu = {}, 0.0
+    ordered = sorted(decks_, key=deck_length, reverse=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        for tag, values, seconds in pool.map(simulate, [(folder, item) for item in decks_]):
+        for tag, values, seconds in pool.map(simulate, [(folder, item) for item in ordered]):
             results[tag] = values
             cpu += seconds
     return results, cpu

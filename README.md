@@ -9,7 +9,7 @@ The entry points are given in the following table.
 | command | effect |
 |---|---|
 | `make` | builds every view into `build/` and refreshes the committed ones (`tech/`, `lef/`, `cdl/`, `lib/`, `verilog/`) |
-| `make test` | runs the unit tests, rebuilds into `build/`, runs the crosscheck, routes the demo block, and runs `signoff run signoff/slices.toml` whole |
+| `make test` | runs the unit tests (in two pytest processes, `tests/test_char.py` beside the rest), rebuilds into `build/`, runs the crosscheck, routes the demo block, and runs `signoff run signoff/slices.toml` whole |
 | `make crosscheck` | simulates the Liberty of every characterised cell a second time with decks of its own, at both corners, each pair of figures that a swap could exchange at the table point where the two differ most (a stage of `make test`) |
 | `make demo` | places and routes the demo block `flow/demo` with OpenROAD-flow-scripts into `build/demo/` |
 | `make study` | runs the studies (outside CI) and rewrites their records in `doc/` |
