@@ -182,17 +182,10 @@ signoff: build demo | $(PREFLIGHT)
 	$(SIGNOFF) run $(CONFIG)
 
 # each stage prints its time
-# The build stage runs the two corners' characterisations side by side, so
-# that the end of one cell's searches, where a core would wait for the last
-# job, overlaps the other corner's work. Views and extraction stay serial.
 test: | $(PREFLIGHT)
 	@for stage in unit build crosscheck demo signoff; do \
 	    start=$$(date +%s); \
-	    case $$stage in \
-	        build) $(MAKE) --no-print-directory views && $(MAKE) --no-print-directory -j2 $(LIBS) \
-	               && $(MAKE) --no-print-directory build ;; \
-	        *) $(MAKE) --no-print-directory $$stage ;; \
-	    esac || exit 1; \
+	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "=== stage $$stage: $$(( $$(date +%s) - start )) s"; \
 	done
 
