@@ -260,11 +260,13 @@ that the analysis of row 2T agrees with the paper.
        added once the 2-core total passes 50 minutes.
      - Stage times printed by ``.ci/run`` and ``make test``, and the 2-core
        time reported by each issue that adds a stage. With all six row
-       cells, a clean clone took 2340 s on 2 cores (README, section 6).
-       Characterising the static cells at two corners took 703 s there and
-       the dynamic cells 524 s, which projects to about 29 and 22 minutes at
-       five corners against the plan's 10 and 5, so the characterisation
-       must be cut before the low-supply corners are added.
+       cells, the setup histories, the rest before each event and the
+       crosscheck of every pair, a clean clone at fe4133a took 3521 s on
+       2 cores (README, section 6). Characterising the static cells at two
+       corners took 981 s there and the dynamic cells 651 s, which projects
+       to about 41 and 27 minutes at five corners against the plan's 10 and
+       5, and the crosscheck took 937 s, so both must be cut before the
+       low-supply corners are added.
    * - T4
      - A bench with edges after a 1 ms clock stop ended with "Timestep too
        small" at 1.00016 ms in ngspice, and sign-off voids a run on any

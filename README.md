@@ -89,7 +89,7 @@ The keep bench stops the clock after its last edge at each level, changes D and 
 | setup, four edge pairs, 18.6 and 640.8 ps slews | 32 to 457 ps | 51 to 639 ps |
 | hold, four edge pairs, at 12 fF | 415 to 926 ps | 749 to 1647 ps |
 | leakage, mean of eight states | 63 pW | 377 pW |
-| ngspice runs, CPU time | 81, 131 CPU-s | 81, 199 CPU-s |
+| ngspice runs, CPU time (clean clone of section 6) | 81, 168 CPU-s | 81, 192 CPU-s |
 
 The cell is written as an `ff` group with `clocked_on : "CLK"` and `clocked_on_also : "!CLK"`, with `rising_edge` and `falling_edge` arcs and `dont_use : true`, so that synthesis never maps a register onto it and the cell is placed by instance only. The loads stop at 12 fF because Q is driven only until D changes after the edge. Hold is searched at that load and is never below the cell's own CLK to Q delay, so that a chain of the cell without a buffer fails timing rather than losing bits (design review, finding S2). A setup or hold point passes only if Q takes its value, N1 and N2 lie within 10 % of VDD of their rails, and Q is still right after a later change of D. Each search has six bisection steps and reports the smallest offset that passed plus a guard of 5 ps, so a constraint is high by at most one step and the guard (15 to 50 ps). The guard covers the charge that the node between the data pair and the clocked branches keeps from the last change of D, which moved a setup boundary by about 2 ps in the second simulations.
 
@@ -108,7 +108,7 @@ The views of the other five cells are summarised in the following table, read fr
 | lt_detffr_1 D setup / hold | 22 to 430 / 454 to 1063 ps | 32 to 587 / 817 to 1878 ps |
 | lt_detffr_1 RESET_B setup / hold (scalar) | 170 to 457 / 613 to 1063 ps | 222 to 639 / 1010 to 1878 ps |
 | lt_detffr_1 leakage, mean of 16 states | 105 pW | 465 pW |
-| lt_detffr_1 ngspice runs, CPU time | 119, 277 CPU-s | 119, 393 CPU-s |
+| lt_detffr_1 ngspice runs, CPU time (section 6) | 119, 399 CPU-s | 119, 506 CPU-s |
 | lt_detffk_1 CLK to Q / CLK to Q_N, 1 to 100 fF | 325 to 1011 / 247 to 916 ps | 537 to 1581 / 408 to 1417 ps |
 | lt_detffk_1 D setup / hold | 31 to 516 / 204 to 589 ps | 63 to 677 / 320 to 811 ps |
 | lt_detffk_1 leakage, mean of eight states | 215 pW | 1187 pW |
@@ -118,7 +118,7 @@ The views of the other five cells are summarised in the following table, read fr
 | lt_detffkr_1 leakage, mean of 16 states | 239 pW | 1203 pW |
 | lt_clkdrv_4 A to X, 2 to 100 fF | 56 to 360 ps | 84 to 514 ps |
 | lt_clkdrv_4 leakage, mean of two states | 163 pW | 889 pW |
-| lt_clkdrv_4 ngspice runs, CPU time | 27, 11 CPU-s | 27, 13 CPU-s |
+| lt_clkdrv_4 ngspice runs, CPU time (section 6) | 27, 9 CPU-s | 27, 13 CPU-s |
 
 lt_detffr_1 stores D & RESET_B at both clock edges, so its reset acts only at the next edge of either polarity, and its Liberty and Verilog model say so. RESET_B is timed as data against both edges with scalar constraints, searched at the one slew pair where D's own setup (or hold) table is largest, with D held high. Q's tables are taken with Q_N open and Q_N's with Q open, each from its own instance in one transient, because `signoff` loads only the pin it measures. lt_clkdrv_4 has its own load axis up to 100 fF, and both it and lt_tap_1 carry `dont_use`, so that neither is picked up unasked. lt_tap_1 has an area and no pin, and its Verilog module is empty, as the kit writes its fill cells. `signoff run` passes logic, liberty and arcs for all four cells at both corners. The notes for lt_detff_1 above apply to lt_detffr_1 as well, and `make crosscheck` also compares RESET_B's eight scalar constraints, the CLK to Q_N arcs and the RESET_B and Q_N energies.
 
@@ -152,21 +152,21 @@ A pair whose two values differ by less than twice its tolerance would not be cau
 
 ## 6. CI time
 
-`.ci/run` prints each stage's wall time, and the characteriser prints its run count and CPU time per cell and corner. The following table gives the times of a clean clone at commit 384790f beside a copy of `shared/`, run with an empty HOME on 2 cores (`taskset -c 0,1`) on 2026-12-20, against the budget of the plan (minutes on 2 cores, for five corners).
+`.ci/run` prints each stage's wall time, and the characteriser and the crosscheck print their run counts and CPU time per cell and corner. The following table gives the times of a clean clone at commit fe4133a beside a copy of `shared/`, run with an empty HOME on 2 cores (`taskset -c 4,5`) on 2026-12-20, while other clean clones ran on the other cores, against the budget of the plan (minutes on 2 cores, for five corners).
 
 | stage | measured | runs, CPU time | plan's budget |
 |---|---|---|---|
-| install | 31 s | | 1 min |
-| unit tests | 218 s | 1172 passed, 1 listed miss | 3 min |
-| build: layout, LEF, extraction and Verilog of six cells | about 13 s | | 1 min |
-| build: characterisation of lt_detff_1 at 2 corners | 147 s | 162 runs, 288 CPU-s | 5 min for both dynamic cells |
-| build: characterisation of lt_detffr_1 at 2 corners | 377 s | 238 runs, 732 CPU-s | (in the line above) |
-| build: characterisation of lt_detffk_1 at 2 corners | 267 s | 162 runs, 519 CPU-s | 10 min for both static cells |
-| build: characterisation of lt_detffkr_1 at 2 corners | 436 s | 382 runs, 852 CPU-s | (in the line above) |
-| build: characterisation of lt_clkdrv_4 at 2 corners | 8 s | 54 runs, 15 CPU-s | 1 min |
-| crosscheck of the four flip-flops at 2 corners | 280 s | 336 runs, 548 CPU-s | 3 min |
-| demo block to GDS | 87 s | | 3 min |
-| `signoff run`, with four faults | 476 s | | 29 min in four lines |
-| total | 2340 s | | 60 min |
+| install | 35 s | | 1 min |
+| unit tests, two pytest processes | 207 s | 1380 passed, 3 listed misses | 3 min |
+| build: layout, LEF, extraction and Verilog of six cells | about 15 s | | 1 min |
+| build: characterisation of lt_detff_1 at 2 corners | 186 s | 162 runs, 360 CPU-s | 5 min for both dynamic cells |
+| build: characterisation of lt_detffr_1 at 2 corners | 465 s | 238 runs, 904 CPU-s | (in the line above) |
+| build: characterisation of lt_detffk_1 at 2 corners | 409 s | 498 runs, 806 CPU-s | 10 min for both static cells |
+| build: characterisation of lt_detffkr_1 at 2 corners | 572 s | 622 runs, 1131 CPU-s | (in the line above) |
+| build: characterisation of lt_clkdrv_4 at 2 corners | 11 s | 54 runs, 21 CPU-s | 1 min |
+| crosscheck of five cells at 2 corners | 937 s | 969 runs, 1836 CPU-s | 3 min |
+| demo block to GDS | 98 s | | 3 min |
+| `signoff run`, with four faults | 585 s | | 29 min in four lines |
+| total | 3521 s | | 60 min |
 
-The build stage took 1248 s, of which the characterisation was 1235 s. The static cells took 11.7 minutes of it and the dynamic cells 8.7 minutes, both at two corners. Counted the same way, five corners would take about 29 and 22 minutes, against the plan's 10 and 5, so the characterisation must be cut before the low-supply corners are added. The total of 39 minutes is below the 50 minutes past which the plan has CI work cut before any is added. The static cells already use a 10 ps largest internal step and a 3 ns half period, and `char.toml` gives their comparisons with a 5 ps run. lt_detffkr_1 costs most because each delay run holds two instances, one loaded on Q and one on Q_N, and its D and RESET_B setups run one per deck from the operating point. The unit tests doubled against the last measurement, because the tests of the characteriser, the crosscheck and the benches now run ngspice on the static cells.
+The same clone at commit a470cdb, whose crosscheck also repeated D's constraints at the smallest slews and whose unit tests ran in one process, took 3776 s, past the 60 minutes. At fe4133a the total is 59 minutes, inside 60 and past the 50 minutes beyond which the plan has CI work cut before any is added, so the next issue must cut the characterisation and the crosscheck. The characterisation took 1643 s, 27 minutes at two corners, against 1235 s at commit 384790f. The static cells cost 981 s, up from 703 s, because every setup event now runs alone after two histories, and the dynamic cells 651 s, up from 524 s, because every event of a delay run follows 3 ns of rest at a 5 ps step. Counted the same way, five corners would take about 41 and 27 minutes against the plan's 10 and 5. The crosscheck took 937 s against 280 s, because each pair of figures now runs at its own point, lt_clkdrv_4 and leakage are compared, and a static cell's setup runs after four histories. Its energy decks, whose windows run to several ns after each edge, take the largest share.
