@@ -179,7 +179,7 @@ crosscheck: $(LIBS) $(EXTRACTED) | $(PREFLIGHT)
 	exit $$status
 
 signoff: build demo | $(PREFLIGHT)
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -D python=$(PYTHON)
 
 # each stage prints its time
 test: | $(PREFLIGHT)

@@ -253,11 +253,11 @@ that the analysis of row 2T agrees with the paper.
        cell costs twice a dynamic one per transient, and the total came to
        at least 78 minutes.
      - high
-     - The four edge pairs of a search share one transient, RESET_B is
-       searched at one slew pair, transients are cut to their events, the
-       macros need no Liberty, and the CI Qcrit bench measures five weakest
-       nodes. Each stage prints its time, and CI work is cut before any is
-       added once the 2-core total passes 50 minutes.
+     - The four edge pairs of a search share one transient, transients are
+       cut to their events, the macros need no Liberty, and the CI Qcrit
+       bench measures five weakest nodes. Each stage prints its time, and CI
+       work is cut before any is added once the 2-core total passes 50
+       minutes. RESET_B was searched at one slew pair until finding F1.
      - Stage times printed by ``.ci/run`` and ``make test``, and the 2-core
        time reported by each issue that adds a stage. With all six row
        cells, the setup histories, the rest before each event and the
@@ -328,8 +328,8 @@ with the Qcrit bench.
        cell, with its list of pairs below tolerance (README, section 5.1),
        and the tests of the point choice, the pair listing and the leakage
        comparison in ``tests/test_crosscheck.py``. Every setup pair of D is
-       caught. Q's and Q_N's rise and fall energies and RESET_B's scalar
-       hold pairs are still listed.
+       caught. Q's and Q_N's rise and fall energies are still listed, and of
+       RESET_B's pairs one hold pair of lt_detffkr_1 at tt.
    * - U7
      - On a two-inverter buffer with a 7 x 7 grid (slews to 2.5 ns, loads
        to 1.2 pF) ngspice stopped with "Timestep too small", and the
@@ -352,3 +352,26 @@ with the Qcrit bench.
        load of both grids, and the settle checks just past their limits.
        ``tests/test_char.py`` compares D's fall energy of lt_detffr_1 at
        ss with a run that rests 20 ns before every edge.
+
+5. Faults found in use
+----------------------
+
+The following table gives a fault that the library's own checks did not
+catch at first, with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Scalar RESET_B setups, searched at one slew pair, were up to 127 ps
+       short at a slow RESET_B and fast clock.
+     - high
+     - RESET_B searched at every slew pair into 2 x 2 tables.
+     - The reset_timing rows of ``signoff run``.
+

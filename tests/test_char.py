@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------
 
 import dataclasses
+import itertools
 import pathlib
 import re
 import shutil
@@ -16,7 +17,8 @@ from tally.spice import Corner, SpiceError, batch, measures, read_corners
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SCHEMATIC = ROOT / "cells" / "lt_detff_1.spice"
+CELLS = ROOT / "cells"
+SCHEMATIC = CELLS / "lt_detff_1.spice"
 TT = Corner("tt_1p20V_25C", "tt", 1.2, 25)
 ROLES = {"kind": "det", "data": "D", "clock": "CLK", "output": "Q", "high_node": "n1", "low_node": "n2",
          "hold_floor": "clock_to_q", "search_load": "largest", "data_history": "steady", "data_setup": "shared",
@@ -356,7 +358,7 @@ def test_liberty_without_a_leakage_state_fails():
 def test_liberty_without_a_search_fails():
     result = fake_result()
     del result.constraints[("data", "hold", 0.0186, 0.6408)]
-    with pytest.raises(CharError, match="no hold"):
+    with pytest.raises(CharError, match="no D hold rise_rise at 0.0186/0.6408 ns"):
         liberty.write([result], {"lt_detff_1": 25.4016}, "case")
 
 
@@ -381,13 +383,13 @@ def test_liberty_pin_capacitance_is_the_larger_edge(rise, fall):
 
 DETFFR = ROOT / "cells" / "lt_detffr_1.spice"
 CLKDRV = ROOT / "cells" / "lt_clkdrv_4.spice"
-RESET_ROLES = {**ROLES, "reset": "RESET_B", "inverse": "Q_N"}
+RESET_ROLES = {**ROLES, "reset": "RESET_B", "inverse": "Q_N", "reset_reach_ns": 0.6}
 BUFFER_ROLES = {"kind": "buffer", "input": "A", "output": "X", "loads": (0.002, 0.008, 0.025, 0.05, 0.1)}
 STATIC_ROLES = {**ROLES, "inverse": "Q_N", "store_node": "s", "loads": (0.001, 0.005, 0.02, 0.05, 0.1),
                 "hold_floor": "none", "search_load": "smallest", "data_history": "toggled", "data_setup": "alone",
                 "half_period_ns": 3.0, "settle_ns_per_pf": 40.0, "search_step_ps": 10.0, "setup_reach_ns": 0.8,
                 "quiet_settle_ns": 0.0, "delay_step_ps": (5.0, 10.0, 10.0, 10.0, 10.0), "setup_histories": ("idle", "steady")}
-STATIC_RESET_ROLES = {**STATIC_ROLES, "reset": "RESET_B"}
+STATIC_RESET_ROLES = {**STATIC_ROLES, "reset": "RESET_B", "reset_reach_ns": 0.8}
 
 
 def test_roles_of_the_committed_cells():
@@ -456,46 +458,50 @@ def test_tap_with_a_device_or_a_pin_fails(tmp_path, case, message):
 
 
 # ---------------------------------------------------------------
-# RESET_B: slew pair and floors
+# RESET_B: searches at every slew pair, and floors
 # ---------------------------------------------------------------
 
-def pairs_of(first, second):
-    return {(0.0186, 0.0186): {"rise_rise": first, "fall_fall": 0.1},
-            (0.6408, 0.6408): {"rise_rise": 0.1, "fall_fall": second}}
+def planned_searches(cell, monkeypatch, tmp_path):
+    """Pin, kind, slews, lone event and history of every search that characterise plans for cell."""
+    grid, cells = run.read_config()
+    roles = cells[cell]
+    loads = run.cell_loads(roles, grid)
+    figures = {f"{prefix}{name}_{edge}_{sense}": 0.1 for prefix in ("", "inverse_") for name in ("delay", "slew")
+               for edge in ("rising", "falling") for sense in ("rise", "fall")}
+    monkeypatch.setattr(run, "delay_job", lambda job: ((job[5], job[6]), dict(figures), 1, 0.0))
+    monkeypatch.setattr(run, "leak_job", lambda job: ("leakage", {}, 1, 0.0))
+    planned = []
+
+    def search(job):
+        kind, *_, data_slew, clock_slew, low, reach, settle, folder, pin, single, history = job
+        planned.append((pin, kind, data_slew, clock_slew, single, history))
+        return (pin, kind, data_slew, clock_slew), {"rise_rise": 0.1}, 1, 0.0, []
+
+    monkeypatch.setattr(run, "search_job", search)
+    netlist = CELLS / f"{cell}.spice"
+    run.characterise(cell, roles, TT, netlist, grid, tmp_path / cell, 1)
+    assert len(loads) == 5
+    return grid, roles, planned
 
 
-@pytest.mark.parametrize("first, second, pair", [
-    (0.31, 0.30, (0.0186, 0.0186)),
-    (0.30, 0.31, (0.6408, 0.6408)),
-    (0.30, 0.30, (0.0186, 0.0186)),
-])
-def test_reset_pair_is_where_d_is_largest(first, second, pair):
-    assert run.worst_pair(pairs_of(first, second)) == pair
+@pytest.mark.parametrize("cell", ["lt_detffr_1", "lt_detffkr_1"])
+def test_reset_b_is_searched_at_every_slew_pair(cell, monkeypatch, tmp_path):
+    grid, roles, planned = planned_searches(cell, monkeypatch, tmp_path)
+    pairs = [(a, b) for a in grid.constraint_slews for b in grid.constraint_slews]
+    events = [name for name, *_ in decks.SETUP_EVENTS]
+    for pin in ("data", "reset"):
+        hold = sorted((data_slew, clock_slew) for found, kind, data_slew, clock_slew, *_ in planned
+                      if found == pin and kind == "hold")
+        assert hold == sorted(pairs)
+    setup = sorted((data_slew, clock_slew, single, history) for found, kind, data_slew, clock_slew, single, history
+                   in planned if found == "reset" and kind == "setup")
+    assert setup == sorted((*pair, single, history) for pair in pairs for single in events
+                           for history in roles["setup_histories"])
 
 
-@pytest.mark.parametrize("by_pair, message", [({}, "no slew pair"), ({(0.0186, 0.0186): {}}, "no constraint")])
-def test_reset_pair_of_nothing_fails(by_pair, message):
-    with pytest.raises(CharError, match=message):
-        run.worst_pair(by_pair)
-
-
-def test_written_hold_takes_the_floor_before_the_pair_is_chosen():
-    grid, _ = run.read_config()
-    constraints = {("data", "hold", a, b): {"rise_rise": 0.2, "fall_rise": 0.2}
-                   for a in grid.constraint_slews for b in grid.constraint_slews}
-    constraints[("data", "hold", 0.0186, 0.0186)]["rise_rise"] = 0.5
-    floor = {(1, 0.0186): 0.1, (1, 0.6408): 0.6, (0, 0.0186): 0.1, (0, 0.6408): 0.1}
-    found = run.written(constraints, floor, grid, "hold")
-    assert found[(0.0186, 0.6408)] == {"rise_rise": 0.6, "fall_rise": 0.2}
-    assert run.worst_pair(found) == (0.0186, 0.6408)
-
-
-@pytest.mark.parametrize("fast, slow", [(0.3, 0.5), (0.5, 0.3)])
-def test_scalar_hold_floor_is_the_slowest_clock_slew(fast, slow):
-    grid, _ = run.read_config()
-    floor = {(1, 0.0186): fast, (1, 0.6408): slow, (0, 0.0186): 0.1, (0, 0.6408): 0.1}
-    assert run.reset_floor(floor, 1, grid) == 0.5
-    assert run.reset_floor(floor, 0, grid) == 0.1
+def test_reset_b_searches_of_a_cell_without_reset_b(monkeypatch, tmp_path):
+    _, _, planned = planned_searches("lt_detff_1", monkeypatch, tmp_path)
+    assert {found for found, *_ in planned} == {"data"}
 
 
 @pytest.mark.parametrize("q, q_n", [(0.43, 0.25), (0.25, 0.43)])
@@ -731,6 +737,10 @@ def test_buffer_delay_run_on_the_schematic(ngspice, tmp_path):
 EVENTS = ("rise_rise", "rise_fall", "fall_rise", "fall_fall")
 
 
+# RESET_B's own value at each slew pair, in the order of grid.constraint_slews
+RESET_SETUP = {(0.0186, 0.0186): 0.11, (0.0186, 0.6408): 0.12, (0.6408, 0.0186): 0.14, (0.6408, 0.6408): 0.13}
+
+
 def fake_reset_result(reset_hold=0.2, floors=(0.45, 0.45)):
     base = fake_result()
     grid = base.grid
@@ -739,14 +749,13 @@ def fake_reset_result(reset_hold=0.2, floors=(0.45, 0.45)):
                         if key.startswith(("delay_", "slew_"))})
         figures.update(inverse_rise_energy=0.003, inverse_fall_energy=0.0031, reset_rise_energy=0.0013,
                        reset_fall_energy=0.007, reset_rise_cap=0.0021, reset_fall_cap=0.0019)
-    pairs = {"setup": (0.6408, 0.6408), "hold": (0.0186, 0.6408)}
-    for kind in ("setup", "hold"):
-        base.constraints[("reset", kind, *pairs[kind])] = {name: 0.1 if kind == "setup" else reset_hold
-                                                           for name in EVENTS}
+    for pair, value in RESET_SETUP.items():
+        base.constraints[("reset", "setup", *pair)] = {name: value for name in EVENTS}
+        base.constraints[("reset", "hold", *pair)] = {name: reset_hold for name in EVENTS}
     floor = {(level, slew): value for level in (0, 1) for slew, value in zip(grid.constraint_slews, floors)}
     leakage = {state: 60.0 for state in liberty.RESET_STATES}
     return run.Characterised("lt_detffr_1", TT, grid, RESET_ROLES, base.delays, base.constraints, floor,
-                             leakage, 101, 1.0, [], pairs)
+                             leakage, 101, 1.0, [])
 
 
 def fake_buffer_result():
@@ -772,26 +781,27 @@ def test_liberty_of_the_reset_form():
     reset = block.split("pin (RESET_B) {")[1].split("pin (Q) {")[0]
     for kind in ("setup_rising", "hold_rising", "setup_falling", "hold_falling"):
         assert f"timing_type : {kind};" in reset
-    assert reset.count("(scalar)") == 8
-    assert "setup searched at RESET_B slew 0.6408 ns and CLK slew 0.6408 ns" in reset
+    assert reset.count("(constraint_2x2)") == 8 and "scalar" not in reset
+    setup = reset.split("timing_type : setup_falling;")[1].split("timing ()")[0]
+    assert setup.count('"0.11, 0.12"') == 2 and setup.count('"0.14, 0.13"') == 2
     q_n = block.split("pin (Q_N) {")[1]
     assert 'function : "IQN";' in q_n and q_n.count("timing_type") == 2
 
 
 @pytest.mark.parametrize("hold, floors, expected", [
-    (0.2, (0.45, 0.5), "0.5"), (0.2, (0.5, 0.45), "0.5"), (0.6, (0.45, 0.5), "0.6"),
+    (0.2, (0.45, 0.5), "0.45, 0.5"), (0.2, (0.5, 0.45), "0.5, 0.45"), (0.6, (0.45, 0.5), "0.6, 0.6"),
 ])
-def test_liberty_reset_hold_not_below_the_slowest_floor(hold, floors, expected):
+def test_liberty_reset_hold_not_below_the_floor_of_its_clock_slew(hold, floors, expected):
     text = liberty.write([fake_reset_result(hold, floors)], {"lt_detffr_1": 30.0}, "case")
     reset = text.split("pin (RESET_B) {")[1].split("pin (Q) {")[0]
     block = reset.split("timing_type : hold_falling;")[1].split("timing ()")[0]
-    assert block.count(f'"{expected}"') == 2
+    assert block.count(f'"{expected}"') == 4
 
 
 def test_liberty_without_a_reset_search_fails():
     result = fake_reset_result()
-    del result.constraints[("reset", "hold", 0.0186, 0.6408)]
-    with pytest.raises(CharError, match="no RESET_B hold"):
+    del result.constraints[("reset", "hold", 0.6408, 0.0186)]
+    with pytest.raises(CharError, match="no RESET_B hold rise_rise at 0.6408/0.0186 ns"):
         liberty.write([result], {"lt_detffr_1": 30.0}, "case")
 
 
@@ -915,6 +925,37 @@ def test_bad_static_entry_fails(tmp_path, old, new, message):
         run.read_config(edited_config(tmp_path, old, new))
 
 
+def edited_char_toml(tmp_path, cell, old, new):
+    """char.toml with old replaced by new in the entry of cell alone."""
+    text = run.CONFIG.read_text()
+    start = text.index(f"[cell.{cell}]")
+    end = text.index("[cell.", start + 1)
+    entry = text[start:end]
+    assert entry.count(old) == 1
+    path = tmp_path / "char.toml"
+    path.write_text(text[:start] + entry.replace(old, new) + text[end:])
+    return path
+
+
+def test_reset_reach_is_read_for_each_pin():
+    _, cells = run.read_config()
+    assert run.setup_reach(cells["lt_detffr_1"], "reset") == 0.6
+    assert run.setup_reach(cells["lt_detffr_1"], "data") == 0.4
+
+
+@pytest.mark.parametrize("cell, old, new, message", [
+    ("lt_detffr_1", "reset_reach_ns   = 0.6\n", "", "lt_detffr_1 has reset_reach_ns = None"),
+    ("lt_detffr_1", "reset_reach_ns   = 0.6\n", "reset_reach_ns = 0\n", "lt_detffr_1 has reset_reach_ns = 0"),
+    ("lt_detffr_1", "reset_reach_ns   = 0.6\n", 'reset_reach_ns = "0.6"\n', "reset_reach_ns = '0.6'"),
+    ("lt_detffkr_1", "reset_reach_ns   = 0.8\n", "reset_reach_ns = -0.8\n", "lt_detffkr_1 has reset_reach_ns = -0.8"),
+    ("lt_detff_1", "setup_reach_ns   = 0.4\n", "setup_reach_ns   = 0.4\nreset_reach_ns = 0.6\n",
+     "lt_detff_1 of kind det has no use for reset_reach_ns"),
+])
+def test_bad_reset_reach_fails(tmp_path, cell, old, new, message):
+    with pytest.raises(CharError, match=re.escape(message)):
+        run.read_config(edited_char_toml(tmp_path, cell, old, new))
+
+
 @pytest.mark.parametrize("old, new, key, value", [
     ("settle_ns_per_pf = 40\n", "settle_ns_per_pf = 0.001\n", "settle_ns_per_pf", 0.001),
     ('hold_floor       = "none"\n', 'hold_floor = "clock_to_q"\n', "hold_floor", "clock_to_q"),
@@ -952,19 +993,20 @@ def test_floor_follows_the_entry(floor_kind, expected):
     assert run.floored({"hold_floor": floor_kind}) is expected
 
 
+@pytest.mark.parametrize("pin", ["data", "reset"])
 @pytest.mark.parametrize("hold, floored_value, free_value", [
     (0.449, 0.45, 0.449), (0.451, 0.451, 0.451), (0.2, 0.45, 0.2),
 ])
-def test_written_hold_with_and_without_the_floor(hold, floored_value, free_value):
-    grid, _ = run.read_config()
-    constraints = {("data", "hold", a, b): {"rise_rise": hold, "fall_fall": 0.1}
-                   for a in grid.constraint_slews for b in grid.constraint_slews}
-    floor = {(level, slew): 0.45 for level in (0, 1) for slew in grid.constraint_slews}
-    with_floor = run.written(constraints, floor, grid, "hold")
-    without = run.written(constraints, None, grid, "hold")
-    for pair in with_floor:
-        assert with_floor[pair] == {"rise_rise": floored_value, "fall_fall": 0.45}
-        assert without[pair] == {"rise_rise": free_value, "fall_fall": 0.1}
+def test_written_hold_with_and_without_the_floor(pin, hold, floored_value, free_value):
+    result = fake_reset_result()
+    for pair in itertools.product(result.grid.constraint_slews, repeat=2):
+        result.constraints[(pin, "hold", *pair)] = {"rise_rise": hold, "fall_fall": 0.1}
+    result.hold_floor = {key: 0.45 for key in result.hold_floor}
+    assert liberty.constraint_rows(result, pin, "hold", 1, "rise_rise") == [[floored_value] * 2] * 2
+    assert liberty.constraint_rows(result, pin, "hold", 0, "fall_fall") == [[0.45] * 2] * 2
+    result.roles = {**result.roles, "hold_floor": "none"}
+    assert liberty.constraint_rows(result, pin, "hold", 1, "rise_rise") == [[free_value] * 2] * 2
+    assert liberty.constraint_rows(result, pin, "hold", 0, "fall_fall") == [[0.1] * 2] * 2
 
 
 def fake_static_result(hold=0.2, reset_hold=0.15, reset=False):
@@ -982,7 +1024,7 @@ def fake_static_result(hold=0.2, reset_hold=0.15, reset=False):
     name, roles, states = ("lt_detffkr_1", STATIC_RESET_ROLES, liberty.RESET_STATES) if reset else \
         ("lt_detffk_1", STATIC_ROLES, liberty.STATES)
     return run.Characterised(name, TT, base.grid, roles, delays, constraints, {}, {state: 70.0 for state in states},
-                             150, 1.0, [], base.reset_pairs if reset else {})
+                             150, 1.0, [])
 
 
 def test_liberty_of_a_static_cell_without_reset():
@@ -1012,13 +1054,13 @@ def test_liberty_reset_hold_of_a_static_cell_is_as_searched():
     assert "no floor at the cell's own CLK to Q delay" in block
     reset = block.split("pin (RESET_B) {")[1].split("pin (Q) {")[0]
     hold = reset.split("timing_type : hold_falling;")[1].split("timing ()")[0]
-    assert hold.count('"0.15"') == 2
+    assert hold.count('"0.15, 0.15"') == 4
 
 
 def test_liberty_of_a_static_cell_without_a_hold_search_fails():
     result = fake_static_result()
     del result.constraints[("data", "hold", 0.6408, 0.6408)]
-    with pytest.raises(CharError, match="no hold"):
+    with pytest.raises(CharError, match="no D hold rise_rise at 0.6408/0.6408 ns"):
         liberty.write([result], {"lt_detffk_1": 40.0}, "case")
 
 

@@ -595,7 +595,7 @@ def test_every_arc_has_its_event(sheet):
 
 
 # ---------------------------------------------------------------
-# reset form: RESET_B at its one slew pair, and Q_N
+# reset form: RESET_B's tables, and Q_N
 # ---------------------------------------------------------------
 
 RESET_BASE = CASES / "crosscheck_detffr_tt.lib"
@@ -609,15 +609,17 @@ def reset_sheet():
 
 
 def test_reads_the_reset_case(reset_sheet):
-    assert reset_sheet.reset_constraints[("setup_falling", "rise_constraint")].at(0) == 0.378375
-    assert reset_sheet.reset_constraints[("hold_falling", "fall_constraint")].scalar
+    assert reset_sheet.reset_constraints[("setup_falling", "rise_constraint")].at(0, 1) == 0.248672
+    assert reset_sheet.reset_constraints[("setup_rising", "rise_constraint")].at(1, 0) == 0.222
+    assert reset_sheet.reset_constraints[("hold_falling", "fall_constraint")].index_1 == (0.0186, 0.6408)
     assert reset_sheet.inverse_delays[(0, "cell_fall")].at(0, -1) == 0.215594
     assert reset_sheet.inverse_energy["rise"].at(4, 0) == 0.00348738
     assert reset_sheet.reset_energy["fall"].at(1) == 0.00700394
 
 
 @pytest.mark.parametrize("path, message", [
-    (CASES / "crosscheck_detffr_reset_table.lib", "pin RESET_B: hold_rising rise_constraint is not scalar"),
+    (CASES / "crosscheck_detffr_reset_scalar.lib",
+     "pin RESET_B: hold_rising rise_constraint is not on the slews of D's tables"),
     (CASES / "crosscheck_detffr_no_qn.lib", r"0 pin \(Q_N\) groups"),
 ])
 def test_bad_reset_liberty_fails(path, message):
@@ -639,29 +641,37 @@ def test_crosscheck_of_a_cell_without_timing_fails(tmp_path, cell, message):
         crosscheck.crosscheck(BASE, "tt_1p20V_25C", SCHEMATIC, tmp_path, 1, cell=cell)
 
 
-def test_reset_pairs_of_the_case(reset_sheet):
-    assert crosscheck.reset_pairs(reset_sheet) == {"setup": (0.6408, 0.6408), "hold": (0.0186, 0.6408)}
+def reset_sheet_of(reset_tables):
+    """A sheet with flat D tables and RESET_B tables of reset_tables, others flat."""
+    def square(values):
+        return Table((0.0186, 0.6408), (0.0186, 0.6408), values)
+    flat = square(((0.1, 0.1), (0.1, 0.1)))
+    keys = [(timing_type, sense) for timing_type in crosscheck.CONSTRAINT_TYPES for sense in crosscheck.SENSES]
+    delays = {(level, name): Table((0.0186, 0.6408), (0.012,), ((0.1,), (0.1,)))
+              for level in (0, 1) for name in crosscheck.DELAY_TABLES}
+    reset = {key: square(reset_tables[key]) if key in reset_tables else flat for key in keys}
+    return crosscheck.Sheet(1.2, {key: flat for key in keys}, delays, {}, {}, {}, reset_constraints=reset)
 
 
-def pair_sheet(first, second):
-    def square(top_left, bottom_right):
-        return Table((0.0186, 0.6408), (0.0186, 0.6408), ((top_left, 0.1), (0.1, bottom_right)))
-    constraints = {(timing_type, sense): square(0.1, 0.1)
-                   for timing_type in crosscheck.CONSTRAINT_TYPES for sense in crosscheck.SENSES}
-    constraints[("setup_falling", "fall_constraint")] = square(first, second)
-    constraints[("hold_rising", "rise_constraint")] = square(second, first)
-    return crosscheck.Sheet(1.2, constraints, {}, {}, {}, {})
-
-
-@pytest.mark.parametrize("first, second, setup, hold", [
-    (0.31, 0.30, (0.0186, 0.0186), (0.6408, 0.6408)),
-    (0.30, 0.31, (0.6408, 0.6408), (0.0186, 0.0186)),
+@pytest.mark.parametrize("first, second, point", [
+    (((0.3, 0.1), (0.5, 0.1)), ((0.3, 0.1), (0.1, 0.1)), (0.6408, 0.0186)),
+    (((0.3, 0.1), (0.1, 0.1)), ((0.3, 0.1), (0.5, 0.1)), (0.6408, 0.0186)),
+    (((0.3, 0.5), (0.1, 0.1)), ((0.3, 0.1), (0.1, 0.1)), (0.0186, 0.6408)),
 ])
-def test_reset_pair_follows_the_largest_entry_of_d(first, second, setup, hold):
-    assert crosscheck.reset_pairs(pair_sheet(first, second)) == {"setup": setup, "hold": hold}
+def test_reset_pair_runs_where_its_own_tables_differ_most(first, second, point):
+    sheet = reset_sheet_of({("setup_rising", "rise_constraint"): first, ("setup_falling", "rise_constraint"): second})
+    pairs = pairs_of(sheet, RESET_ROLES)
+    reset = {(one.entry, two.entry): (one, two) for one, two in pairs if one.entry.pin == "reset"}
+    one, two = reset[(Entry("setup_rising", "rise_constraint", "reset"),
+                      Entry("setup_falling", "rise_constraint", "reset"))]
+    assert (one.data_slew, one.clock_slew) == (two.data_slew, two.clock_slew) == point
+    row, column = (0.0186, 0.6408).index(point[0]), (0.0186, 0.6408).index(point[1])
+    assert (one.value, two.value) == (first[row][column], second[row][column])
+    d_pairs = [(one, two) for one, two in pairs if one.entry.pin == "data"]
+    assert len(d_pairs) == 8 and len(reset) == 8
 
 
-def reset_floor_sheet(fast, slow, inverse=None):
+def floor_sheet(fast, slow, inverse=None):
     def column(one, two):
         return Table((0.0186, 0.6408), (0.012,), ((one,), (two,)))
     delays = {}
@@ -677,29 +687,34 @@ def reset_floor_sheet(fast, slow, inverse=None):
     return crosscheck.Sheet(1.2, constraints, delays, {}, {}, {}, inverse_delays=inverse_delays)
 
 
-@pytest.mark.parametrize("fast, slow", [(0.3, 0.45), (0.45, 0.3)])
-def test_reset_floor_is_the_slowest_clock_slew(fast, slow):
-    assert crosscheck.reset_floor(reset_floor_sheet(fast, slow), 1) == 0.45
-    assert crosscheck.reset_floor(reset_floor_sheet(fast, slow), 0) == 0.1
-
-
 @pytest.mark.parametrize("q, q_n, expected", [(0.45, 0.5, 0.5), (0.5, 0.45, 0.5)])
 def test_floor_takes_q_n_where_it_is_slower(q, q_n, expected):
-    sheet = reset_floor_sheet(q, 0.1, inverse=q_n)
+    sheet = floor_sheet(q, 0.1, inverse=q_n)
     assert crosscheck.floor(sheet, 1, 0) == expected
 
 
 def test_reset_plan_of_the_case(reset_sheet):
     plan = [planned for planned in crosscheck.constraint_plan(pairs_of(reset_sheet, RESET_ROLES))
             if planned.entry.pin == "reset"]
-    assert len(plan) == 8
-    by_entry = {planned.entry: planned for planned in plan}
-    setup = by_entry[Entry("setup_falling", "rise_constraint", "reset")]
-    assert (setup.value, setup.data_slew, setup.clock_slew, setup.floor) == (0.378375, 0.6408, 0.6408, None)
-    hold = by_entry[Entry("hold_falling", "rise_constraint", "reset")]
-    assert (hold.data_slew, hold.clock_slew) == (0.0186, 0.6408)
-    assert hold.floor == crosscheck.reset_floor(reset_sheet, 0) and hold.at_floor
-    assert set(hold.offsets) == {"at"}
+    assert 8 <= len(plan) <= 16
+    assert {planned.entry for planned in plan} == {Entry(*key, "reset") for key in
+                                                   itertools.product(crosscheck.CONSTRAINT_TYPES, crosscheck.SENSES)}
+    slews = reset_sheet.delays[(1, "cell_rise")].index_1
+    for planned in plan:
+        found = reset_sheet.reset_constraints[(planned.entry.timing_type, planned.entry.sense)]
+        row, column = found.index_1.index(planned.data_slew), found.index_2.index(planned.clock_slew)
+        assert planned.value == found.at(row, column)
+        if planned.entry.kind == "hold":
+            column = slews.index(planned.clock_slew)
+            assert planned.floor == crosscheck.floor(reset_sheet, planned.entry.clock_level, column)
+        else:
+            assert planned.floor is None
+            reach = crosscheck.bracket("setup", reset_sheet, planned.data_slew, slews.index(planned.clock_slew),
+                                       RESET_ROLES["reset_reach_ns"])
+            assert reach == pytest.approx(RESET_ROLES["reset_reach_ns"] + planned.data_slew / 0.6)
+            assert planned.tolerance == pytest.approx(crosscheck.tolerance(
+                "setup", reset_sheet, planned.data_slew, slews.index(planned.clock_slew), 6, 5, -1,
+                RESET_ROLES["reset_reach_ns"]))
 
 
 def test_swaps_of_the_reset_case(reset_sheet):
@@ -707,7 +722,9 @@ def test_swaps_of_the_reset_case(reset_sheet):
     assert len(swaps) == 16
     reset = [swap for swap in swaps if swap.label.startswith("RESET_B ")]
     assert len(reset) == 8
-    assert all(swap.where == "RESET_B slew 0.6408 ns, CLK slew 0.6408 ns" for swap in reset if "setup" in swap.label)
+    where = {swap.label: swap.where for swap in reset}
+    # 187 ps apart against a 20 ps tolerance at the fast RESET_B, 208 ps against 36 ps at the slow one
+    assert where["RESET_B setup_rising / setup_falling rise_constraint"] == "RESET_B slew 0.0186 ns, CLK slew 0.6408 ns"
 
 
 def test_reset_constraint_deck_drives_reset_b_and_holds_d(reset_sheet):
@@ -847,12 +864,12 @@ def test_swaps_of_the_static_case(static_sheet):
     assert len(swaps) == 8 and not any(swap.caught == "caught by the floor" for swap in swaps)
 
 
-def test_static_reset_case_reads_scalar_reset_b():
+def test_static_reset_case_reads_reset_b_tables():
     sheet = crosscheck.read_liberty(STATIC_BASE, "lt_detffkr_1", STATIC_RESET_ROLES)
     plan = crosscheck.constraint_plan(pairs_of(sheet, STATIC_RESET_ROLES))
     reset = [planned for planned in plan if planned.entry.pin == "reset"]
-    assert len(reset) == 8 and all(planned.floor is None for planned in reset)
-    assert crosscheck.reset_pairs(sheet) == {"setup": (0.6408, 0.6408), "hold": (0.6408, 0.6408)}
+    assert 8 <= len(reset) <= 16 and all(planned.floor is None for planned in reset)
+    assert {(planned.data_slew, planned.clock_slew) for planned in reset} != {(0.6408, 0.6408)}
 
 
 def test_static_events_have_q_n_and_no_reset_b(static_sheet):

@@ -141,34 +141,41 @@ def test_det_hold_covers_its_own_delay(path, name, edge):
 
 @pytest.mark.parametrize("path", LIBS, ids=lambda path: path.stem)
 @pytest.mark.parametrize("name", RESETS)
-def test_reset_form_has_q_n_and_scalar_reset_checks(path, name):
+def test_reset_form_has_q_n_and_reset_tables_as_d(path, name):
     library = load(path)
     found = cell(library, name)
     assert text(pin(found, "Q_N")["function"]) == "IQN"
     assert text(pin(found, "RESET_B")["direction"]) == "input"
     checks = timings(pin(found, "RESET_B"))
+    data = timings(pin(found, "D"))
     assert sorted(checks) == ["hold_falling", "hold_rising", "setup_falling", "setup_rising"]
-    for check in checks.values():
+    for kind, check in checks.items():
         assert text(check["related_pin"]) == "CLK"
         for table in ("rise_constraint", "fall_constraint"):
             (group,) = check.get_groups(table)
-            assert text(group.args[0]) == "scalar"
-            assert len(values(group)) == 1 and len(values(group)[0]) == 1
+            (own,) = data[kind].get_groups(table)
+            assert text(group.args[0]) == text(own.args[0]) == "constraint_2x2"
+            rows = values(group)
+            assert len(rows) == 2 and all(len(row) == 2 for row in rows)
+            assert min(min(row) for row in rows) > 0
 
 
-# A scalar holds at every clock slew, so RESET_B's hold covers the slower
-# output at the largest load and the slowest clock slew.
+# RESET_B's hold covers the slower output at the largest load, for the same
+# clock edge and clock slew, as D's does.
 @pytest.mark.parametrize("path", LIBS, ids=lambda path: path.stem)
 @pytest.mark.parametrize("edge", ["rising", "falling"])
-def test_reset_hold_covers_the_slowest_delay(path, edge):
+def test_reset_hold_covers_its_own_delay(path, edge):
     library = load(path)
     found = cell(library, "lt_detffr_1")
     arc = timings(pin(found, "Q"))[f"{edge}_edge"]
-    slews = template(library, text(arc.get_groups("cell_rise")[0].args[0]), "index_1")
-    delay = max(slowest_at_largest_load(found, OUTPUTS["lt_detffr_1"], edge, row) for row in range(len(slews)))
     hold = timings(pin(found, "RESET_B"))[f"hold_{edge}"]
-    for table in ("rise_constraint", "fall_constraint"):
-        assert values(hold.get_groups(table)[0])[0][0] >= delay
+    slews = template(library, text(arc.get_groups("cell_rise")[0].args[0]), "index_1")
+    clock_slews = template(library, text(hold.get_groups("rise_constraint")[0].args[0]), "index_2")
+    for column, slew in enumerate(clock_slews):
+        delay = slowest_at_largest_load(found, OUTPUTS["lt_detffr_1"], edge, slews.index(slew))
+        for table in ("rise_constraint", "fall_constraint"):
+            for constraint in values(hold.get_groups(table)[0]):
+                assert constraint[column] >= delay
 
 
 # ---------------------------------------------------------------

@@ -3,7 +3,6 @@
 // and entry 2 of index_2 (output load) of each table.
 // Timing checks take the larger of rise_constraint and fall_constraint at entry 2
 // of index_1 (data slew) and entry 2 of index_2 (clock slew).
-// A scalar constraint has no slews and is taken as it stands.
 
 `timescale 1ns/1ps
 `celldefine
@@ -33,8 +32,8 @@ module lt_detffkr_1 (CLK, D, RESET_B, Q, Q_N);
     (negedge CLK => (Q_N -: (D & RESET_B))) = (0.281051, 0.409468);  // slew 0.0966 ns, load 0.005 pF
     $setuphold (posedge CLK, D, 0.483563, 0.546936);                 // D slew 0.6408 ns, CLK slew 0.6408 ns
     $setuphold (negedge CLK, D, 0.483563, 0.500565);                 // D slew 0.6408 ns, CLK slew 0.6408 ns
-    $setuphold (posedge CLK, RESET_B, 0.515875, 0.546936);           // RESET_B scalar
-    $setuphold (negedge CLK, RESET_B, 0.483563, 0.500565);           // RESET_B scalar
+    $setuphold (posedge CLK, RESET_B, 0.515875, 0.546936);           // RESET_B slew 0.6408 ns, CLK slew 0.6408 ns
+    $setuphold (negedge CLK, RESET_B, 0.483563, 0.500565);           // RESET_B slew 0.6408 ns, CLK slew 0.6408 ns
   endspecify
 endmodule
 `endcelldefine

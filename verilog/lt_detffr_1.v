@@ -3,7 +3,6 @@
 // and entry 2 of index_2 (output load) of each table.
 // Timing checks take the larger of rise_constraint and fall_constraint at entry 2
 // of index_1 (data slew) and entry 2 of index_2 (clock slew).
-// A scalar constraint has no slews and is taken as it stands.
 
 `timescale 1ns/1ps
 `celldefine
@@ -33,8 +32,8 @@ module lt_detffr_1 (CLK, D, RESET_B, Q, Q_N);
     (negedge CLK => (Q_N -: (D & RESET_B))) = (0.162386, 0.250582);  // slew 0.0966 ns, load 0.002 pF
     $setuphold (posedge CLK, D, 0.4305, 0.883643);                   // D slew 0.6408 ns, CLK slew 0.6408 ns
     $setuphold (negedge CLK, D, 0.378375, 0.977438);                 // D slew 0.6408 ns, CLK slew 0.6408 ns
-    $setuphold (posedge CLK, RESET_B, 0.456563, 0.971387);           // RESET_B scalar
-    $setuphold (negedge CLK, RESET_B, 0.404438, 1.06347);            // RESET_B scalar
+    $setuphold (posedge CLK, RESET_B, 0.447125, 0.883643);           // RESET_B slew 0.6408 ns, CLK slew 0.6408 ns
+    $setuphold (negedge CLK, RESET_B, 0.38875, 0.977438);            // RESET_B slew 0.6408 ns, CLK slew 0.6408 ns
   endspecify
 endmodule
 `endcelldefine

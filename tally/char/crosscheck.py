@@ -242,9 +242,12 @@ def sheet_of(library, path, cell, roles):
     )
     if reset_name:
         sheet.reset_constraints = constraint_tables(reset_name)
-        off = [key for key, found in sheet.reset_constraints.items() if not found.scalar]
+        grid_of_d = sheet.constraints[(CONSTRAINT_TYPES[0], SENSES[0])]
+        off = [key for key, found in sheet.reset_constraints.items()
+               if (found.index_1, found.index_2) != (grid_of_d.index_1, grid_of_d.index_2)]
         if off:
-            raise CharError(f"{where} pin {reset_name}: {' '.join(off[0])} is not scalar")
+            raise CharError(f"{where} pin {reset_name}: {' '.join(off[0])} is not on the slews "
+                            f"of {data_name}'s tables")
         sheet.reset_energy = energy(pins[reset_name], known, ENERGY_AXES[:1], f"{where} pin {reset_name}")
     if inverse_name:
         sheet.inverse_delays = delay_tables(inverse_name)
@@ -289,26 +292,6 @@ def floor(sheet, level, column):
     """Slower of CLK to Q and CLK to Q_N of one clock edge at clock slew index column and the largest load."""
     return max(tables[(level, name)].at(column, -1) for tables in (sheet.delays, sheet.inverse_delays) if tables
                for name in ("cell_rise", "cell_fall"))
-
-
-def reset_floor(sheet, level):
-    """Floor of a scalar hold: the largest floor over the clock slews of the constraint tables."""
-    slews = sheet.delays[(1, "cell_rise")].index_1
-    found = sheet.constraints[("hold_rising", "rise_constraint")]
-    return max(floor(sheet, level, slews.index(clock_slew)) for clock_slew in found.index_2)
-
-
-def reset_pairs(sheet):
-    """Slew pair of RESET_B's setup and of its hold: where D's own table is largest, as tally.char chose it."""
-    pairs = {}
-    for kind in ("setup", "hold"):
-        tables = {key: found for key, found in sheet.constraints.items() if key[0].startswith(kind)}
-        first = next(iter(tables.values()))
-        by_pair = {(data_slew, clock_slew): {key: found.at(row, column) for key, found in tables.items()}
-                   for row, data_slew in enumerate(first.index_1)
-                   for column, clock_slew in enumerate(first.index_2)}
-        pairs[kind] = run.worst_pair(by_pair)
-    return pairs
 
 
 def settle(sheet, column, load=-1):
@@ -497,7 +480,6 @@ class Entry:
 
 
 ENTRIES = tuple(Entry(timing_type, sense) for timing_type in CONSTRAINT_TYPES for sense in SENSES)
-RESET_ENTRIES = tuple(Entry(timing_type, sense, "reset") for timing_type in CONSTRAINT_TYPES for sense in SENSES)
 
 
 def constraint_deck(entry, offset, corner, netlist_text, cell, roles, sheet, data_slew, clock_slew,
@@ -516,7 +498,8 @@ def constraint_deck(entry, offset, corner, netlist_text, cell, roles, sheet, dat
     column = sheet.delays[(1, "cell_rise")].index_1.index(clock_slew)
     data_ramp, clock_ramp = decks.full_ramp(data_slew), decks.full_ramp(clock_slew)
     time_out = settle(sheet, column, probe)
-    reach = max(bracket(entry.kind, sheet, data_slew, column, roles["setup_reach_ns"], probe), abs(offset))
+    reach = max(bracket(entry.kind, sheet, data_slew, column, run.setup_reach(roles, entry.pin), probe),
+                abs(offset))
     load = sheet.delays[(1, "cell_rise")].index_2[probe]
     gap = 2 * (time_out + reach + data_ramp + clock_ramp) + 0.5
     prep = 0.2 + clock_ramp
@@ -580,7 +563,7 @@ def setup_deck(entry, offset, corner, netlist_text, cell, roles, sheet, data_sle
         raise CharError(f"{tag}: no setup history {history!r}")
     column = sheet.delays[(1, "cell_rise")].index_1.index(clock_slew)
     data_ramp = decks.full_ramp(data_slew)
-    reach = bracket("setup", sheet, data_slew, column, roles["setup_reach_ns"], probe)
+    reach = bracket("setup", sheet, data_slew, column, run.setup_reach(roles, entry.pin), probe)
     hp = decks.search_half_period(data_slew, clock_slew, reach * 1e-9, settle(sheet, column, probe) * 1e-9) * 1e9
     if offset > hp / 2 - data_ramp:
         raise CharError(f"{tag}: D {offset:g} ns before the edge is past Q's reading half a period before it")
@@ -1148,38 +1131,25 @@ class Planned:
         return {"at": self.value, "below": self.value - self.tolerance}
 
 
+def pin_tables(sheet, pin):
+    """Constraint tables of D ("data") or RESET_B ("reset"), by timing type and sense."""
+    return sheet.reset_constraints if pin == "reset" else sheet.constraints
+
+
 def planned_at(sheet, entry, row, column, steps, guard_ps, roles):
-    """D's entry at row (data slew) and column (clock slew) of its table, with its tolerance and floor."""
+    """An entry at row (its pin's slew) and column (clock slew) of its table, with its tolerance and floor."""
     slews = sheet.delays[(1, "cell_rise")].index_1
     probe, floors = search_setting(sheet, roles)
-    found = sheet.constraints[(entry.timing_type, entry.sense)]
+    found = pin_tables(sheet, entry.pin)[(entry.timing_type, entry.sense)]
     data_slew, clock_slew = found.index_1[row], found.index_2[column]
     if clock_slew not in slews:
         raise CharError(f"clock slew {clock_slew} ns is not a slew of the delay tables")
     index = slews.index(clock_slew)
     limit = floor(sheet, entry.clock_level, index) if entry.kind == "hold" and floors else None
+    reach = run.setup_reach(roles, entry.pin)
     return Planned(entry, found.at(row, column),
-                   tolerance(entry.kind, sheet, data_slew, index, steps, guard_ps, probe, roles["setup_reach_ns"]),
+                   tolerance(entry.kind, sheet, data_slew, index, steps, guard_ps, probe, reach),
                    limit, data_slew, clock_slew)
-
-
-def reset_plan(sheet, steps, guard_ps, roles):
-    """RESET_B's scalar entries at the slew pair of their search, with its tolerance and the scalar floor."""
-    slews = sheet.delays[(1, "cell_rise")].index_1
-    probe, floors = search_setting(sheet, roles)
-    pairs = reset_pairs(sheet)
-    plan = []
-    for entry in RESET_ENTRIES:
-        data_slew, clock_slew = pairs[entry.kind]
-        if clock_slew not in slews:
-            raise CharError(f"clock slew {clock_slew} ns is not a slew of the delay tables")
-        column = slews.index(clock_slew)
-        limit = reset_floor(sheet, entry.clock_level) if entry.kind == "hold" and floors else None
-        plan.append(Planned(entry, sheet.reset_constraints[(entry.timing_type, entry.sense)].at(0),
-                            tolerance(entry.kind, sheet, data_slew, column, steps, guard_ps, probe,
-                                      roles["setup_reach_ns"]),
-                            limit, data_slew, clock_slew))
-    return plan
 
 
 SWAP_PAIRS = (
@@ -1192,22 +1162,19 @@ SWAP_PAIRS = (
 def constraint_pairs(sheet, steps, guard_ps, roles):
     """Each pair of constraint entries that a swap could exchange, both planned at the pair's own point.
 
-    D's pairs take the slew pair of their tables where the two differ most
-    against the larger tolerance; RESET_B's scalar pairs have one slew pair.
+    The point is the slew pair of the tables where the two differ most
+    against the larger tolerance, for D and for RESET_B alike.
     """
     found = []
-    first_table = sheet.constraints[ENTRIES[0].timing_type, ENTRIES[0].sense]
-    points = grid_points(first_table)
-    for first, second in SWAP_PAIRS:
-        entries = Entry(*first), Entry(*second)
-        plans = {point: [planned_at(sheet, entry, *point, steps, guard_ps, roles) for entry in entries]
-                 for point in points}
-        point = most_apart(points, lambda at: plans[at][0].value, lambda at: plans[at][1].value,
-                           lambda value, at: max(planned.tolerance for planned in plans[at]))
-        found.append(tuple(plans[point]))
-    if sheet.reset_constraints:
-        by_entry = {planned.entry: planned for planned in reset_plan(sheet, steps, guard_ps, roles)}
-        found += [(by_entry[Entry(*first, "reset")], by_entry[Entry(*second, "reset")]) for first, second in SWAP_PAIRS]
+    points = grid_points(sheet.constraints[ENTRIES[0].timing_type, ENTRIES[0].sense])
+    for pin in ("data", "reset") if sheet.reset_constraints else ("data",):
+        for first, second in SWAP_PAIRS:
+            entries = Entry(*first, pin), Entry(*second, pin)
+            plans = {point: [planned_at(sheet, entry, *point, steps, guard_ps, roles) for entry in entries]
+                     for point in points}
+            point = most_apart(points, lambda at: plans[at][0].value, lambda at: plans[at][1].value,
+                               lambda value, at: max(planned.tolerance for planned in plans[at]))
+            found.append(tuple(plans[point]))
     return found
 
 
@@ -1484,11 +1451,6 @@ def det_crosscheck(sheet, grid, cell, roles, corner, netlist_text, folder, jobs,
                   f"+ {MARGIN_NS * 1e3:g} ps", True),
              Line(f"setups must pass at L after each of {', '.join(setup_histories(roles))}, and fail at "
                   f"L - tol after at least one of {', '.join(roles[run.HISTORIES_KEY])}", True)]
-    if sheet.reset_constraints:
-        reset_at = reset_pairs(sheet)
-        lines.append(Line("RESET_B scalar constraints at the slew pair of their search: "
-                          + ", ".join(f"{kind} at {reset_at[kind][0]:g}/{reset_at[kind][1]:g} ns"
-                                      for kind in reset_at), True))
     by_slews = {}
     for planned in plan:
         by_slews.setdefault((planned.entry.pin, planned.data_slew, planned.clock_slew), []).append(planned)

@@ -2,7 +2,7 @@
 # liberty.py  Liberty text of characterised cells
 # ---------------------------------------------------------------
 
-from tally.char.run import floored, hold_value, reset_floor, table
+from tally.char.run import floored, hold_value, table
 from tally.char.search import CharError
 
 ARCS = (("rising_edge", "rising"), ("falling_edge", "falling"))
@@ -58,33 +58,23 @@ def check(results):
     return corners.pop(), grids.pop()
 
 
-def constraint_rows(result, kind, level, event):
+def constraint_rows(result, pin, kind, level, event):
+    """Table of D's (or RESET_B's) setup or hold, rows by its own slew and columns by CLK's."""
     grid = result.grid
     rows = []
     for data_slew in grid.constraint_slews:
         values = []
         for clock_slew in grid.constraint_slews:
             try:
-                found = result.constraints[("data", kind, data_slew, clock_slew)][event]
+                found = result.constraints[(pin, kind, data_slew, clock_slew)][event]
             except KeyError:
-                raise CharError(f"{result.cell}: no {kind} {event} at {data_slew}/{clock_slew} ns")
+                raise CharError(f"{result.cell}: no {result.roles[pin]} {kind} {event} "
+                                f"at {data_slew}/{clock_slew} ns")
             if kind == "hold" and floored(result.roles):
                 found = hold_value(found, result.hold_floor[(level, clock_slew)])
             values.append(found)
         rows.append(values)
     return rows
-
-
-def reset_value(result, kind, level, event):
-    """RESET_B's constraint at its one slew pair, as a one-entry table."""
-    pair = result.reset_pairs.get(kind)
-    try:
-        found = result.constraints[("reset", kind, *pair)][event]
-    except (KeyError, TypeError):
-        raise CharError(f"{result.cell}: no RESET_B {kind} {event}")
-    if kind == "hold" and floored(result.roles):
-        found = hold_value(found, reset_floor(result.hold_floor, level, result.grid))
-    return [[found]]
 
 
 def load_templates(result):
@@ -305,17 +295,13 @@ def cell(result, area):
     # clock and data pins
     out += input_pin(clock, "clock", middle, first, grid, clock=True) + ["    }"]
     out += input_pin(data, "data", middle, first, grid)
-    out += constraint_timings(clock, "constraint_2x2", lambda *key: constraint_rows(result, *key))
+    out += constraint_timings(clock, "constraint_2x2", lambda *key: constraint_rows(result, "data", *key))
     out.append("    }")
 
-    # reset pin, scalar constraints at one slew pair
+    # reset pin
     if reset:
         out += input_pin(reset, "reset", middle, first, grid)
-        for kind in ("setup", "hold"):
-            data_slew, clock_slew = result.reset_pairs[kind]
-            out.append(f"      /* {kind} searched at {reset} slew {fmt(data_slew)} ns and {clock} slew "
-                       f"{fmt(clock_slew)} ns, where {data}'s {kind} is largest */")
-        out += constraint_timings(clock, "scalar", lambda *key: reset_value(result, *key))
+        out += constraint_timings(clock, "constraint_2x2", lambda *key: constraint_rows(result, "reset", *key))
         out.append("    }")
 
     # outputs

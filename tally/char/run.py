@@ -38,6 +38,8 @@ REST_KEY = "quiet_settle_ns"
 STEPS_KEY = "delay_step_ps"
 # histories that each lone setup event runs after
 HISTORIES_KEY = "setup_histories"
+# setup reach of RESET_B, in a cell that has one
+RESET_REACH_KEY = "reset_reach_ns"
 SEARCH_LOW_NS = -0.2
 SETUP_REACH_NS = 0.4
 
@@ -115,6 +117,8 @@ def cell_entry(name, entry, grid, path):
         raise CharError(f"{path}: cell {name} has no {', '.join(lost)}")
     choices = CHOICES.get(kind, {})
     properties = (*choices, *TIMING, REST_KEY, STEPS_KEY, HISTORIES_KEY) if kind == "det" else ()
+    if kind == "det" and "reset" in entry:
+        properties += (RESET_REACH_KEY,)
     known = {"kind", "reason", *required, *optional, *properties}
     if kind != "tap":
         known.add("load_pf")
@@ -137,7 +141,7 @@ def cell_entry(name, entry, grid, path):
             raise CharError(f"{path}: cell {name} has {key} = {entry.get(key)!r}, "
                             f"not one of {', '.join(words)}")
         roles[key] = entry[key]
-    for key in (TIMING if kind == "det" else ()):
+    for key in ((*TIMING, RESET_REACH_KEY) if "reset" in roles else TIMING) if kind == "det" else ():
         value = entry.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise CharError(f"{path}: cell {name} has {key} = {value!r}")
@@ -430,6 +434,11 @@ def search_bracket(kind, data_slew, slowest, setup_reach=SETUP_REACH_NS):
     raise CharError(f"unknown search {kind!r}")
 
 
+def setup_reach(roles, pin):
+    """How far before the clock edge a setup search of D ("data") or RESET_B ("reset") reaches, in ns."""
+    return roles[RESET_REACH_KEY] if pin == "reset" else roles["setup_reach_ns"]
+
+
 def resolution(kind, data_slew, slowest, steps, setup_reach=SETUP_REACH_NS):
     low, reach = search_bracket(kind, data_slew, slowest, setup_reach)
     return (reach - low) / 2 ** steps
@@ -568,7 +577,6 @@ class Characterised:
     runs: int
     cpu_s: float
     traces: list
-    reset_pairs: dict = dataclasses.field(default_factory=dict)
 
     @property
     def kind(self):
@@ -684,54 +692,35 @@ def characterise(cell, roles, corner, netlist_path, grid, folder, workers):
     # soonest after the edge.
     probe = search_index(roles, len(loads))
     floor = hold_floors(delays, grid, "inverse" in roles, loads) if floored(roles) else None
+
+    # RESET_B is searched like D, with D held high, at every slew pair. A
+    # reset may be held for any time, and the node between the NAND's series
+    # devices creeps towards its leakage level all the while, so each setup
+    # event of RESET_B runs alone after the operating point.
+    pins = [pin for pin in ("data", "reset") if pin in roles]
     jobs = []
-    bounds = {}
     for data_slew, clock_slew in itertools.product(grid.constraint_slews, repeat=2):
         index = grid.slews.index(clock_slew)
         slowest = worst_delay(delays, index, probe, OUTPUT_ARCS)
         slew_out = max(delays[(index, probe)][key] for key in
                        ("slew_rising_rise", "slew_rising_fall", "slew_falling_rise", "slew_falling_fall"))
         settle = (slowest + 1.5 * slew_out) * 1e-9
-        for kind in ("setup", "hold"):
-            low, reach = search_bracket(kind, data_slew, slowest, roles["setup_reach_ns"])
-            bounds[(kind, data_slew, clock_slew)] = (low * 1e-9, reach * 1e-9, settle)
-            tag = f"{kind}_{grid.slews.index(data_slew)}_{index}"
-            for single, history in setup_runs(roles, kind, "data"):
+        for kind, pin in itertools.product(("setup", "hold"), pins):
+            low, reach = search_bracket(kind, data_slew, slowest, setup_reach(roles, pin))
+            tag = f"{'reset_' if pin == 'reset' else ''}{kind}_{grid.slews.index(data_slew)}_{index}"
+            for single, history in setup_runs(roles, kind, pin):
                 jobs.append((kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew,
                              low * 1e-9, reach * 1e-9, settle, folder / run_name(tag, single, history),
-                             "data", single, history))
+                             pin, single, history))
 
     constraints = {}
     traces = []
-
-    def search_all(jobs):
-        nonlocal runs, cpu
-        for key, results, count, seconds, trace in pool_map(search_job, jobs, workers, search_cost):
-            keep_largest(constraints.setdefault(key, {}), results)
-            runs += count
-            cpu += seconds
-            traces.append((key, trace))
-
-    search_all(jobs)
-
-    # RESET_B is searched at the one slew pair where D's own constraint is
-    # largest. A reset may be held for any time, and the node between the
-    # NAND's series devices creeps towards its leakage level all the while, so
-    # each setup event of RESET_B runs alone after the operating point.
-    pairs = {}
-    if "reset" in roles:
-        jobs = []
-        for kind in ("setup", "hold"):
-            pairs[kind] = worst_pair(written(constraints, floor, grid, kind))
-            data_slew, clock_slew = pairs[kind]
-            low, reach, settle = bounds[(kind, data_slew, clock_slew)]
-            tag = f"reset_{kind}_{grid.slews.index(data_slew)}_{grid.slews.index(clock_slew)}"
-            for single, history in setup_runs(roles, kind, "reset"):
-                jobs.append((kind, corner, netlist_text, cell, roles, grid, data_slew, clock_slew,
-                             low, reach, settle, folder / run_name(tag, single, history), "reset", single, history))
-        search_all(jobs)
-    return Characterised(cell, corner, grid, roles, delays, constraints, floor or {}, leakage, runs, cpu, traces,
-                         pairs)
+    for key, results, count, seconds, trace in pool_map(search_job, jobs, workers, search_cost):
+        keep_largest(constraints.setdefault(key, {}), results)
+        runs += count
+        cpu += seconds
+        traces.append((key, trace))
+    return Characterised(cell, corner, grid, roles, delays, constraints, floor or {}, leakage, runs, cpu, traces)
 
 
 OUTPUT_ARCS = ("delay_rising_rise", "delay_rising_fall", "delay_falling_rise", "delay_falling_fall")
@@ -778,43 +767,6 @@ def hold_floors(delays, grid, inverse, loads):
             keys = tuple(f"{prefix}delay_{edge}_{sense}" for prefix in outputs for sense in ("rise", "fall"))
             floor[(level, clock_slew)] = worst_delay(delays, index, last, keys)
     return floor
-
-
-def event_level(event):
-    """Clock level after the clock edge of a search event such as "rise_fall"."""
-    return 1 if event.split("_")[0] == "rise" else 0
-
-
-def written(constraints, floor, grid, kind):
-    """D's constraints as the Liberty gives them, by slew pair; floor is None for a cell without a hold floor."""
-    found = {}
-    for data_slew, clock_slew in itertools.product(grid.constraint_slews, repeat=2):
-        results = constraints[("data", kind, data_slew, clock_slew)]
-        if kind == "hold" and floor is not None:
-            found[(data_slew, clock_slew)] = {event: hold_value(value, floor[(event_level(event), clock_slew)])
-                                              for event, value in results.items()}
-        else:
-            found[(data_slew, clock_slew)] = dict(results)
-    return found
-
-
-def worst_pair(by_pair):
-    """The slew pair whose largest value is largest; the first such pair on a tie."""
-    if not by_pair:
-        raise CharError("no slew pair to choose from")
-    best, largest = None, None
-    for pair, values in by_pair.items():
-        if not values:
-            raise CharError(f"no constraint at slew pair {pair}")
-        value = max(values.values())
-        if largest is None or value > largest:
-            best, largest = pair, value
-    return best
-
-
-def reset_floor(floor, level, grid):
-    """Floor of a scalar hold: the slowest CLK to Q of that edge over every clock slew of the tables."""
-    return max(floor[(level, clock_slew)] for clock_slew in grid.constraint_slews)
 
 
 def hold_value(searched, floor):

@@ -1,4 +1,4 @@
-/* crosscheck_detffr_tt.lib  lt_detffr_1 characterised by tally.char on its schematic at tt_1p20V_25C */
+/* crosscheck_detffr_tt.lib  lt_detffr_1 characterised by tally.char on its schematic at tt_1p20V_25C, RESET_B's 2 x 2 constraint tables from a later run */
 library (lt_tt_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -250,61 +250,67 @@ library (lt_tt_1p20V_25C) {
           );
         }
       }
-      /* setup searched at RESET_B slew 0.6408 ns and CLK slew 0.6408 ns, where D's setup is largest */
-      /* hold searched at RESET_B slew 0.0186 ns and CLK slew 0.6408 ns, where D's hold is largest */
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) {
+        rise_constraint (constraint_2x2) {
           values ( \
-            "0.169875" \
+            "0.0712031, 0.0613438", \
+            "0.222, 0.169875" \
           );
         }
-        fall_constraint (scalar) {
+        fall_constraint (constraint_2x2) {
           values ( \
-            "0.508687" \
+            "0.140219, 0.307828", \
+            "0.300188, 0.456563" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
+        rise_constraint (constraint_2x2) {
           values ( \
-            "0.572483" \
+            "0.403766, 0.572791", \
+            "0.37651, 0.519237" \
           );
         }
-        fall_constraint (scalar) {
+        fall_constraint (constraint_2x2) {
           values ( \
-            "0.799886" \
+            "0.772237, 0.800285", \
+            "0.668117, 0.697797" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (scalar) {
+        rise_constraint (constraint_2x2) {
           values ( \
-            "0.378375" \
+            "0.1205, 0.248672", \
+            "0.274125, 0.378375" \
           );
         }
-        fall_constraint (scalar) {
+        fall_constraint (constraint_2x2) {
           values ( \
-            "0.352312" \
+            "0.0909219, 0.150078", \
+            "0.274125, 0.300188" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (scalar) {
+        rise_constraint (constraint_2x2) {
           values ( \
-            "0.555288" \
+            "0.417154, 0.55558", \
+            "0.417154, 0.55558" \
           );
         }
-        fall_constraint (scalar) {
+        fall_constraint (constraint_2x2) {
           values ( \
-            "0.970437" \
+            "0.818296, 0.970905", \
+            "0.746582, 0.876356" \
           );
         }
       }

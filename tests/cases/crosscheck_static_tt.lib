@@ -1,4 +1,4 @@
-/* crosscheck_static_tt.lib  lt_detffk_1 and lt_detffkr_1 characterised by tally.char on their schematics at tt_1p20V_25C, area 50 for both */
+/* crosscheck_static_tt.lib  lt_detffk_1 and lt_detffkr_1 characterised by tally.char on their schematics at tt_1p20V_25C, area 50 for both, lt_detffkr_1's RESET_B 2 x 2 constraint tables from a later run */
 library (lt_tt_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -637,61 +637,67 @@ library (lt_tt_1p20V_25C) {
           );
         }
       }
-      /* setup searched at RESET_B slew 0.6408 ns and CLK slew 0.6408 ns, where D's setup is largest */
-      /* hold searched at RESET_B slew 0.6408 ns and CLK slew 0.6408 ns, where D's hold is largest */
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) {
+        rise_constraint (constraint_2x2) {
           values ( \
-            "0.143813" \
+            "0.0788594, 0.0466406", \
+            "0.225062, 0.160437" \
           );
         }
-        fall_constraint (scalar) {
+        fall_constraint (constraint_2x2) {
           values ( \
-            "0.4305" \
+            "0.111078, 0.304391", \
+            "0.289687, 0.45125" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
+        rise_constraint (constraint_2x2) {
           values ( \
-            "0.371687" \
+            "0.144277, 0.28457", \
+            "0.225622, 0.367543" \
           );
         }
-        fall_constraint (scalar) {
+        fall_constraint (constraint_2x2) {
           values ( \
-            "0.250254" \
+            "0.163125, 0.28457", \
+            "0.155518, 0.246998" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (scalar) {
+        rise_constraint (constraint_2x2) {
           values ( \
-            "0.378375" \
+            "0.111078, 0.272172", \
+            "0.257375, 0.418938" \
           );
         }
-        fall_constraint (scalar) {
+        fall_constraint (constraint_2x2) {
           values ( \
-            "0.169875" \
+            "0.0949688, 0.06275", \
+            "0.257375, 0.160437" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (scalar) {
+        rise_constraint (constraint_2x2) {
           values ( \
-            "0.250254" \
+            "0.106579, 0.236613", \
+            "0.155518, 0.246998" \
           );
         }
-        fall_constraint (scalar) {
+        fall_constraint (constraint_2x2) {
           values ( \
-            "0.33121" \
+            "0.200823, 0.308548", \
+            "0.225622, 0.327361" \
           );
         }
       }

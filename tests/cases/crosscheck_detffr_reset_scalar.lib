@@ -1,4 +1,4 @@
-/* crosscheck_detffr_reset_table.lib  crosscheck_detffr_tt.lib with a 2 x 2 RESET_B hold */
+/* crosscheck_detffr_reset_scalar.lib  crosscheck_detffr_tt.lib with a scalar RESET_B hold */
 library (lt_tt_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -250,62 +250,66 @@ library (lt_tt_1p20V_25C) {
           );
         }
       }
-      /* setup searched at RESET_B slew 0.6408 ns and CLK slew 0.6408 ns, where D's setup is largest */
-      /* hold searched at RESET_B slew 0.0186 ns and CLK slew 0.6408 ns, where D's hold is largest */
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) {
+        rise_constraint (constraint_2x2) {
           values ( \
-            "0.169875" \
+            "0.0712031, 0.0613438", \
+            "0.222, 0.169875" \
           );
         }
-        fall_constraint (scalar) {
+        fall_constraint (constraint_2x2) {
           values ( \
-            "0.508687" \
+            "0.140219, 0.307828", \
+            "0.300188, 0.456563" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (scalar) {
           values ( \
-            "0.5, 0.6", \
-            "0.5, 0.6" \
+            "0.572791" \
           );
         }
-        fall_constraint (scalar) {
+        fall_constraint (constraint_2x2) {
           values ( \
-            "0.799886" \
+            "0.772237, 0.800285", \
+            "0.668117, 0.697797" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (scalar) {
+        rise_constraint (constraint_2x2) {
           values ( \
-            "0.378375" \
+            "0.1205, 0.248672", \
+            "0.274125, 0.378375" \
           );
         }
-        fall_constraint (scalar) {
+        fall_constraint (constraint_2x2) {
           values ( \
-            "0.352312" \
+            "0.0909219, 0.150078", \
+            "0.274125, 0.300188" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (scalar) {
+        rise_constraint (constraint_2x2) {
           values ( \
-            "0.555288" \
+            "0.417154, 0.55558", \
+            "0.417154, 0.55558" \
           );
         }
-        fall_constraint (scalar) {
+        fall_constraint (constraint_2x2) {
           values ( \
-            "0.970437" \
+            "0.818296, 0.970905", \
+            "0.746582, 0.876356" \
           );
         }
       }

@@ -99,14 +99,14 @@ ngspice stops with "Timestep too small" when a waveform corner falls exactly on 
 
 `signoff run` passes logic, liberty and arcs for lt_detff_1 at both corners. It reads no state from an `ff` group with `clocked_on_also`, so it compares the transistors with the Verilog model only, checks no timing sense and no missing arc, and simulates no setup or hold, and it finds no input sequence for the falling-edge fall arc. These are notes of a passing check, so no pending row can hold them. `tests/test_liberty.py` checks the groups, arcs and constraint tables of both committed files and the hold floor, and `make crosscheck` compares the constraints, the energies per edge, the CLK to Q arcs and every leakage state with simulations of its own (section 5.1).
 
-The views of the other five cells are summarised in the following table, read from the same files after the rebuild of 2026-12-20. The static cells' ranges run over input slews of 18.6 to 640.8 ps and loads of 1 to 100 fF.
+The views of the other five cells are summarised in the following table, read from the same files after the rebuild of 2026-12-20. The RESET_B rows come from the rebuild of 2026-12-21 on 8 cores, which left every other figure of both files as it was. The static cells' ranges run over input slews of 18.6 to 640.8 ps and loads of 1 to 100 fF.
 
 | figure | tt_1p20V_25C | ss_1p08V_125C |
 |---|---|---|
 | lt_detffr_1 CLK to Q, 1 to 12 fF | 96 to 613 ps | 158 to 1062 ps |
 | lt_detffr_1 CLK to Q_N, 1 to 12 fF | 125 to 430 ps | 209 to 705 ps |
 | lt_detffr_1 D setup / hold | 22 to 430 / 454 to 1063 ps | 32 to 587 / 817 to 1878 ps |
-| lt_detffr_1 RESET_B setup / hold (scalar) | 170 to 457 / 613 to 1063 ps | 222 to 639 / 1010 to 1878 ps |
+| lt_detffr_1 RESET_B setup / hold | 26 to 447 / 454 to 1063 ps | 39 to 622 / 817 to 1878 ps |
 | lt_detffr_1 leakage, mean of 16 states | 105 pW | 465 pW |
 | lt_detffr_1 ngspice runs, CPU time (section 6) | 119, 399 CPU-s | 119, 506 CPU-s |
 | lt_detffk_1 CLK to Q / CLK to Q_N, 1 to 100 fF | 325 to 1011 / 247 to 916 ps | 537 to 1581 / 408 to 1417 ps |
@@ -114,15 +114,15 @@ The views of the other five cells are summarised in the following table, read fr
 | lt_detffk_1 leakage, mean of eight states | 215 pW | 1187 pW |
 | lt_detffkr_1 CLK to Q / CLK to Q_N, 1 to 100 fF | 305 to 1018 / 228 to 903 ps | 504 to 1585 / 375 to 1412 ps |
 | lt_detffkr_1 D setup / hold | 31 to 484 / 180 to 547 ps | 47 to 645 / 283 to 754 ps |
-| lt_detffkr_1 RESET_B setup / hold (scalar) | 160 to 516 / 408 to 547 ps | 257 to 677 / 576 to 754 ps |
+| lt_detffkr_1 RESET_B setup / hold | 31 to 516 / 180 to 547 ps | 63 to 677 / 283 to 754 ps |
 | lt_detffkr_1 leakage, mean of 16 states | 239 pW | 1203 pW |
 | lt_clkdrv_4 A to X, 2 to 100 fF | 56 to 360 ps | 84 to 514 ps |
 | lt_clkdrv_4 leakage, mean of two states | 163 pW | 889 pW |
 | lt_clkdrv_4 ngspice runs, CPU time (section 6) | 27, 9 CPU-s | 27, 13 CPU-s |
 
-lt_detffr_1 stores D & RESET_B at both clock edges, so its reset acts only at the next edge of either polarity, and its Liberty and Verilog model say so. RESET_B is timed as data against both edges with scalar constraints, searched at the one slew pair where D's own setup (or hold) table is largest, with D held high. Q's tables are taken with Q_N open and Q_N's with Q open, each from its own instance in one transient, because `signoff` loads only the pin it measures. lt_clkdrv_4 has its own load axis up to 100 fF, and both it and lt_tap_1 carry `dont_use`, so that neither is picked up unasked. lt_tap_1 has an area and no pin, and its Verilog module is empty, as the kit writes its fill cells. `signoff run` passes logic, liberty and arcs for all four cells at both corners. The notes for lt_detff_1 above apply to lt_detffr_1 as well, and `make crosscheck` also compares RESET_B's eight scalar constraints, the CLK to Q_N arcs and the RESET_B and Q_N energies.
+lt_detffr_1 stores D & RESET_B at both clock edges, so its reset acts only at the next edge of either polarity, and its Liberty and Verilog model say so. RESET_B is timed as data against both edges, with D held high, and is searched at every slew pair into 2 x 2 tables as D is, because a slow RESET_B against a fast clock needs the longest setup. Its setup searches reach 0.6 ns plus the ramp before the edge, against 0.4 ns for D, because RESET_B's fall against the rising edge at a fast RESET_B and the slowest clock needed 0.43 ns at ss. The rows reset_timing_detffr and reset_timing_detffkr of `signoff run` (`tally.resetcheck`) judge every RESET_B setup and hold of the Liberty at all four slew pairs on the extracted cell, with 1 fF on Q and Q_N, and reset_timing_detffr_search_load judges lt_detffr_1 again at the 12 fF of its searches. A case holds when Q and Q_N lie within 10 % of VDD of their rails 2.4 ns after the edge and again after RESET_B has returned. Q's tables are taken with Q_N open and Q_N's with Q open, each from its own instance in one transient, because `signoff` loads only the pin it measures. lt_clkdrv_4 has its own load axis up to 100 fF, and both it and lt_tap_1 carry `dont_use`, so that neither is picked up unasked. lt_tap_1 has an area and no pin, and its Verilog module is empty, as the kit writes its fill cells. `signoff run` passes logic, liberty and arcs for all four cells at both corners. The notes for lt_detff_1 above apply to lt_detffr_1 as well, and `make crosscheck` also compares RESET_B's constraint tables, the CLK to Q_N arcs and the RESET_B and Q_N energies.
 
-The static cells are written in the same form as the dynamic ones, with their own load axis up to 100 fF, because their Q and Q_N are driven by inverters and a shift register puts 50 fF on every other Q pin. Their hold has no CLK to Q floor, and their setup and hold are searched at the smallest load, because Q's load reaches N1, N2 and S only through the output inverters (about 5 ps on one setup boundary between 1 and 100 fF) and the judge looks soonest after the edge there. A setup search reaches 0.8 ns plus the data ramp before the edge, against 0.4 ns in the dynamic cells, because D's rise against the slow falling clock needed 0.48 ns at ss. lt_detffkr_1 takes reset as lt_detffr_1 does, with RESET_B timed as data with scalar constraints. The delay runs and searches of the static cells use a coarser internal step and a longer half period than the dynamic cells, and `char.toml` gives the comparisons with a 5 ps run that chose them. `signoff run` passes logic, liberty and arcs for both cells at both corners, with the notes given above for lt_detff_1. Each of their setup events runs alone, from the operating point and after a running clock with D steady, and the larger boundary is kept. Each history starts from an operating point held by a nodeset, because without one ngspice could solve the frozen node against the open one, a state that no edge leaves behind, and two setups of lt_detffkr_1 at ss came out 6 to 14 ps low. lt_detffk_1's setups run alone as well, because its four events in one transient came out up to 8 ps below the larger of the two histories. `make crosscheck` covers both, runs its constraint decks at the load of the characteriser's searches and looks when the characteriser's judge does, and a setup must pass at the Liberty's value after each of four histories of D (the two of the characteriser, a D that the edge before last captured, and a D pulse after the last edge) and fail one search step and the guard below it after at least one of the characteriser's two.
+The static cells are written in the same form as the dynamic ones, with their own load axis up to 100 fF, because their Q and Q_N are driven by inverters and a shift register puts 50 fF on every other Q pin. Their hold has no CLK to Q floor, and their setup and hold are searched at the smallest load, because Q's load reaches N1, N2 and S only through the output inverters (about 5 ps on one setup boundary between 1 and 100 fF) and the judge looks soonest after the edge there. A setup search reaches 0.8 ns plus the data ramp before the edge, against 0.4 ns in the dynamic cells, because D's rise against the slow falling clock needed 0.48 ns at ss. lt_detffkr_1 takes reset as lt_detffr_1 does, with RESET_B timed as data in 2 x 2 tables, whose setup searches reach 0.8 ns as D's do. The delay runs and searches of the static cells use a coarser internal step and a longer half period than the dynamic cells, and `char.toml` gives the comparisons with a 5 ps run that chose them. `signoff run` passes logic, liberty and arcs for both cells at both corners, with the notes given above for lt_detff_1. Each of their setup events runs alone, from the operating point and after a running clock with D steady, and the larger boundary is kept. Each history starts from an operating point held by a nodeset, because without one ngspice could solve the frozen node against the open one, a state that no edge leaves behind, and two setups of lt_detffkr_1 at ss came out 6 to 14 ps low. lt_detffk_1's setups run alone as well, because its four events in one transient came out up to 8 ps below the larger of the two histories. `make crosscheck` covers both, runs its constraint decks at the load of the characteriser's searches and looks when the characteriser's judge does, and a setup must pass at the Liberty's value after each of four histories of D (the two of the characteriser, a D that the edge before last captured, and a D pulse after the last edge) and fail one search step and the guard below it after at least one of the characteriser's two.
 
 At tt the hold of the static cells (0.18 to 0.59 ns) is close to their own CLK to Q at 1 fF (0.31 to 0.33 ns at the fastest clock slew), so a static stage that drives the next one directly has a hold margin of about 0.1 ns in the Liberty. The chain bench shows the second stage taking the old value with 50 fF between the stages and no skew, but in the demo block the flow put a kit delay cell between every pair of chained static stages, because the clock uncertainty of 0.1 ns used the margin up.
 
@@ -148,7 +148,7 @@ With the committed typical Liberty and a 5 ns clock, the routed block has a wors
 | pin capacitance of lt_clkdrv_4 | 10 % |
 | leakage per state | 5 % |
 
-A pair whose two values differ by less than twice its tolerance would not be caught if the labels were swapped, and the crosscheck lists every such pair with both values. In the run of 2026-12-20 on 8 cores at commit a470cdb, on the Liberty in `lib/`, every comparison held at both corners for all five cells (1147 ngspice runs, 2327 CPU-s). That run also repeated D's constraints at the smallest slews, which the crosscheck has left out since, to save CI time. The pairs listed were Q's and Q_N's rise and fall energies of every flip-flop, some rising against falling clock edge transitions, the rise and fall delay of lt_clkdrv_4, which is sized for equal edges, the hold pairs of RESET_B, which are scalar and have one slew pair, one D hold pair of each static cell at tt, and leakage states that differ only in Q (dynamic cells) or in one input (static cells). The setup pairs of D are all caught. The leakage comparison uses an operating point as the characteriser does, so it finds a figure written wrongly (a lost factor of 1e12 or 2, swapped states) and not a fault of the method.
+A pair whose two values differ by less than twice its tolerance would not be caught if the labels were swapped, and the crosscheck lists every such pair with both values. In the run of 2026-12-20 on 8 cores at commit a470cdb, on the Liberty in `lib/`, every comparison held at both corners for all five cells (1147 ngspice runs, 2327 CPU-s). That run also repeated D's constraints at the smallest slews, which the crosscheck has left out since, to save CI time. The pairs listed were Q's and Q_N's rise and fall energies of every flip-flop, some rising against falling clock edge transitions, the rise and fall delay of lt_clkdrv_4, which is sized for equal edges, one D hold pair of each static cell at tt, and leakage states that differ only in Q (dynamic cells) or in one input (static cells). The setup pairs of D are all caught. The crosscheck of lt_detffr_1 and lt_detffkr_1 was run again on 2026-12-21 on 8 cores, against the Liberty with RESET_B's tables, and every comparison held at both corners (613 ngspice runs, 2242 CPU-s). RESET_B's pairs now run at the slew pairs where its own tables differ most, and all are caught but its hold_rising and hold_falling fall pair of lt_detffkr_1 at tt (407.8 against 500.6 ps, tol 53.4 ps), whose values equal D's. The leakage comparison uses an operating point as the characteriser does, so it finds a figure written wrongly (a lost factor of 1e12 or 2, swapped states) and not a fault of the method.
 
 ## 6. CI time
 
