@@ -266,7 +266,8 @@ that the analysis of row 2T agrees with the paper.
        corners took 981 s there and the dynamic cells 651 s, which projects
        to about 41 and 27 minutes at five corners against the plan's 10 and
        5, and the crosscheck took 937 s, so both must be cut before the
-       low-supply corners are added.
+       low-supply corners are added. RESET_B's searches at every slew pair
+       (F1) added 13.5 % to a clean clone on 2 cores (README, section 6).
    * - T4
      - A bench with edges after a 1 ms clock stop ended with "Timestep too
        small" at 1.00016 ms in ngspice, and sign-off voids a run on any

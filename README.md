@@ -108,7 +108,7 @@ The views of the other five cells are summarised in the following table, read fr
 | lt_detffr_1 D setup / hold | 22 to 430 / 454 to 1063 ps | 32 to 587 / 817 to 1878 ps |
 | lt_detffr_1 RESET_B setup / hold | 26 to 447 / 454 to 1063 ps | 39 to 622 / 817 to 1878 ps |
 | lt_detffr_1 leakage, mean of 16 states | 105 pW | 465 pW |
-| lt_detffr_1 ngspice runs, CPU time (section 6) | 119, 399 CPU-s | 119, 506 CPU-s |
+| lt_detffr_1 ngspice runs, CPU time (section 6, run of 2026-12-21) | 209, 989 CPU-s | 209, 1328 CPU-s |
 | lt_detffk_1 CLK to Q / CLK to Q_N, 1 to 100 fF | 325 to 1011 / 247 to 916 ps | 537 to 1581 / 408 to 1417 ps |
 | lt_detffk_1 D setup / hold | 31 to 516 / 204 to 589 ps | 63 to 677 / 320 to 811 ps |
 | lt_detffk_1 leakage, mean of eight states | 215 pW | 1187 pW |
@@ -170,3 +170,19 @@ A pair whose two values differ by less than twice its tolerance would not be cau
 | total | 3521 s | | 60 min |
 
 The same clone at commit a470cdb, whose crosscheck also repeated D's constraints at the smallest slews and whose unit tests ran in one process, took 3776 s, past the 60 minutes. At fe4133a the total is 59 minutes, inside 60 and past the 50 minutes beyond which the plan has CI work cut before any is added, so the next issue must cut the characterisation and the crosscheck. The characterisation took 1643 s, 27 minutes at two corners, against 1235 s at commit 384790f. The static cells cost 981 s, up from 703 s, because every setup event now runs alone after two histories, and the dynamic cells 651 s, up from 524 s, because every event of a delay run follows 3 ns of rest at a 5 ps step. Counted the same way, five corners would take about 41 and 27 minutes against the plan's 10 and 5. The crosscheck took 937 s against 280 s, because each pair of figures now runs at its own point, lt_clkdrv_4 and leakage are compared, and a static cell's setup runs after four histories. Its energy decks, whose windows run to several ns after each edge, take the largest share.
+
+RESET_B's searches at every slew pair were timed on 2026-12-21 on a slower machine (8 virtual cores of a 2.0 GHz Xeon). Two clean clones ran side by side with an empty HOME, the change at commit 0d309f7 on cores 0 and 1 and the commit before it, d1bff66, on cores 2 and 3. Their stage times are given in the following table.
+
+| stage | d1bff66 | 0d309f7 |
+|---|---|---|
+| install | 61 s | 56 s |
+| unit tests, two pytest processes | 337 s | 346 s |
+| build | 3347 s | 4109 s |
+| build: characterisation of lt_detffr_1 at 2 corners | 835 s, 238 runs, 1631 CPU-s | 1175 s, 418 runs, 2318 CPU-s |
+| build: characterisation of lt_detffkr_1 at 2 corners | 1275 s, 622 runs, 2453 CPU-s | 1680 s, 946 runs, 3259 CPU-s |
+| crosscheck of five cells at 2 corners | 1831 s, 969 runs | 1809 s, 979 runs |
+| demo block to GDS | 198 s | 212 s |
+| `signoff run`, with the reset_detffr and reset_detffkr benches in 0d309f7 | 999 s | 1154 s |
+| total | 6773 s | 7686 s |
+
+The change costs 13.5 % of the total, 745 s in the characterisation of the two reset cells and 155 s in `signoff run`, whose two benches took 326 CPU-s in 224 ngspice runs at both corners. Scaled to the clone of fe4133a above, the total comes to about 3996 s, 67 minutes, past the 60 minutes of the plan. The cut of the characteriser that `brief:char:budget` holds must come before any other CI work is added.
