@@ -141,7 +141,8 @@ def cell_entry(name, entry, grid, path):
             raise CharError(f"{path}: cell {name} has {key} = {entry.get(key)!r}, "
                             f"not one of {', '.join(words)}")
         roles[key] = entry[key]
-    for key in ((*TIMING, RESET_REACH_KEY) if "reset" in roles else TIMING) if kind == "det" else ():
+    timing_keys = (*TIMING, RESET_REACH_KEY) if "reset" in roles else TIMING
+    for key in timing_keys if kind == "det" else ():
         value = entry.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise CharError(f"{path}: cell {name} has {key} = {value!r}")
