@@ -562,7 +562,7 @@ def test_reset_form_figures():
     assert figures["inverse_delay_rising_rise"] == pytest.approx(0.12)
     assert figures["reset_rise_cap"] == pytest.approx(2.3e-15 / 1.2 * 1e12)
     assert figures["reset_fall_cap"] == pytest.approx(2.1e-15 / 1.2 * 1e12)
-    # Q_N rises at edges 3 and 6 and keeps the load's energy
+    # Q_N rises at edges 3 and 6, so C VDD squared, the supply's energy into the load, is taken off
     clock = -1.2 * (-5e-15 + 1e-11 * (1e-9 + 9e-12)) * 1e12
     quiet = -1.2 * (-1e-15 + 1e-11 * (1e-9 + 9e-12)) * 1e12
     assert figures["inverse_rise_energy"] == pytest.approx(clock - quiet - 0.004 * 1.2 * 1.2)

@@ -768,10 +768,13 @@ def events_of(roles):
 
 @dataclasses.dataclass(frozen=True)
 class Formula:
-    """An energy in pJ: the mean of plus less the mean of minus, less the stored load energy on a rise."""
+    """An energy in pJ: the mean of plus less the mean of minus.
+
+    On a rise C VDD squared, the energy that the supply delivers to the load, is taken off as well.
+    """
     plus: tuple
     minus: tuple = ()
-    stored: bool = False
+    delivered: bool = False
 
     @property
     def needs(self):
@@ -781,7 +784,7 @@ class Formula:
         found = sum(energies[tag] for tag in self.plus) / len(self.plus)
         if self.minus:
             found -= sum(energies[tag] for tag in self.minus) / len(self.minus)
-        return found - (load * supply ** 2 if self.stored else 0.0)
+        return found - (load * supply ** 2 if self.delivered else 0.0)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -831,7 +834,7 @@ def delay_figure(name, timing_type, table_name, found, short):
 def switched(short, direction):
     """Formula of Q's (or Q_N's) power: the switching edges less the quiet ones, at both clock edges."""
     return Formula(tuple(f"clock_{edge}_{short}_{direction}" for edge in ("rise", "fall")),
-                   ("clock_rise_quiet", "clock_fall_quiet"), stored=direction == "rise")
+                   ("clock_rise_quiet", "clock_fall_quiet"), delivered=direction == "rise")
 
 
 # Quiet clock edges in other states and histories, shown against CLK's own
@@ -955,9 +958,9 @@ def buffer_figures(values, value, spans, load, supply, band_pct, source):
         if miss_pct(values[key], level, supply) >= band_pct:
             raise CharError(f"{source}: X is {values[key]:.3f} V at {key.replace('level_', '')} of the window")
     whole, half = edge_energy(values, spans, supply)
-    stored = load * supply * (values["level_after"] - values["level_before"]) if value else 0.0
+    delivered = load * supply * (values["level_after"] - values["level_before"]) if value else 0.0
     return {"delay": values["delay"] * 1e9, "slew": values["slew"] * 1e9,
-            "energy": whole - stored, "energy_half": half - stored,
+            "energy": whole - delivered, "energy_half": half - delivered,
             "cap": (-values["pin"] if value else values["pin"]) / supply * 1e12}
 
 

@@ -242,7 +242,8 @@ def delay_figures(values, supply, load, half_period, band_pct, source, inverse=F
                 raise CharError(f"{source}: {prefix}{key} delay {delay} ns, slew {slew} ns")
 
     # The clock's own share is given on CLK, so Q carries only what its
-    # switching adds, less the energy stored in the load on a rise.
+    # switching adds, less on a rise the energy that the supply delivers
+    # to the load (C VDD times the swing of Q).
     quiet_rising = edge_energy(7)
     quiet_falling = edge_energy(4)
     figures["clock_rise_energy"] = quiet_rising
@@ -335,8 +336,8 @@ def buffer_figures(values, supply, load, half_period, band_pct, source):
         if not delay > 0 or not slew > 0:
             raise CharError(f"{source}: {edge} delay {delay} ns, slew {slew} ns")
         whole = -supply * (values[f"charge_{edge}"] - values[f"quiet_{edge}"] * span) * 1e12
-        stored = load * supply * (seen - values[f"start_{edge}"]) if level else 0.0
-        figures[f"output_{edge}_energy"] = whole - stored
+        delivered = load * supply * (seen - values[f"start_{edge}"]) if level else 0.0
+        figures[f"output_{edge}_energy"] = whole - delivered
     into, back = -values["pin_rise"], values["pin_fall"]
     if into <= 0 or back <= 0:
         raise CharError(f"{source}: input pin charge has the wrong sign")

@@ -63,7 +63,7 @@ The repository is laid out as in the following table.
 
 lt_detff_1 is drawn with the project's klayout.db drawer in 14 sites (25.40 um2) and passes DRC, abutment, LVS, extraction, LEF and originality in `signoff run`. lclayout 0.0.18 installs from PyPI but did not draw the cell in the frame, and the reason is kept in `frame.toml`. The table1 and retention benches run on the extracted cell at both locked corners. N1 and N2 are shielded from each other, so a change of D between edges moves the frozen node by at most 3.9 % of VDD (droop_d). Row 2T of Table 1 misses, as the plan expects for this circuit, and the three attempts at it are recorded in `doc/table1/`. Every row, cell, view and fault that is not built or not met yet is listed in `signoff/pending` with its reason, and the findings of the three design reviews are kept in `doc/design_review.rst`.
 
-lt_tap_1 (2 sites) and lt_clkdrv_4 (5 sites) are drawn with klayout.db drawers of their own and pass DRC, abutment, LVS, extraction and LEF in `signoff run`, and lt_clkdrv_4 passes originality as well. The originality check leaves out cells without devices, so lt_tap_1 is not compared with the kit's cells. The pSD of the tap's p+ column ends 0.31 um below the lowest PMOS pSD of the kit's cells, because the first routed block found pSD.b markers where kit cells such as sg13g2_decap_4 abutted the tap, and `signoff`'s abutment check pairs the slices with three kit cells only. The clkdrv bench drives the extracted clock driver into eight CLK pins and their Metal3 track with a 2 ns clock, and its duty-cycle distortion is given in the following table (`signoff sim signoff/slices.toml clkdrv`).
+lt_tap_1 (2 sites) and lt_clkdrv_4 (5 sites) are drawn with klayout.db drawers of their own and pass DRC, abutment, LVS, extraction and LEF in `signoff run`, and lt_clkdrv_4 passes originality as well. The originality check leaves out cells without devices, so lt_tap_1 is not compared with the kit's cells. The pSD of the tap's p+ column ends 0.31 um below the lowest PMOS pSD of the kit's cells, because the first routed block found pSD.b markers where kit cells such as sg13g2_decap_4 abutted the tap, and `signoff`'s abutment check pairs the slices with three kit cells only. The clkdrv bench drives the extracted clock driver from a straight 96.6 ps (20 to 80 %) ramp on A with a 2 ns clock, into eight lt_detff_1 CLK pins and their Metal3 track lumped as 37.3 fF. Its delays and duty-cycle distortion are given in the following table for that input and load (`signoff sim signoff/slices.toml clkdrv`).
 
 | figure | tt_1p20V_25C | ss_1p08V_125C |
 |---|---|---|
@@ -93,7 +93,7 @@ The keep bench stops the clock after its last edge at each level, changes D and 
 
 The cell is written as an `ff` group with `clocked_on : "CLK"` and `clocked_on_also : "!CLK"`, with `rising_edge` and `falling_edge` arcs and `dont_use : true`, so that synthesis never maps a register onto it and the cell is placed by instance only. The loads stop at 12 fF because Q is driven only until D changes after the edge. Hold is searched at that load and is never below the cell's own CLK to Q delay, so that a chain of the cell without a buffer fails timing rather than losing bits (design review, finding S2). A setup or hold point passes only if Q takes its value, N1 and N2 lie within 10 % of VDD of their rails, and Q is still right after a later change of D. Each search has six bisection steps and reports the smallest offset that passed plus a guard of 5 ps, so a constraint is high by at most one step and the guard (15 to 50 ps). The guard covers the charge that the node between the data pair and the clocked branches keeps from the last change of D, which moved a setup boundary by about 2 ps in the second simulations.
 
-The internal energy of an edge is the supply charge over half a half period after it, less the quiet current read just before it and, on a rise, the energy left in the load. Every event of a dynamic cell's delay run follows 3 ns of rest, so that its quiet current is read after the event before it has settled. Without the rest the quiet window before D's fall opened 0.66 ns after the clock edge that raised Q, and D's fall energy of the extracted lt_detffr_1 at ss came out 10.9 % below a run with 20 ns of rest before every edge. With it the two agree within 1.2 % (`char.toml`), and `tests/test_char.py` repeats the comparison on the schematic within 2 %. The static cells' 3 ns half period already leaves that rest.
+The internal energy of an edge is the supply charge over half a half period after it, less the quiet current read just before it and, on a rise, the energy that the supply delivers to the load (C VDD times the swing of Q). Every event of a dynamic cell's delay run follows 3 ns of rest, so that its quiet current is read after the event before it has settled. Without the rest the quiet window before D's fall opened 0.66 ns after the clock edge that raised Q, and D's fall energy of the extracted lt_detffr_1 at ss came out 10.9 % below a run with 20 ns of rest before every edge. With it the two agree within 1.2 % (`char.toml`), and `tests/test_char.py` repeats the comparison on the schematic within 2 %. The static cells' 3 ns half period already leaves that rest.
 
 ngspice stops with "Timestep too small" when a waveform corner falls exactly on one of its own time points, which lie at fixed offsets from the last breakpoint while nothing moves. Before a deck runs, `tally.char` finds such corners and puts a mark on a flat source just before each one, and it refuses a deck with a corner or measure within 10 ps of its stop time. lt_clkdrv_4 keeps every point of a 7 x 7 grid with slews up to 2.5 ns and loads up to 1.2 pF at both corners (`tests/test_char_grid.py`). Its half period follows its delay and settling, and a run whose quiet window draws more than twice the current at rest runs again with a longer half period, three times at most, before the build stops.
 
